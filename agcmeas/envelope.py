@@ -1,0 +1,46 @@
+# ==============================================================================
+# envelope.py          envelope tracking and attack and release times
+# ==============================================================================
+
+import numpy as np
+
+from .waveform import MeasurementError
+
+
+def half_period_peaks(wave, frequency, start, stop):
+    """Largest |v| in each half period from `start` to `stop`, stamped at its time."""
+    wave.require_span(start, stop)
+    half = 0.5 / frequency
+    count = int(np.floor((stop - start) / half + 1e-9))
+    if count < 2:
+        raise MeasurementError("span holds fewer than two half periods")
+    times, peaks = [], []
+    for k in range(count):
+        low, high = start + k * half, start + (k + 1) * half
+        inside = (wave.time >= low) & (wave.time < high)
+        if np.count_nonzero(inside) < 3:
+            raise MeasurementError(f"half period at {low:.6g} s holds under three samples")
+        segment = np.abs(wave.value[inside])
+        index = int(np.argmax(segment))
+        times.append(wave.time[inside][index])
+        peaks.append(segment[index])
+    return np.array(times), np.array(peaks)
+
+
+def time_to_stay_within(times, levels, event, final, tolerance_db=2.0):
+    """Time after `event` from which every level stays within `tolerance_db` of `final`."""
+    times = np.asarray(times, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if final <= 0 or np.any(levels <= 0):
+        raise MeasurementError("levels must be positive")
+    after = times >= event
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError("no envelope samples after the event")
+    error_db = np.abs(20.0 * np.log10(levels[after] / final))
+    outside = np.nonzero(error_db > tolerance_db)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == error_db.size - 1:
+        raise MeasurementError("envelope never stays within the tolerance")
+    return times[after][last + 1] - event

@@ -1,0 +1,65 @@
+* power: channel power in silence and at 1 and 100 mVpk
+.include benches/fixture.sp
+.include circuits/vga_core.sp
+.include circuits/vga.sp
+.include circuits/envelope_detector.sp
+.include circuits/gain_computer.sp
+.include circuits/max_gain.sp
+.include circuits/bias.sp
+.include circuits/agc_channel.sp
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+Vdd   vdd  0  {vdd}
+Vmid  vmid 0  {vdd/2}
+Vmode mode 0  {vdd}
+
+* silence with EN low, then 1 and 100 mVpk, each a 10 ms ramp from below
+Vamp  amp  0  PWL(0 0  10m 1m  35m 1m  45m 100m  70m 100m)
+Ven   en   0  DC 0
+Bsig  sig  0  V = v(en)*v(amp)*sin(2*pi*1k*time)
+Xmic  sig vmid inp inn 0 mic_source
+Xref  vdd irefs iref_source
+Viref irefs iref DC 0
+
+* ------------------------------------------------------------------------------
+* Channel and loads
+* ------------------------------------------------------------------------------
+Xdut  vdd 0 vmid inp inn outp outn iref mode agc_channel
+Clp   outp 0  2p
+Cln   outn 0  2p
+
+.control
+save v(vdd) v(vmid) i(vdd) i(vmid) i(viref)
+* silence, the last 100 ms of 0.5 s
+tran 100u 500m 0 100u
+let iref_na = 1e9*mean(i(viref))
+echo "iref_na = $&iref_na"
+let supply = -(v(vdd)*i(vdd) + v(vmid)*i(vmid))
+meas tran p_silence avg supply from=400m to=500m
+let p_silence_uw = 1e6*p_silence
+echo "p_silence_uw = $&p_silence_uw"
+
+* 1 and 100 mVpk, the last 5 ms of each hold
+alter ven dc = 1
+tran 10u 70m 0 10u
+let supply = -(v(vdd)*i(vdd) + v(vmid)*i(vmid))
+meas tran p_1mv avg supply from=30m to=35m
+meas tran p_100mv avg supply from=65m to=70m
+let p_1mv_uw = 1e6*p_1mv
+let p_100mv_uw = 1e6*p_100mv
+echo "p_1mv_uw = $&p_1mv_uw"
+echo "p_100mv_uw = $&p_100mv_uw"
+
+* worst of the three
+let power_uw = p_silence_uw
+if p_1mv_uw > power_uw
+  let power_uw = p_1mv_uw
+end
+if p_100mv_uw > power_uw
+  let power_uw = p_100mv_uw
+end
+echo "power_uw = $&power_uw"
+.endc
+.end

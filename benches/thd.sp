@@ -1,0 +1,43 @@
+* thd: distortion at 30 and 100 mVpk, 4:1, settled
+.include benches/fixture.sp
+.include circuits/vga_core.sp
+.include circuits/vga.sp
+.include circuits/envelope_detector.sp
+.include circuits/gain_computer.sp
+.include circuits/max_gain.sp
+.include circuits/bias.sp
+.include circuits/agc_channel.sp
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+Vdd   vdd  0  {vdd}
+Vmid  vmid 0  {vdd/2}
+Vmode mode 0  {vdd}
+
+* 30 then 100 mVpk, each a 10 ms ramp from below (agcmeas.post.SCHEDULES)
+Vamp  amp  0  PWL(0 0  10m 30m  40m 30m  50m 100m  80m 100m)
+Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
+Xmic  sig vmid inp inn 0 mic_source
+Xref  vdd irefs iref_source
+Viref irefs iref DC 0
+
+* ------------------------------------------------------------------------------
+* Channel and loads
+* ------------------------------------------------------------------------------
+Xdut  vdd 0 vmid inp inn outp outn iref mode agc_channel
+Clp   outp 0  2p
+Cln   outn 0  2p
+
+.control
+save v(outp) v(outn) v(xdut.ictl) i(viref)
+tran 5u 80m 0 5u
+let iref_na = 1e9*mean(i(viref))
+echo "iref_na = $&iref_na"
+let vout = v(outp) - v(outn)
+let vctl = v(xdut.ictl)
+set wr_singlescale
+set wr_vecnames
+wrdata out.dat vout vctl
+.endc
+.end

@@ -1,0 +1,241 @@
+* ==============================================================================
+* envelope_detector.sp    class-AB envelope detector, averaged peaks
+* ==============================================================================
+
+.subckt envelope_detector OUTP OUTN VMID IBED IED VDD VSS
+
+* ------------------------------------------------------------------------------
+* Bias from IBED
+* ------------------------------------------------------------------------------
+
+* reference and sinks, 20 nA per unit
+XMB0   IBED IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ IBED over five units
+XMT    TAIL IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13 $ 260 nA transconductor tail, sets iED per volt
+XMAT   ATL  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA servo tail
+XMOTP  OTP  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 40 nA comparator tail
+XMOTN  OTN  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMQN1  GB   IBED QN   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ 1 nA level-shift sink
+XMQN2  QN   IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ second half of L=40
+
+* series-parallel divider, first stage 1:25 to 4 nA
+XMS1A  VP1  IBED S1A  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ five units in series
+XMS1B  S1A  IBED S1B  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMS1C  S1B  IBED S1C  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMS1D  S1C  IBED S1D  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMS1E  S1D  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMPD1  VP1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ five units, 0.8 nA each
+
+* second stage 1:25 to 160 pA
+XMS2A  S2A  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ five units in series
+XMS2B  S2B  VP1  S2A  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMS2C  S2C  VP1  S2B  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMS2D  S2D  VP1  S2C  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMS2E  VN2  VP1  S2D  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMND2  VN2  VN2  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ five units, 32 pA each
+
+* level-shift source and follower tails from VP1
+XMQP   GT   VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 1.6 nA, amplifier absorbs the excess
+XMFTA1 FA1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ three units in series, 0.27 nA
+XMFTA2 FA2  VP1  FA1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFTA3 FTA  VP1  FA2  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFTB1 FB1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFTB2 FB2  VP1  FB1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFTB3 FTB  VP1  FB2  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* ------------------------------------------------------------------------------
+* Input coupling and attenuator
+* ------------------------------------------------------------------------------
+
+XCCP   OUTP AP   sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1  $ 0.2 pF, about 1/12 with the gates
+XCCN   OUTN AN   sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+XCAP   AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1  $ 2 pF, pair under 0.25 of its linear range
+XCAN   AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
+
+* bias element, PMOS in own n-well at VMID
+XMBR   VBG  VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1  $ replica at 96 pA
+XMBS   VBG  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3  $ three divider units
+XMBP   AP   VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ 1:12, about 300 pS, 20 Hz
+XMBN   AN   VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+
+* ------------------------------------------------------------------------------
+* Transconductor
+* ------------------------------------------------------------------------------
+
+* isolated p-wells, each body tied to its own source
+XM1    P1   AP   S1   S1   sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1  $ W/L=10 for headroom at 0.81 V
+XD1    S1   S1   TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1  $ degeneration, same size
+XM2    X    AN   S2   S2   sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
+XD2    S2   S2   TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
+XML1   P1   P1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1  $ mirror to X, regular Vt keeps X low
+XML2   X    P1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+
+* ------------------------------------------------------------------------------
+* Class-AB rectifier and servo amplifier
+* ------------------------------------------------------------------------------
+
+* PMOS of the rectifier in own n-wells tied to source, to keep GB above VSS at slow_cold
+XMN    DN   GT   X    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ 1:20 of the shift, lvt for headroom
+XMP    DP   GB   X    X    sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
+XMLN   GT   GT   MS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1  $ two-diode shift
+XMLP   GB   GB   MS   MS   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+
+* servo amplifier holds X at P1
+* X is held at the mirror diode voltage rather than VMID, so both halves of the
+* transconductor see the same drain voltages and its systematic output current cancels.
+XMA1   AD   P1   ATL  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMA2   GT   X    ATL  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMAL1  AD   AD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMAL2  GT   AD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XCGT   GT   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1  $ 0.2 pF servo compensation
+
+* rectified halves
+XMPDN  DN   DN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMNDP  DP   DP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMCN   HNI  DN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ negative half to its log stage
+XMCP0  PC   DP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ positive half, turned over
+XMCP1  PC   PC   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMCP2  HPI  PC   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+
+* ------------------------------------------------------------------------------
+* Log stages and peak hold
+* ------------------------------------------------------------------------------
+
+* degenerated diodes, about 90 mV per e-fold
+XMGP1  HPI  HPI  LP   VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1  $ W/L=8, stays weak and low for headroom
+XMGP2  LP   LP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMGN1  HNI  HNI  LN   VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMGN2  LN   LN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+
+* positive peak hold
+XMOP1  OPD  HPI  OTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ lvt for low common mode
+XMOP2  OPG  HP   OTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMOP3  OPD  OPD  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMOP4  OPG  OPD  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMHP   VDD  OPG  HP   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ small gate, VGS near -0.3 V when idle
+XCHP   HP   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1  $ 14.8 pF hold, MIM total under 40 pF
+XMRP1  HP   VN2  RP1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ release, eight units in series, L=32
+XMRP2  RP1  VN2  RP2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP3  RP2  VN2  RP3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP4  RP3  VN2  RP4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP5  RP4  VN2  RP5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP6  RP5  VN2  RP6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP7  RP6  VN2  RP7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP8  RP7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* negative peak hold
+XMON1  OND  HNI  OTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMON2  ONG  HN   OTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMON3  OND  OND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMON4  ONG  OND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMHN   VDD  ONG  HN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
+XCHN   HN   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1
+XMRN1  HN   VN2  RN1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN2  RN1  VN2  RN2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN3  RN2  VN2  RN3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN4  RN3  VN2  RN4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN5  RN4  VN2  RN5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN6  RN5  VN2  RN6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN7  RN6  VN2  RN7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* ------------------------------------------------------------------------------
+* Attack filter and readout
+* ------------------------------------------------------------------------------
+
+* follower settles at the mean of the two hold voltages, lvt for range at 1.62 V
+XMFA1  FD   HP   FTA  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFA2  VF   VF   FTA  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFB1  FD   HN   FTB  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFB2  VF   VF   FTB  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFD   FD   FD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFO   VF   FD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XCF    VF   VSS  sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1  $ 3 pF, attack time constant near 0.4 ms
+
+* readout, two copies of the log stage
+XMRO1  RD   VF   RS1  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMRO2  RS1  RS1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMRO3  RD   VF   RS2  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMRO4  RS2  RS2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMPO0  RD   RD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMPO1  IED  RD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ 1:2 output mirror
+XMPO2  IED  RD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* bias nets
+Cw_S1A  S1A  VSS 1f
+Cw_S1B  S1B  VSS 1f
+Cw_S1C  S1C  VSS 1f
+Cw_S1D  S1D  VSS 1f
+Cw_VP1  VP1  VSS 4f
+Cw_S2A  S2A  VSS 1f
+Cw_S2B  S2B  VSS 1f
+Cw_S2C  S2C  VSS 1f
+Cw_S2D  S2D  VSS 1f
+Cw_VN2  VN2  VSS 4f
+Cw_QN   QN   VSS 1f
+Cw_FA1  FA1  VSS 1f
+Cw_FA2  FA2  VSS 1f
+Cw_FB1  FB1  VSS 1f
+Cw_FB2  FB2  VSS 1f
+Cw_VBG  VBG  VSS 2f
+
+* input and transconductor
+Cw_AP   AP   VSS 3f
+Cw_AN   AN   VSS 3f
+Cw_S1   S1   VSS 1f
+Cw_S2   S2   VSS 1f
+Cw_TAIL TAIL VSS 2f
+Cw_P1   P1   VSS 2f
+
+* rectifier and servo
+Cw_X    X    VSS 3f
+Cw_GT   GT   VSS 2f
+Cw_GB   GB   VSS 2f
+Cw_MS   MS   VSS 1f
+Cw_AD   AD   VSS 1f
+Cw_ATL  ATL  VSS 1f
+Cw_DN   DN   VSS 2f
+Cw_DP   DP   VSS 2f
+Cw_PC   PC   VSS 2f
+
+* log stages and holds
+Cw_HPI  HPI  VSS 3f
+Cw_HNI  HNI  VSS 3f
+Cw_LP   LP   VSS 1f
+Cw_LN   LN   VSS 1f
+Cw_OPD  OPD  VSS 1f
+Cw_OND  OND  VSS 1f
+Cw_OPG  OPG  VSS 1f
+Cw_ONG  ONG  VSS 1f
+Cw_OTP  OTP  VSS 1f
+Cw_OTN  OTN  VSS 1f
+Cw_HP   HP   VSS 5f
+Cw_HN   HN   VSS 5f
+Cw_RP1  RP1  VSS 1f
+Cw_RP2  RP2  VSS 1f
+Cw_RP3  RP3  VSS 1f
+Cw_RP4  RP4  VSS 1f
+Cw_RP5  RP5  VSS 1f
+Cw_RP6  RP6  VSS 1f
+Cw_RP7  RP7  VSS 1f
+Cw_RN1  RN1  VSS 1f
+Cw_RN2  RN2  VSS 1f
+Cw_RN3  RN3  VSS 1f
+Cw_RN4  RN4  VSS 1f
+Cw_RN5  RN5  VSS 1f
+Cw_RN6  RN6  VSS 1f
+Cw_RN7  RN7  VSS 1f
+
+* filter and readout
+Cw_FTA  FTA  VSS 1f
+Cw_FTB  FTB  VSS 1f
+Cw_FD   FD   VSS 1f
+Cw_VF   VF   VSS 3f
+Cw_RS1  RS1  VSS 1f
+Cw_RS2  RS2  VSS 1f
+Cw_RD   RD   VSS 2f
+
+.ends envelope_detector

@@ -1,0 +1,136 @@
+* ------------------------------------------------------------------------------
+* gain_computer.sp    translinear power-law gain computer
+* ------------------------------------------------------------------------------
+
+.subckt gain_computer IED IREF ISCL IBGC MODE IGAIN VDD VSS
+
+* ------------------------------------------------------------------------------
+* Input diodes
+* ------------------------------------------------------------------------------
+* Every translinear device and NMOS cascode sits in its own isolated p-well
+* (deep n-well) with the body tied to its source. The loops are kept below
+* about 2 nA per square at the top of the accuracy range, because the
+* subthreshold slope of the kit rises with inversion level and only cancels
+* when it is flat.
+
+XMED     IED    IED    lift   lift   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ W/L=20 keeps 200 nA in weak inversion
+XMREF    IREF   IREF   lift   lift   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ twin of XMED
+XMLIFT   lift   lift   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=8  l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1   $ about 0.3 V of tail headroom
+
+* ------------------------------------------------------------------------------
+* Input floor
+* ------------------------------------------------------------------------------
+* A tenth of the current in XMED is compared with iREF/20 at floor. While it
+* is smaller, XMFILL tops up pin IED until the cells see exactly iREF/2. Above
+* iREF/2 the follower is cut off. The comparison runs at a tenth of the current
+* because pin IED carries several picofarads of gate, and the loop needs its
+* dominant pole at floor. Entry into silence therefore takes 0.2 to 0.5 ms,
+* which is short against the release.
+
+XMCOPY   floor  IED    lift   lift   sky130_fd_pr__nfet_01v8_lvt w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ tenth of XMED
+XMHALF   half   IREF   lift   lift   sky130_fd_pr__nfet_01v8_lvt w=2  l=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ twentieth of XMREF
+XMHALFD  half   half   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ L=8 for matching
+XMHALFO  floor  half   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ twin of XMHALFD
+XMFILL   VDD    floor  IED    VSS    sky130_fd_pr__nfet_01v8     w=1  l=1 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ regular Vt, cut off by a diode drop
+XCFLOOR  floor  VSS    sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ dominant pole of the floor loop
+
+* ------------------------------------------------------------------------------
+* Follower bias
+* ------------------------------------------------------------------------------
+
+XMBIASD  IBGC   IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=10  $ 50 nA in, 10:1 copies
+XMBIAS1  gate1  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ 5 nA follower pull-down
+XMBIAS2  gate2  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ 5 nA
+XMBIAS3  gate3  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ 5 nA
+
+* ------------------------------------------------------------------------------
+* Mode decode
+* ------------------------------------------------------------------------------
+
+XMINVP   modeb  MODE   VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ static, minimum size
+XMINVN   modeb  MODE   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ static, minimum size
+
+* ------------------------------------------------------------------------------
+* Cell 1
+* ------------------------------------------------------------------------------
+* Each cell forces its input current into the drain of the input device, and
+* the tail loop (follower and tail) moves the common source until the input
+* device carries it. The output device then carries the input current times
+* iREF/iED'. Both sides are cascoded from the loop node, so the pair sees
+* equal drain voltages, and the loop node carries the compensation capacitor.
+*
+* The scale current enters at ISCL, which the tail loop holds at a low
+* impedance. One of the three input units is switched out at 2:1, so the cell
+* multiplies iSCALE by 1.5 there. The output switches are regular-Vt PMOS
+* because an lvt switch held off at VDD leaks nanoamperes at fast_hot, as much
+* as the smallest iGain.
+
+XMIN1A   cas1   IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ three units for the 1.5 step
+XMIN1B   cas1   IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ unit 2
+XMIN1C   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ unit 3, switched
+XMPART1  cas1   MODE   part1  VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ on at 4:1
+XMOUT1   drain1 IREF   src1   src1   sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1   $ equals the three input units
+XMCAS1A  ISCL   ISCL   cas1   cas1   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ wide lvt, small drop
+XMCAS1B  out1   ISCL   drain1 drain1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ twin of XMCAS1A
+XMTAIL1  src1   gate1  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ small gate load on the follower
+XMFOL1   VDD    ISCL   gate1  VSS    sky130_fd_pr__nfet_01v8     w=1  l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ level shift for the cascodes
+XCCMP1   ISCL   VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ dominant pole of the tail loop
+XMSEL1A  next1  modeb  out1   VDD    sky130_fd_pr__pfet_01v8     w=20 l=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ regular Vt, wide for 1 V of drive at slow_cold
+XMSEL1B  IGAIN  MODE   out1   VDD    sky130_fd_pr__pfet_01v8     w=20 l=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ twin of XMSEL1A
+XMMIR1D  next1  next1  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ L=8 for matching
+XMMIR1O  in2    next1  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ twin of XMMIR1D
+
+* ------------------------------------------------------------------------------
+* Cell 2
+* ------------------------------------------------------------------------------
+
+XMIN2    cas2   IED    src2   src2   sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1   $ W/L=40, weak inversion
+XMOUT2   drain2 IREF   src2   src2   sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1   $ twin of XMIN2
+XMCAS2A  in2    in2    cas2   cas2   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
+XMCAS2B  next2  in2    drain2 drain2 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
+XMTAIL2  src2   gate2  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ as cell 1
+XMFOL2   VDD    in2    gate2  VSS    sky130_fd_pr__nfet_01v8     w=1  l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ as cell 1
+XCCMP2   in2    VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ as cell 1
+XMMIR2D  next2  next2  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ L=8 for matching
+XMMIR2O  in3    next2  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ twin of XMMIR2D
+
+* ------------------------------------------------------------------------------
+* Cell 3
+* ------------------------------------------------------------------------------
+
+XMIN3    cas3   IED    src3   src3   sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1   $ as cell 2
+XMOUT3   drain3 IREF   src3   src3   sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1   $ twin of XMIN3
+XMCAS3A  in3    in3    cas3   cas3   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
+XMCAS3B  IGAIN  in3    drain3 drain3 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
+XMTAIL3  src3   gate3  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ as cell 1
+XMFOL3   VDD    in3    gate3  VSS    sky130_fd_pr__nfet_01v8     w=1  l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ as cell 1
+XCCMP3   in3    VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ as cell 1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+Cw_lift   lift   VSS  4f
+Cw_floor  floor  VSS  2f
+Cw_half   half   VSS  2f
+Cw_modeb  modeb  VSS  3f
+Cw_part1  part1  VSS  1f
+Cw_src1   src1   VSS  3f
+Cw_cas1   cas1   VSS  2f
+Cw_drain1 drain1 VSS  2f
+Cw_gate1  gate1  VSS  1f
+Cw_out1   out1   VSS  2f
+Cw_next1  next1  VSS  2f
+Cw_in2    in2    VSS  2f
+Cw_src2   src2   VSS  2f
+Cw_cas2   cas2   VSS  1f
+Cw_drain2 drain2 VSS  1f
+Cw_gate2  gate2  VSS  1f
+Cw_next2  next2  VSS  2f
+Cw_in3    in3    VSS  2f
+Cw_src3   src3   VSS  2f
+Cw_cas3   cas3   VSS  1f
+Cw_drain3 drain3 VSS  1f
+Cw_gate3  gate3  VSS  1f
+
+.ends gain_computer
