@@ -26,7 +26,12 @@ SCHEDULES = {
     "gain": [(1e-3, 35e-3)],
     "thd": [(30e-3, 40e-3), (100e-3, 80e-3)],
 }
-STEP_UP, STEP_DOWN, STEP_END = 40e-3, 80e-3, 280e-3
+# Each step is (figure, time of the step, end of the hold that follows it).
+STEPS = [
+    ("attack_1to10_ms", 30e-3, 60e-3),
+    ("attack_ms", 60e-3, 100e-3),
+    ("release_ms", 100e-3, 260e-3),
+]
 
 # A failing figure stands in when no settled window exists.
 UNSETTLED = 999.0
@@ -132,24 +137,26 @@ def distortion(folder):
 
 def step(folder):
     wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
-    try:
-        high = settled_level(wave, FREQUENCY, STEP_DOWN)
-        low = settled_level(wave, FREQUENCY, STEP_END)
-    except NotSettled as reason:
-        note(str(reason))
-        emit("attack_ms", UNSETTLED)
-        emit("release_ratio", 0.0)
-        return
+    times = {}
+    for name, event, end in STEPS:
+        try:
+            final = settled_level(wave, FREQUENCY, end)
+        except NotSettled as reason:
+            note(f"{name}: {reason}")
+            times[name] = None
+            emit(name, UNSETTLED)
+            continue
+        stamps, peaks = half_period_peaks(wave, FREQUENCY, event, end)
+        times[name] = time_to_stay_within(stamps, peaks, event, final)
+        emit(name, times[name] * 1e3)
 
-    times, peaks = half_period_peaks(wave, FREQUENCY, STEP_UP, STEP_DOWN)
-    attack = time_to_stay_within(times, peaks, STEP_UP, high)
-    times, peaks = half_period_peaks(wave, FREQUENCY, STEP_DOWN, STEP_END)
-    release = time_to_stay_within(times, peaks, STEP_DOWN, low)
-    emit("attack_ms", attack * 1e3)
-    emit("release_ms", release * 1e3)
-    if attack <= 0:
+    attack, release = times["attack_ms"], times["release_ms"]
+    if attack is None or release is None:
+        emit("release_ratio", 0.0)
+    elif attack <= 0:
         raise MeasurementError("attack time is zero, so the ratio is undefined")
-    emit("release_ratio", release / attack)
+    else:
+        emit("release_ratio", release / attack)
 
 
 def noise(folder):

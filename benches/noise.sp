@@ -38,11 +38,10 @@ let iref_na = 1e9*i(viref)
 echo "iref_na = $&iref_na"
 
 ac lin 1 1k 1k
-let gain = vdb(outp, outn)
-let noise_gain_db = gain[0]
+let noise_gain_db = vdb(outp, outn)
 echo "noise_gain_db = $&noise_gain_db"
 
-noise v(outp, outn) vsig dec 40 100 8k
+noise v(outp, outn) vsig dec 40 50 10k
 setplot noise1
 set wr_singlescale
 set wr_vecnames

@@ -40,6 +40,7 @@ let supply = -(v(vdd)*i(vdd) + v(vmid)*i(vmid))
 meas tran p_silence avg supply from=400m to=500m
 let p_silence_uw = 1e6*p_silence
 echo "p_silence_uw = $&p_silence_uw"
+set p_silence = $&p_silence_uw
 
 * 1 and 100 mVpk, the last 5 ms of each hold
 alter ven dc = 1
@@ -53,7 +54,7 @@ echo "p_1mv_uw = $&p_1mv_uw"
 echo "p_100mv_uw = $&p_100mv_uw"
 
 * worst of the three
-let power_uw = p_silence_uw
+let power_uw = $p_silence
 if p_1mv_uw > power_uw
   let power_uw = p_1mv_uw
 end

@@ -158,3 +158,33 @@ def test_post_fails_on_missing_run_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["levels"]) == 1
     assert "no such waveform file" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Schedules agree with the decks' amplitude sources
+# ------------------------------------------------------------------------------
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def amplitude_points(deck):
+    text = (BENCHES / deck).read_text()
+    line = next(l for l in text.splitlines() if l.startswith("Vamp"))
+    fields = line[line.index("PWL(") + 4: line.index(")")].split()
+    scale = {"m": 1e-3, "u": 1e-6}
+    values = [float(f[:-1]) * scale[f[-1]] if f[-1] in scale else float(f) for f in fields]
+    return list(zip(values[0::2], values[1::2]))
+
+
+@pytest.mark.parametrize("bench", ["levels", "ratio", "gain", "thd"])
+def test_schedule_matches_deck(bench):
+    points = amplitude_points(f"{bench}.sp")
+    for amplitude, end in post.SCHEDULES[bench]:
+        held = [v for t, v in points if abs(t - end) < 1e-9]
+        assert held == [pytest.approx(amplitude)], f"{bench}: no hold of {amplitude} ending at {end}"
+
+
+def test_step_schedule_matches_deck():
+    points = amplitude_points("step.sp")
+    for _, event, end in post.STEPS:
+        assert any(abs(t - event) < 1e-9 for t, _ in points)
+        assert any(abs(t - end) < 1e-9 for t, _ in points)
