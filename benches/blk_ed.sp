@@ -145,6 +145,21 @@ if tatt > 25m
 end
 echo "attack_ms = $&attack_ms"
 
+* attack rate, open loop, between 14 and 6 dB below the final level
+let attack_db_per_ms = -1e9
+let a14 = iahigh*0.1995
+let a6  = iahigh*0.5012
+let ta14 = 0
+let ta6  = 0
+meas tran ta14 when i(vsa)=a14 rise=1 from=25m to=50m
+meas tran ta6  when i(vsa)=a6  rise=1 from=25m to=50m
+if ta6 > ta14
+  if ta14 > 25m
+    let attack_db_per_ms = 8/((ta6 - ta14)*1000)
+  end
+end
+echo "attack_db_per_ms = $&attack_db_per_ms"
+
 * release, 331 to 33.1 mVpk at 50 ms. The hold falls at a constant rate in dB, so
 * the time to fall from 20 dB to within 2 dB of the final level is taken from the
 * rate between 70 and 170 ms, to keep the run short.
@@ -163,14 +178,15 @@ end
 echo "release_ms = $&release_ms"
 echo "release_tau_ms = $&release_tau_ms"
 
-* hold leakage: discharge of HP from 120 to 170 ms less the release device current
+* hold leakage: magnitude of the discharge of HP from 120 to 170 ms less the
+* release device current
 let hold_leak_pa = 1e9
 meas tran vh120 find v(xeda.hp) at=120m
 meas tran vh170 find v(xeda.hp) at=170m
 meas tran irel  avg @m.xeda.xmrp1.msky130_fd_pr__nfet_01v8[id] from=120m to=170m
 let chold = @c.xeda.xchp.c1[capacitance]
 if vh120 > vh170
-  let hold_leak_pa = 1e12*(chold*(vh120 - vh170)/50m - irel)
+  let hold_leak_pa = 1e12*abs(chold*(vh120 - vh170)/50m - irel)
 end
 let irel_pa = irel*1e12
 let chold_pf = chold*1e12

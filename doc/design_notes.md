@@ -23,6 +23,7 @@ the corner named.
 | About 0.8 nA of systematic current into the rectifier node, worth several mV of offset | Mirror drains of the transconductor at different voltages | Servo reference moved from VMID to the mirror diode voltage |
 | iED grows as V^0.94 instead of V | Hold lag and follower offset, both growing with level | Partly fixed; L = 8 comparators made it worse and were reverted. Still open, and the 4:1 ratio stays within its limit |
 | Compression of iED at 331 mVpk | A 1/3.5 attenuator leaves the pair at 0.5 to 0.65 of its linear range, where tanh loses 8 to 12 % | Attenuator of about 1/12 with a larger transconductor tail |
+| Ripple of iED rose to 1.13 % once the attack filter capacitor was removed | Between crests the comparator output collapsed, and its 0.4 V swing coupled about 1.7 mV onto each hold through gate capacitance | An lvt follower clamps the comparator output to the hold voltage |
 | Release time constant 120 ms at tt | Release current 11 pA instead of 6.4 pA | Series stack of the divider lengthened from 5 to 8 units |
 | iED collapsed above 100 mVpk at slow_cold | Follower pair, comparator output and rectifier PMOS gate ran out of headroom | lvt follower pair, W/L = 8 log and readout stages, PMOS rectifier bodies tied to source |
 
@@ -39,3 +40,11 @@ the corner named.
 | 12 uA of supply current | NMOS pass devices with bodies on a switch node forward-biased that junction when max_gain clipped | Those devices were removed |
 | max_gain passed 1.057 of iGain at fast_hot | DIBL in the iMAX sink mirror | Cascoded iMAX mirror |
 | False ringing in a block bench's current | Trapezoidal integration | The block bench integrates with Gear |
+
+## 4. Closed channel
+
+| failure | cause | fix |
+|---|---|---|
+| After a 1 to 10 mVpk step the output fell to 4 mVpk against a final 56 mVpk and crept back by release (step bench, tt). THD at 30 mVpk at slow_cold never settled after its ramp | Each peak hold captured the first crest after the step at once, while the gain was still the old one. The cube law turns an iED excess of x dB into an output deficit of 3x dB, and only the release can undo it | The hold charges from a 1.6 nA source, so it rises at about 110 mV/ms and only while a crest is above it. The gain falls as the hold rises, so the crests meet the hold and charging stops there. Attack is now 1.2 ms at every corner with a dip under 0.7 dB |
+| A faster attack (2.2 nA per hold) left a 1.3 dB dip | Each crest adds a step of about 36 mV, and only one hold moves at a time while the gain follows their average | 1.6 nA per hold |
+| A slower attack (0.8 nA per hold) took 4 ms after 1 to 10 mVpk at slow_cold | The hold must climb through the knee before the gain moves | 1.6 nA per hold |
