@@ -21,16 +21,16 @@ FREQUENCY = 1e3
 # ------------------------------------------------------------------------------
 # Each entry is (input amplitude in V, end of its settled hold in s).
 SCHEDULES = {
-    "levels": [(3e-3, 35e-3), (10e-3, 70e-3), (30e-3, 105e-3), (100e-3, 140e-3)],
-    "ratio": [(10e-3, 35e-3), (100e-3, 70e-3)],
+    "levels": [(3e-3, 40e-3), (10e-3, 80e-3), (30e-3, 120e-3), (100e-3, 160e-3)],
+    "ratio": [(10e-3, 40e-3), (100e-3, 80e-3)],
     "gain": [(1e-3, 35e-3)],
-    "thd": [(30e-3, 40e-3), (100e-3, 80e-3)],
+    "thd": [(30e-3, 50e-3), (100e-3, 100e-3)],
 }
 # Each step is (figure, time of the step, end of the hold that follows it).
 STEPS = [
-    ("attack_1to10_ms", 30e-3, 60e-3),
-    ("attack_ms", 60e-3, 100e-3),
-    ("release_ms", 100e-3, 260e-3),
+    ("attack_1to10_ms", 30e-3, 80e-3),
+    ("attack_ms", 80e-3, 120e-3),
+    ("release_ms", 120e-3, 280e-3),
 ]
 
 # A failing figure stands in when no settled window exists.

@@ -15,8 +15,10 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* 1 mVpk after a 10 ms ramp (agcmeas.post.SCHEDULES)
-Vamp  amp  0  PWL(0 0  10m 1m  35m 1m)
+* 1 mVpk after a 10 ms ramp from below, held 25 ms (agcmeas.post.SCHEDULES)
+* Each ramp is geometric (equal dB per step), so the level approaches from below
+* at a bounded rate in dB, and the detector approaches its final hold from below.
+Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  35m 1m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source

@@ -15,8 +15,10 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* silence with EN low, then 1 and 100 mVpk, each a 10 ms ramp from below
-Vamp  amp  0  PWL(0 0  10m 1m  35m 1m  45m 100m  70m 100m)
+* silence with EN low, then 1 and 100 mVpk, each after a 10 ms ramp from below
+* Each ramp is geometric (equal dB per step), so the level approaches from below
+* at a bounded rate in dB, and the detector approaches its final hold from below.
+Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  35m 1m  36.6667m 2.15443m  38.3333m 4.64159m  40m 10m  41.6667m 21.5443m  43.3333m 46.4159m  45m 100m  70m 100m)
 Ven   en   0  DC 0
 Bsig  sig  0  V = v(en)*v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source

@@ -15,8 +15,11 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* 10 then 100 mVpk, each a 10 ms ramp from below (agcmeas.post.SCHEDULES)
-Vamp  amp  0  PWL(0 0  10m 10m  35m 10m  45m 100m  70m 100m)
+* 10 then 100 mVpk, each after a 10 ms ramp from below and held 30 ms
+* (agcmeas.post.SCHEDULES)
+* Each ramp is geometric (equal dB per step), so the level approaches from below
+* at a bounded rate in dB, and the detector approaches its final hold from below.
+Vamp  amp  0  PWL(0m 0.3m  1.66667m 0.538188m  3.33333m 0.965489m  5m 1.73205m  6.66667m 3.10723m  8.33333m 5.57426m  10m 10m  40m 10m  41.6667m 14.678m  43.3333m 21.5443m  45m 31.6228m  46.6667m 46.4159m  48.3333m 68.1292m  50m 100m  80m 100m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source
@@ -35,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 
 * 4:1
-tran 10u 70m 0 10u
+tran 10u 80m 0 10u
 let iref_na = 1e9*mean(i(viref))
 echo "iref_na = $&iref_na"
 let vout = v(outp) - v(outn)
@@ -43,7 +46,7 @@ wrdata out_4to1.dat vout
 
 * 2:1
 alter vmode dc = 0
-tran 10u 70m 0 10u
+tran 10u 80m 0 10u
 let vout = v(outp) - v(outn)
 wrdata out_2to1.dat vout
 .endc

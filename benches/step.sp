@@ -15,9 +15,9 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* 1 mVpk, then 20 dB steps up at 30 and 60 ms and down at 100 ms, 1 us edges
-* at zero crossings (agcmeas.post.STEPS)
-Vamp  amp  0  PWL(0 0  10m 1m  30m 1m  30.001m 10m  60m 10m  60.001m 100m  100m 100m  100.001m 10m  260m 10m)
+* 1 mVpk after a geometric ramp, then 20 dB steps up at 30 and 80 ms and down
+* at 120 ms, 1 us edges at zero crossings (agcmeas.post.STEPS)
+Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  30m 1m  30.001m 10m  80m 10m  80.001m 100m  120m 100m  120.001m 10m  280m 10m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source
@@ -32,7 +32,7 @@ Cln   outn 0  2p
 
 .control
 save v(outp) v(outn) i(viref)
-tran 10u 260m 0 10u
+tran 10u 280m 0 10u
 let iref_na = 1e9*mean(i(viref))
 echo "iref_na = $&iref_na"
 let vout = v(outp) - v(outn)

@@ -10,7 +10,7 @@
 
 * reference and sinks, 20 nA per unit
 XMB0   IBED IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ IBED over five units
-XMT    TAIL IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13 $ 260 nA transconductor tail, sets iED per volt
+XMT    TAIL IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ 80 nA transconductor tail, sets iED per volt
 XMAT   ATL  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA servo tail
 XMOTP  OTP  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 40 nA comparator tail
 XMOTN  OTN  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
@@ -33,41 +33,55 @@ XMS2D  S2D  VP1  S2C  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 XMS2E  VN2  VP1  S2D  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMND2  VN2  VN2  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ five units, 32 pA each
 
-* level-shift source and follower tails from VP1
+* level-shift source from VP1
 XMQP   GT   VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 1.6 nA, amplifier absorbs the excess
-XMFTA1 FA1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ three units in series, 0.27 nA
-XMFTA2 FA2  VP1  FA1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMFTA3 FTA  VP1  FA2  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMFTB1 FB1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMFTB2 FB2  VP1  FB1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMFTB3 FTB  VP1  FB2  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* attack sources, three stacks of two units, about 1.6 nA
+* The hold charges at this bounded rate, so the gain falls while the hold rises and
+* charging stops at equilibrium. Charging to the first crest after a step would hold
+* the level of the old, higher gain.
+XMKP1  KP1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3  $ 110 mV/ms on the hold, about 1.2 ms closed-loop attack
+XMKP2  KP   VP1  KP1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+XMKN1  KN1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+XMKN2  KN   VP1  KN1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
 
 * ------------------------------------------------------------------------------
 * Input coupling and attenuator
 * ------------------------------------------------------------------------------
 
-XCCP   OUTP AP   sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1  $ 0.2 pF, about 1/12 with the gates
-XCCN   OUTN AN   sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-XCAP   AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1  $ 2 pF, pair under 0.25 of its linear range
-XCAN   AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
+XCCP   OUTP AP   sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1  $ 1 pF, about 1/4.6 with the gates, 0.8 pF on the output
+XCCN   OUTN AN   sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XCAP   AP   VSS  sky130_fd_pr__cap_mim_m3_1 w=39 l=40 m=1  $ 3.1 pF, 331 mVpk output at 0.5 of the linear range
+XCAN   AN   VSS  sky130_fd_pr__cap_mim_m3_1 w=39 l=40 m=1
 
 * bias element, PMOS in own n-well at VMID
 XMBR   VBG  VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1  $ replica at 96 pA
 XMBS   VBG  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3  $ three divider units
-XMBP   AP   VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ 1:12, about 300 pS, 20 Hz
-XMBN   AN   VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+XMBP   AP   VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=0.7 l=8 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 m=1  $ 1:7, about 500 pS, 20 Hz on 4 pF
+XMBN   AN   VBG  VMID VMID sky130_fd_pr__pfet_01v8 w=0.7 l=8 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 m=1
 
 * ------------------------------------------------------------------------------
 * Transconductor
 * ------------------------------------------------------------------------------
 
 * isolated p-wells, each body tied to its own source
-XM1    P1   AP   S1   S1   sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1  $ W/L=10 for headroom at 0.81 V
-XD1    S1   S1   TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1  $ degeneration, same size
-XM2    X    AN   S2   S2   sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
-XD2    S2   S2   TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
-XML1   P1   P1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1  $ mirror to X, regular Vt keeps X low
-XML2   X    P1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XM1    P1   AP   S1   S1   sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=1  $ 192 um2 for 0.4 mV, W/L=12 for headroom
+XD1    S1   S1   TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=1  $ degeneration, same size
+XM2    X    AN   S2   S2   sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=1
+XD2    S2   S2   TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=1
+
+* mirror to X, own n-wells, four L=20 quarters in series
+* Current mismatch of the mirror reaches the input multiplied by the linear range, so
+* the stack is made L=80 to push it toward strong inversion. The long stack also keeps
+* X low enough at fast_hot for the servo output to stay off the rail.
+XML1A  ML1A P1   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XML1B  ML1B P1   ML1A ML1A sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XML1C  ML1C P1   ML1B ML1B sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XML1D  P1   P1   ML1C ML1C sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XML2A  ML2A P1   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XML2B  ML2B P1   ML2A ML2A sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XML2C  ML2C P1   ML2B ML2B sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XML2D  X    P1   ML2C ML2C sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
 * ------------------------------------------------------------------------------
 * Class-AB rectifier and servo amplifier
@@ -111,7 +125,10 @@ XMOP1  OPD  HPI  OTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1
 XMOP2  OPG  HP   OTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMOP3  OPD  OPD  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMOP4  OPG  OPD  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMHP   VDD  OPG  HP   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ small gate, VGS near -0.3 V when idle
+XMHP   KP   OPG  HP   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ small gate, VGS near -0.5 V between crests
+* Between crests the clamp holds OPG near 0.3 V, so the tail stays in saturation. Without it
+* OTP collapses to VSS and its 0.4 V swing couples about 1.7 mV into the hold through XMOP2.
+XMCLP  VDD  HP   OPG  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ output clamp, a gate drop below the hold
 XCHP   HP   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1  $ 14.8 pF hold, MIM total under 40 pF
 XMRP1  HP   VN2  RP1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ release, eight units in series, L=32
 XMRP2  RP1  VN2  RP2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
@@ -127,7 +144,8 @@ XMON1  OND  HNI  OTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1
 XMON2  ONG  HN   OTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMON3  OND  OND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMON4  ONG  OND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMHN   VDD  ONG  HN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
+XMHN   KN   ONG  HN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
+XMCLN  VDD  HN   ONG  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
 XCHN   HN   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1
 XMRN1  HN   VN2  RN1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMRN2  RN1  VN2  RN2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
@@ -139,26 +157,20 @@ XMRN7  RN6  VN2  RN7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ------------------------------------------------------------------------------
-* Attack filter and readout
+* Peak sum and readout
 * ------------------------------------------------------------------------------
 
-* follower settles at the mean of the two hold voltages, lvt for range at 1.62 V
-XMFA1  FD   HP   FTA  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFA2  VF   VF   FTA  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFB1  FD   HN   FTB  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFB2  VF   VF   FTB  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFD   FD   FD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMFO   VF   FD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XCF    VF   VSS  sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1  $ 3 pF, attack time constant near 0.4 ms
-
-* readout, two copies of the log stage
-XMRO1  RD   VF   RS1  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-XMRO2  RS1  RS1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-XMRO3  RD   VF   RS2  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-XMRO4  RS2  RS2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-XMPO0  RD   RD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XMPO1  IED  RD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ 1:2 output mirror
-XMPO2  IED  RD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* one copy of the log stage on each hold, currents summed
+* An offset c moves the two peaks to A + c and A - c, so their sum stays 2A while
+* |c| < A. A mean of the hold voltages would give sqrt(A^2 - c^2) and fall to the
+* floor as the signal nears the offset.
+XMRO1  RD   HP   RS1  VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1  $ copy of the log stage
+XMRO2  RS1  RS1  VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMRO3  RD   HN   RS2  VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMRO4  RS2  RS2  VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XMPO0  RD   RD   VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMPO1  IED  RD   VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ 1:2 output mirror
+XMPO2  IED  RD   VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -176,10 +188,8 @@ Cw_S2C  S2C  VSS 1f
 Cw_S2D  S2D  VSS 1f
 Cw_VN2  VN2  VSS 4f
 Cw_QN   QN   VSS 1f
-Cw_FA1  FA1  VSS 1f
-Cw_FA2  FA2  VSS 1f
-Cw_FB1  FB1  VSS 1f
-Cw_FB2  FB2  VSS 1f
+Cw_KP1  KP1  VSS 1f
+Cw_KN1  KN1  VSS 1f
 Cw_VBG  VBG  VSS 2f
 
 * input and transconductor
@@ -189,6 +199,12 @@ Cw_S1   S1   VSS 1f
 Cw_S2   S2   VSS 1f
 Cw_TAIL TAIL VSS 2f
 Cw_P1   P1   VSS 2f
+Cw_ML1A  ML1A VSS 1f
+Cw_ML1B  ML1B VSS 1f
+Cw_ML1C  ML1C VSS 1f
+Cw_ML2A  ML2A VSS 1f
+Cw_ML2B  ML2B VSS 1f
+Cw_ML2C  ML2C VSS 1f
 
 * rectifier and servo
 Cw_X    X    VSS 3f
@@ -212,6 +228,8 @@ Cw_OPG  OPG  VSS 1f
 Cw_ONG  ONG  VSS 1f
 Cw_OTP  OTP  VSS 1f
 Cw_OTN  OTN  VSS 1f
+Cw_KP   KP   VSS 1f
+Cw_KN   KN   VSS 1f
 Cw_HP   HP   VSS 5f
 Cw_HN   HN   VSS 5f
 Cw_RP1  RP1  VSS 1f
@@ -229,11 +247,7 @@ Cw_RN5  RN5  VSS 1f
 Cw_RN6  RN6  VSS 1f
 Cw_RN7  RN7  VSS 1f
 
-* filter and readout
-Cw_FTA  FTA  VSS 1f
-Cw_FTB  FTB  VSS 1f
-Cw_FD   FD   VSS 1f
-Cw_VF   VF   VSS 3f
+* readout
 Cw_RS1  RS1  VSS 1f
 Cw_RS2  RS2  VSS 1f
 Cw_RD   RD   VSS 2f
