@@ -20,6 +20,9 @@ blk_gc: gain law, exponents and supply current of gain_computer
 * The gain computer has its own supply so that its current excludes the load.
 * For the sweep, iMAX is raised to 1 uA so that max_gain passes iGain
 * unclipped. The silence case runs with the channel's 45 nA.
+* The clamp stands in for the compliance of the bias block's PMOS output at
+* ISCL. Without it the DC sweep can land on a false solution with the pin far
+* above VDD and cell 1 cut off.
 
 Vdd      vdd    0      {vdd}
 Vload    vload  0      {vdd}
@@ -28,6 +31,7 @@ Vmode    mode   0      {vdd*mode_sel}
 Iref     0      iref   20n
 Rref     iref   0      10G
 Iscl     0      iscl   45n
+XCLAMP   vdd    vdd    iscl   vdd    sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 Ibgc     0      ibgc   50n
 Ied      0      ied    pwl(0 {ied_dc} 200u {ied_dc} 201u {ied_dc+20n*step_on} 600u {ied_dc+20n*step_on}
 +                             601u {ied_dc+54n*step_on} 1000u {ied_dc+54n*step_on} 1001u {ied_dc+20n*step_on}

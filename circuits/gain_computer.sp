@@ -38,10 +38,10 @@ XCFLOOR  floor  VSS    sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ dominant pole of
 * Follower bias
 * ------------------------------------------------------------------------------
 
-XMBIASD  IBGC   IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=10  $ 50 nA in, 10:1 copies
-XMBIAS1  gate1  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ 5 nA follower pull-down
-XMBIAS2  gate2  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ 5 nA
-XMBIAS3  gate3  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ 5 nA
+XMBIASD  IBGC   IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=10  $ 50 nA in, 5 nA per unit
+XMBIAS1  gate1  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4   $ 20 nA keeps the follower pole above 1 MHz
+XMBIAS2  gate2  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4   $ 20 nA
+XMBIAS3  gate3  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4   $ 20 nA
 
 * ------------------------------------------------------------------------------
 * Mode decode
@@ -57,7 +57,18 @@ XMINVN   modeb  MODE   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1 nf=1
 * the tail loop (follower and tail) moves the common source until the input
 * device carries it. The output device then carries the input current times
 * iREF/iED'. Both sides are cascoded from the loop node, so the pair sees
-* equal drain voltages, and the loop node carries the compensation capacitor.
+* equal drain voltages, and the loop node carries the compensation network.
+*
+* When max_gain clips the last cell's output (cell 3 in silence at 4:1, cell 1
+* at 2:1), the output device drops into triode. The whole tail change then
+* reaches the input device, the loop gain doubles and the common-source pole
+* falls to the input device's gm alone. Cells 1 and 3 therefore carry a
+* resistor in series with the compensation capacitor, which places a zero
+* just above the clipped crossover. Cell 3 also has a degenerated tail, which
+* caps its loop gain at high current and leaves the slow low-current states,
+* which set the settling, alone. Cell 1 takes a larger capacitor instead,
+* because degeneration would lift its loop node, the ISCL pin, above 1 V. The
+* followers run at 20 nA so that their pole stays well above every crossover.
 *
 * The scale current enters at ISCL, which the tail loop holds at a low
 * impedance. One of the three input units is switched out at 2:1, so the cell
@@ -73,8 +84,9 @@ XMOUT1   drain1 IREF   src1   src1   sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=1 
 XMCAS1A  ISCL   ISCL   cas1   cas1   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ wide lvt, small drop
 XMCAS1B  out1   ISCL   drain1 drain1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ twin of XMCAS1A
 XMTAIL1  src1   gate1  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ small gate load on the follower
-XMFOL1   VDD    ISCL   gate1  VSS    sky130_fd_pr__nfet_01v8     w=1  l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ level shift for the cascodes
-XCCMP1   ISCL   VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ dominant pole of the tail loop
+XMFOL1   VDD    ISCL   gate1  VSS    sky130_fd_pr__nfet_01v8     w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ W=4 keeps the 5 nA gate drop at 20 nA
+XRZ1     ISCL   zero1  VSS    sky130_fd_pr__res_high_po w=0.35 l=355 m=1   $ 330 kohm, zero near 170 kHz
+XCCMP1   zero1  VSS    sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ dominant pole, sized for the clipped state at 2:1
 XMSEL1A  next1  modeb  out1   VDD    sky130_fd_pr__pfet_01v8     w=20 l=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ regular Vt, wide for 1 V of drive at slow_cold
 XMSEL1B  IGAIN  MODE   out1   VDD    sky130_fd_pr__pfet_01v8     w=20 l=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ twin of XMSEL1A
 XMMIR1D  next1  next1  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ L=8 for matching
@@ -89,8 +101,8 @@ XMOUT2   drain2 IREF   src2   src2   sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=1 a
 XMCAS2A  in2    in2    cas2   cas2   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
 XMCAS2B  next2  in2    drain2 drain2 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
 XMTAIL2  src2   gate2  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ as cell 1
-XMFOL2   VDD    in2    gate2  VSS    sky130_fd_pr__nfet_01v8     w=1  l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ as cell 1
-XCCMP2   in2    VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ as cell 1
+XMFOL2   VDD    in2    gate2  VSS    sky130_fd_pr__nfet_01v8     w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ as cell 1
+XCCMP2   in2    VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ dominant pole of the tail loop
 XMMIR2D  next2  next2  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ L=8 for matching
 XMMIR2O  in3    next2  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ twin of XMMIR2D
 
@@ -102,9 +114,11 @@ XMIN3    cas3   IED    src3   src3   sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=1 a
 XMOUT3   drain3 IREF   src3   src3   sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1   $ twin of XMIN3
 XMCAS3A  in3    in3    cas3   cas3   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
 XMCAS3B  IGAIN  in3    drain3 drain3 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ as cell 1
-XMTAIL3  src3   gate3  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ as cell 1
-XMFOL3   VDD    in3    gate3  VSS    sky130_fd_pr__nfet_01v8     w=1  l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  m=1   $ as cell 1
-XCCMP3   in3    VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ as cell 1
+XMTAIL3  src3   gate3  deg3   deg3   sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ as cell 1, own p-well
+XRDEG3   deg3   VSS    VSS    sky130_fd_pr__res_high_po w=0.35 l=300 m=1   $ 280 kohm, about halves the tail gm in silence
+XMFOL3   VDD    in3    gate3  VSS    sky130_fd_pr__nfet_01v8     w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ as cell 1
+XRZ3     in3    zero3  VSS    sky130_fd_pr__res_high_po w=0.35 l=355 m=1   $ 330 kohm, zero near 330 kHz
+XCCMP3   zero3  VSS    sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ dominant pole of the tail loop
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -120,6 +134,7 @@ Cw_cas1   cas1   VSS  2f
 Cw_drain1 drain1 VSS  2f
 Cw_gate1  gate1  VSS  1f
 Cw_out1   out1   VSS  2f
+Cw_zero1  zero1  VSS  1f
 Cw_next1  next1  VSS  2f
 Cw_in2    in2    VSS  2f
 Cw_src2   src2   VSS  2f
@@ -132,5 +147,7 @@ Cw_src3   src3   VSS  2f
 Cw_cas3   cas3   VSS  1f
 Cw_drain3 drain3 VSS  1f
 Cw_gate3  gate3  VSS  1f
+Cw_deg3   deg3   VSS  1f
+Cw_zero3  zero3  VSS  1f
 
 .ends gain_computer
