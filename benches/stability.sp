@@ -59,7 +59,7 @@ Ifillr2  0      xr2.ied  DC 0
 * ------------------------------------------------------------------------------
 * Two detectors with their own bias blocks, the VGA output resistance and the
 * gain computer's input diode. One carries the servo probe, the other the
-* hold and filter probes, so that probe currents leave the channels' states
+* hold probes, so that probe currents leave the channels' states
 * alone.
 
 Xbiasa   vdd    0      bamax  bascl  babed  babgc  bias
@@ -117,9 +117,6 @@ Choldp   xedb.opg        0  1e-18
 Iholdn   xedb.hn         0  DC 0 AC 0
 Choldn   xedb.ong        0  1e-18
 
-* attack filter follower: port VF, null FD (mirror gate)
-Ifilter  xedb.vf         0  DC 0 AC 0
-Cfilter  xedb.fd         0  1e-18
 
 * Wilson loop: port sense, null diode
 Iwils4   xs4.xmg.sense   0  DC 0 AC 0
@@ -174,7 +171,7 @@ Cbias    xs4.xbias.pgate 0  1e-18
 
 .control
 set num_threads=1
-save v(vdd) v(r4ref) v(r2ref) v(xeda.x) v(xedb.hp) v(xedb.hn) v(xedb.vf)
+save v(vdd) v(r4ref) v(r2ref) v(xeda.x) v(xedb.hp) v(xedb.hn)
 + v(xs4.xmg.sense) v(xr4.xmg.sense) v(xmgb.sense) v(xs4.iscl) v(xs4.xgc.in2) v(xs4.xgc.in3)
 + v(xs4.xgc.floor) v(xr4.iscl) v(xr4.xgc.in2) v(xr4.xgc.in3) v(xr4.xgc.floor) v(xs2.iscl)
 + v(xs2.xgc.in2) v(xs2.xgc.in3) v(xs2.xgc.floor) v(xr2.iscl) v(xr2.xgc.in2) v(xr2.xgc.in3)
@@ -215,13 +212,13 @@ destroy all
 * source at slow_cold. Nearer that limit the source's cascode puts a pole pair
 * into T, and a single-crossing margin no longer describes the loop.
 
-set names = ( ed_servo_n ed_servo_p ed_servo_n_small ed_servo_p_small ed_servo_zero ed_hold_p_idle ed_hold_p_attack ed_hold_n_idle ed_hold_n_attack ed_filter mg_wilson_regulating mg_wilson_knee mg_wilson_below gc_cell1_silence_4to1 gc_cell2_silence_4to1 gc_cell3_silence_4to1 gc_floor_silence_4to1 gc_cell1_iref_4to1 gc_cell2_iref_4to1 gc_cell3_iref_4to1 gc_floor_iref_4to1 gc_cell1_silence_2to1 gc_cell2_silence_2to1 gc_cell3_silence_2to1 gc_floor_silence_2to1 gc_cell1_iref_2to1 gc_cell2_iref_2to1 gc_cell3_iref_2to1 gc_floor_iref_2to1 bias )
-set probes = ( iservo iservo iservo iservo iservo iholdp iholdp iholdn iholdn ifilter iwils4 iwilr4 iwilb icel1s4 icel2s4 icel3s4 iflrs4 icel1r4 icel2r4 icel3r4 iflrr4 icel1s2 icel2s2 icel3s2 iflrs2 icel1r2 icel2r2 icel3r2 iflrr2 ibias )
-set nulls = ( cservo cservo cservo cservo cservo choldp choldp choldn choldn cfilter cwils4 cwilr4 cwilb ccel1s4 ccel2s4 ccel3s4 cflrs4 ccel1r4 ccel2r4 ccel3r4 cflrr4 ccel1s2 ccel2s2 ccel3s2 cflrs2 ccel1r2 ccel2r2 ccel3r2 cflrr2 cbias )
-set ports = ( xeda.x xeda.x xeda.x xeda.x xeda.x xedb.hp xedb.hp xedb.hn xedb.hn xedb.vf xs4.xmg.sense xr4.xmg.sense xmgb.sense xs4.iscl xs4.xgc.in2 xs4.xgc.in3 xs4.xgc.floor xr4.iscl xr4.xgc.in2 xr4.xgc.in3 xr4.xgc.floor xs2.iscl xs2.xgc.in2 xs2.xgc.in3 xs2.xgc.floor xr2.iscl xr2.xgc.in2 xr2.xgc.in3 xr2.xgc.floor xs4.xbias.ngate )
-set currents = ( 2n -2n 0.5n -0.5n 0 0 0.5n 0 0.5n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
-set kinds = ( 1 1 1 1 1 1 1 1 1 0 1 0 0 1 1 1 1 1 1 1 0 1 0 0 1 1 0 0 0 2 )
-set slots = ( 1 2 3 4 5 1 2 3 4 5 1 1 1 2 3 4 5 2 3 4 5 1 2 3 4 1 2 3 4 6 )
+set names = ( ed_servo_n ed_servo_p ed_servo_n_small ed_servo_p_small ed_servo_zero ed_hold_p_idle ed_hold_p_attack ed_hold_n_idle ed_hold_n_attack mg_wilson_regulating mg_wilson_knee mg_wilson_below gc_cell1_silence_4to1 gc_cell2_silence_4to1 gc_cell3_silence_4to1 gc_floor_silence_4to1 gc_cell1_iref_4to1 gc_cell2_iref_4to1 gc_cell3_iref_4to1 gc_floor_iref_4to1 gc_cell1_silence_2to1 gc_cell2_silence_2to1 gc_cell3_silence_2to1 gc_floor_silence_2to1 gc_cell1_iref_2to1 gc_cell2_iref_2to1 gc_cell3_iref_2to1 gc_floor_iref_2to1 bias )
+set probes = ( iservo iservo iservo iservo iservo iholdp iholdp iholdn iholdn iwils4 iwilr4 iwilb icel1s4 icel2s4 icel3s4 iflrs4 icel1r4 icel2r4 icel3r4 iflrr4 icel1s2 icel2s2 icel3s2 iflrs2 icel1r2 icel2r2 icel3r2 iflrr2 ibias )
+set nulls = ( cservo cservo cservo cservo cservo choldp choldp choldn choldn cwils4 cwilr4 cwilb ccel1s4 ccel2s4 ccel3s4 cflrs4 ccel1r4 ccel2r4 ccel3r4 cflrr4 ccel1s2 ccel2s2 ccel3s2 cflrs2 ccel1r2 ccel2r2 ccel3r2 cflrr2 cbias )
+set ports = ( xeda.x xeda.x xeda.x xeda.x xeda.x xedb.hp xedb.hp xedb.hn xedb.hn xs4.xmg.sense xr4.xmg.sense xmgb.sense xs4.iscl xs4.xgc.in2 xs4.xgc.in3 xs4.xgc.floor xr4.iscl xr4.xgc.in2 xr4.xgc.in3 xr4.xgc.floor xs2.iscl xs2.xgc.in2 xs2.xgc.in3 xs2.xgc.floor xr2.iscl xr2.xgc.in2 xr2.xgc.in3 xr2.xgc.floor xs4.xbias.ngate )
+set currents = ( 2n -2n 0.5n -0.5n 0 0 0.5n 0 0.5n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set kinds = ( 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 0 1 0 0 1 1 0 0 0 2 )
+set slots = ( 1 2 3 4 5 1 2 3 4 1 1 1 2 3 4 5 2 3 4 5 1 2 3 4 1 2 3 4 6 )
 
 * ------------------------------------------------------------------------------
 * Phase margins
@@ -232,7 +229,7 @@ set bias_return_ratio = 1e9
 foreach slot 1 2 3 4 5 6
 
   * closed run
-  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
     if $slots[$index] = $slot
       set probe = $probes[$index]
       set current = $currents[$index]
@@ -242,7 +239,7 @@ foreach slot 1 2 3 4 5 6
   end
   ac dec 10 10m 100meg
   set closed = $curplot
-  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
     if $slots[$index] = $slot
       set port = $ports[$index]
       let zclosed{$index} = v($port)
@@ -253,7 +250,7 @@ foreach slot 1 2 3 4 5 6
 
   * open run
   ac dec 10 10m 100meg
-  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
     if $slots[$index] = $slot
       set name = $names[$index]
       set probe = $probes[$index]

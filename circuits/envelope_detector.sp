@@ -100,7 +100,7 @@ XMA1   AD   P1   ATL  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 XMA2   GT   X    ATL  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMAL1  AD   AD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMAL2  GT   AD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XCGT   GT   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1  $ 0.2 pF servo compensation
+XCGT   GT   VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1  $ 0.5 pF servo compensation, margin at 0.5 nA
 
 * rectified halves
 XMPDN  DN   DN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
