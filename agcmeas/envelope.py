@@ -8,23 +8,27 @@ from .waveform import MeasurementError
 
 
 def half_period_peaks(wave, frequency, start, stop):
-    """Largest |v| in each half period from `start` to `stop`, stamped at its time."""
+    """Half the peak-to-peak value over each one-period window from `start` to
+    `stop`, the windows sliding by half a period. Each is stamped midway between
+    its two extremes, where the mean of two successive peaks stands for the
+    envelope. Taking peak-to-peak keeps the output's DC offset out of the
+    amplitude."""
     wave.require_span(start, stop)
     half = 0.5 / frequency
-    count = int(np.floor((stop - start) / half + 1e-9))
+    count = int(np.floor((stop - start) / half + 1e-9)) - 1
     if count < 2:
-        raise MeasurementError("span holds fewer than two half periods")
-    times, peaks = [], []
+        raise MeasurementError("span holds fewer than three half periods")
+    times, amplitudes = [], []
     for k in range(count):
-        low, high = start + k * half, start + (k + 1) * half
+        low, high = start + k * half, start + (k + 2) * half
         inside = (wave.time >= low) & (wave.time < high)
-        if np.count_nonzero(inside) < 3:
-            raise MeasurementError(f"half period at {low:.6g} s holds under three samples")
-        segment = np.abs(wave.value[inside])
-        index = int(np.argmax(segment))
-        times.append(wave.time[inside][index])
-        peaks.append(segment[index])
-    return np.array(times), np.array(peaks)
+        if np.count_nonzero(inside) < 6:
+            raise MeasurementError(f"period from {low:.6g} s holds under six samples")
+        segment = wave.value[inside]
+        stamps = wave.time[inside]
+        times.append(0.5 * (stamps[np.argmax(segment)] + stamps[np.argmin(segment)]))
+        amplitudes.append(0.5 * (segment.max() - segment.min()))
+    return np.array(times), np.array(amplitudes)
 
 
 def time_to_stay_within(times, levels, event, final, tolerance_db=2.0):

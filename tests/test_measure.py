@@ -87,6 +87,15 @@ def test_attack_and_release_of_known_envelope():
     assert release > 5 * attack
 
 
+def test_output_offset_is_not_amplitude_error():
+    # 30 % DC offset on a steady tone: every amplitude is the tone's
+    time = np.linspace(0, 0.02, 20001)
+    wave = Waveform(time, 0.015 + 0.05 * np.sin(2e3 * np.pi * time))
+    times, amplitudes = half_period_peaks(wave, F0, 0.0, 0.02)
+    assert amplitudes == pytest.approx(np.full_like(amplitudes, 0.05), rel=1e-3)
+    assert time_to_stay_within(times, amplitudes, 0.0, 0.05) == 0.0
+
+
 def test_envelope_that_never_settles_fails():
     times = np.arange(20) * 0.5e-3
     with pytest.raises(MeasurementError):

@@ -24,6 +24,10 @@ the corner named.
 | iED grows as V^0.94 instead of V | Hold lag and follower offset, both growing with level | Partly fixed; L = 8 comparators made it worse and were reverted. Still open, and the 4:1 ratio stays within its limit |
 | Compression of iED at 331 mVpk | A 1/3.5 attenuator leaves the pair at 0.5 to 0.65 of its linear range, where tanh loses 8 to 12 % | Attenuator of about 1/12 with a larger transconductor tail |
 | Ripple of iED rose to 1.13 % once the attack filter capacitor was removed | Between crests the comparator output collapsed, and its 0.4 V swing coupled about 1.7 mV onto each hold through gate capacitance | An lvt follower clamps the comparator output to the hold voltage |
+| In every mismatch sample (tt, 8 seeds) the channel never settled: in silence one hold sat at 0.74 V and the other at 0.12 V, the knee moved from 1.8 to about 3 mVpk, and the gain stayed near maximum through a 3 to 10 mVpk ramp | Behind a 1/12 attenuator the knee signal at the transconductor was about 3 mVpk, as large as its own input offset. The offset put a DC current into the rectifier, and the average of the two hold voltages (a geometric mean of the peaks) stayed near zero until the signal exceeded the offset | Each hold drives its own copy of the log stage and the two currents add, so an offset c cancels exactly while it is below the signal. Attenuator of about 1/4.6, pair and degeneration grown to 48/4 (offset sigma about 1.2 mV over 8 seeds), tail cut to 80 nA to keep iED per volt |
+| Pair at the edge of triode at tt after the attenuator change | A regular-Vt PMOS mirror needs about 1.06 V of source-gate voltage at L = 40 | lvt PMOS mirror, four L = 20 devices in series per side |
+| Servo amplifier at the rail at fast_hot with a two-device mirror stack | X sat at 1.55 V | Four-device stack, which puts X at 0.80 to 1.40 V across corners |
+| Servo phase margin 41.6 deg at 0.5 nA on the PMOS side (stability bench, tt) | The longer mirror stack added capacitance at X, and its pole moved toward the 100 kHz crossover | Servo compensation raised from 0.2 to 0.5 pF, giving 63.8 deg worst |
 | Release time constant 120 ms at tt | Release current 11 pA instead of 6.4 pA | Series stack of the divider lengthened from 5 to 8 units |
 | iED collapsed above 100 mVpk at slow_cold | Follower pair, comparator output and rectifier PMOS gate ran out of headroom | lvt follower pair, W/L = 8 log and readout stages, PMOS rectifier bodies tied to source |
 
@@ -40,6 +44,8 @@ the corner named.
 | 12 uA of supply current | NMOS pass devices with bodies on a switch node forward-biased that junction when max_gain clipped | Those devices were removed |
 | max_gain passed 1.057 of iGain at fast_hot | DIBL in the iMAX sink mirror | Cascoded iMAX mirror |
 | False ringing in a block bench's current | Trapezoidal integration | The block bench integrates with Gear |
+| Cell 3 tail loop at 30.5 to 38.9 deg in silence at 4:1, cell 1 at 37 to 46 deg at 2:1 (stability bench) | Where max_gain clips a cell's output, the output branch acts as a current source, the whole tail change goes to the input device, and the crossover doubles toward the follower and common-source poles | Followers at 20 nA instead of 5 nA, a series resistor of 330 kohm with the cell 1 and cell 3 compensation capacitors, and a 280 kohm tail degeneration in cell 3. Worst gain-computer margin now 64.9 deg |
+| Enlarging the cell 3 compensation capacitor instead pushed settling to 57 us | Cell 3's slow low-current states set the settling | Series zero at the original capacitor |
 
 ## 4. Closed channel
 
@@ -48,3 +54,6 @@ the corner named.
 | After a 1 to 10 mVpk step the output fell to 4 mVpk against a final 56 mVpk and crept back by release (step bench, tt). THD at 30 mVpk at slow_cold never settled after its ramp | Each peak hold captured the first crest after the step at once, while the gain was still the old one. The cube law turns an iED excess of x dB into an output deficit of 3x dB, and only the release can undo it | The hold charges from a 1.6 nA source, so it rises at about 110 mV/ms and only while a crest is above it. The gain falls as the hold rises, so the crests meet the hold and charging stops there. Attack is now 1.2 ms at every corner with a dip under 0.7 dB |
 | A faster attack (2.2 nA per hold) left a 1.3 dB dip | Each crest adds a step of about 36 mV, and only one hold moves at a time while the gain follows their average | 1.6 nA per hold |
 | A slower attack (0.8 nA per hold) took 4 ms after 1 to 10 mVpk at slow_cold | The hold must climb through the knee before the gain moves | 1.6 nA per hold |
+| THD at 30 mVpk not settled in 4 of 8 mismatch samples, and one level of the sweep not settled | A linear ramp from silence rises by 150 %/ms at its start, so the output overshot to about 207 mVpk and the holds charged past their final values, which only the release brings back | Every channel bench ramps geometrically (equal dB per step) from a level below the knee, so the input rises at a bounded rate in dB. All 8 samples then settle, with THD of 0.51 to 0.55 % and spans of 8.20 to 8.37 dB |
+| Attack after a 1 to 10 mVpk step read 6.3 to 13.3 ms in one of 8 mismatch samples (1.7 to 2.3 ms in the others) | A measurement fault. The envelope was the largest magnitude in each half period, so the channel's own output offset (about 8 mV at 55 mVpk in that sample) made alternate half periods read 2.2 dB low against a final level taken from the fundamental | The envelope is half the peak-to-peak value over each one-period window, stamped midway between its extremes. A test tone with a 30 % DC offset now reads its true amplitude. All 8 samples give 1.96 to 2.47 ms at tt |
+| A faster attack (four attack stacks, about 2.1 nA per hold) cut the slow_cold attack after 1 to 10 mVpk from 2.99 to 2.47 ms | The dip after 10 to 100 mVpk grew to 1.5 dB at tt and the attack at fast_hot read 3.5 ms | Kept three stacks (1.6 nA). The slow_cold case keeps little margin (2.99 ms nominal, and up to 3.48 ms in mismatch samples at slow_cold, which the sign-off does not run) |
