@@ -4,7 +4,7 @@ iglagccompressor is a microwatt audio automatic gain control (AGC) channel in
 SKY130 for the microphone path of a fully implanted cochlear-implant processor.
 It compresses a 1 kHz input of 3 to 100 mVpk into at most 10 dB of output at
 4:1, with 26 dB of maximum gain, from a 1.62 to 1.98 V supply at 0 to 70 C, in
-about 7.4 uW at typical.
+7.2 uW at typical (schematic, power bench).
 
 The channel is a feedback AGC after the processor of Sarpeshkar et al. ("An
 Analog Bionic Ear Processor with Zero-Crossing Detection", ISSCC, Fig. 4.2.1).
@@ -44,13 +44,44 @@ The channel pins are listed below.
 
 ## 2. Results
 
-The table below holds each figure of the specification with the run that made
-it. Every figure is from the schematic (transistor level with estimated wire
-loads), simulated with ngspice by `signoff sim` or `signoff run` on the benches
-in benches/. Nothing is extracted yet, so the THD rows, which the specification
-judges on the extracted VGA core, are provisional.
+Every figure in the table below comes from one `signoff run signoff/agc.toml`
+on 8 cores (its build/signoff/agc/spec/values.csv) and is from the schematic,
+that is transistors with junction areas and estimated wire loads, simulated by
+ngspice on the benches in benches/. Nothing is extracted yet, so the THD rows,
+which the specification judges with the VGA core extracted, are provisional.
+Rows with mismatch samples are judged at typical over 8 fixed-seed samples, and
+the rows named `_corners` hold the same figures at every corner without
+mismatch. The seven rows from vga_tail_headroom to attack_offset_step are the
+project's own, from the plan review.
 
-RESULTS_TABLE
+| row | limit | range (where) | run at | result |
+|---|---|---|---|---|
+| span_4to1 | ≤ 10 dB | 8.202 (tt sample 8) to 8.353 (tt sample 5) | tt, 8 mismatch samples | met |
+| cr_2to1 | ≥ 1.6, ≤ 2.4  | 1.949 (tt) | tt | met |
+| cr_4to1 | ≥ 3.2, ≤ 4.8  | 3.73 (tt) | tt | met |
+| gain_1mv_4to1 | ≥ 24, ≤ 28 dB | 25.18 (tt sample 3) to 26.8 (tt sample 8) | tt, 8 mismatch samples | met |
+| gain_1mv_2to1 | ≥ 24, ≤ 28 dB | 25.75 (slow_cold) to 26.15 (fast_hot) | tt, slow_cold, fast_hot | met |
+| thd_30mv | ≤ 1 % | 0.511 (tt sample 2) to 0.5611 (tt sample 8) | tt, 8 mismatch samples | met |
+| thd_100mv | ≤ 1 % | 3.37 (fast_hot) to 4.981 (slow_cold) | tt, slow_cold, fast_hot | unmet (stretch) |
+| noise | ≤ 20 uVrms | 8.619 (tt) to 8.715 (fast_hot) | tt, slow_cold, fast_hot | met |
+| noise_stretch | ≤ 12 uVrms | 8.619 (tt) to 8.715 (fast_hot) | tt, slow_cold, fast_hot | met (stretch) |
+| attack | ≤ 3 ms | 0.9852 (fast_hot) to 1.486 (tt) | tt, slow_cold, fast_hot | met |
+| release_ratio | ≥ 4  | 56.19 (tt) to 67.91 (slow_cold) | tt, slow_cold, fast_hot | met |
+| power | ≤ 28 uW | 7.202 (tt) | tt | met |
+| bias_startup | ≤ 1000 us | 24.54 (tt) to 32.2 (slow_cold) | tt, slow_cold, fast_hot | met |
+| stability | ≥ 45 deg | 63.84 (tt) to 64.95 (fast_hot) | tt, slow_cold, fast_hot | met |
+| vga_tail_headroom | ≥ 0.1 V | 0.1826 (slow_cold) to 0.5677 (fast_hot) | tt, slow_cold, fast_hot | met |
+| iref_delivered | ≥ 19.5, ≤ 20.5 nA | 20.1 (slow_cold) to 20.15 (fast_hot) | tt, slow_cold, fast_hot | met |
+| gc_silence_current | ≤ 1.1 uA | 0.4717 (fast_hot) to 0.5881 (tt) | tt, slow_cold, fast_hot | met |
+| mg_minimum_accuracy | ≥ 0.95  | 0.9894 (slow_cold) to 1 (fast_hot) | tt, slow_cold, fast_hot | met |
+| ed_offset | ≤ 1 mV | 0.7753 (fast_hot) to 0.9135 (slow_cold) | tt, slow_cold, fast_hot | met |
+| hold_leakage | ≤ 0.7 pA | 0.03846 (slow_cold) to 0.1603 (fast_hot) | tt, slow_cold, fast_hot | met |
+| attack_offset_step | ≤ 3 ms | 1.455 (tt sample 8) to 2.471 (tt sample 3) | tt, 8 mismatch samples | met |
+| span_4to1_corners | ≤ 10 dB | 8.23 (slow_cold) to 8.7 (fast_hot) | tt, slow_cold, fast_hot | met |
+| gain_1mv_4to1_corners | ≥ 24, ≤ 28 dB | 25.76 (slow_cold) to 26.15 (fast_hot) | tt, slow_cold, fast_hot | met |
+| thd_30mv_corners | ≤ 1 % | 0.4878 (fast_hot) to 0.5811 (slow_cold) | tt, slow_cold, fast_hot | met |
+| attack_offset_step_corners | ≤ 3 ms | 1.478 (fast_hot) to 2.987 (slow_cold) | tt, slow_cold, fast_hot | met |
+| model_agreement | ≤ 1 dB | not measured | | pending: the model is not built |
 
 Rows not met yet, with their best figures, stand in signoff/pending, which CI
 prints before every run.
