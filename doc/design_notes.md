@@ -57,3 +57,10 @@ the corner named.
 | THD at 30 mVpk not settled in 4 of 8 mismatch samples, and one level of the sweep not settled | A linear ramp from silence rises by 150 %/ms at its start, so the output overshot to about 207 mVpk and the holds charged past their final values, which only the release brings back | Every channel bench ramps geometrically (equal dB per step) from a level below the knee, so the input rises at a bounded rate in dB. All 8 samples then settle, with THD of 0.51 to 0.55 % and spans of 8.20 to 8.37 dB |
 | Attack after a 1 to 10 mVpk step read 6.3 to 13.3 ms in one of 8 mismatch samples (1.7 to 2.3 ms in the others) | A measurement fault. The envelope was the largest magnitude in each half period, so the channel's own output offset (about 8 mV at 55 mVpk in that sample) made alternate half periods read 2.2 dB low against a final level taken from the fundamental | The envelope is half the peak-to-peak value over each one-period window, stamped midway between its extremes. A test tone with a 30 % DC offset now reads its true amplitude. All 8 samples give 1.96 to 2.47 ms at tt |
 | A faster attack (four attack stacks, about 2.1 nA per hold) cut the slow_cold attack after 1 to 10 mVpk from 2.99 to 2.47 ms | The dip after 10 to 100 mVpk grew to 1.5 dB at tt and the attack at fast_hot read 3.5 ms | Kept three stacks (1.6 nA). The slow_cold case keeps little margin (2.99 ms nominal, and up to 3.48 ms in mismatch samples at slow_cold, which the sign-off does not run) |
+
+## 5. CI run time
+
+One whole `.ci/run` on a clean clone, with an empty HOME, took 530 s of wall
+time on 8 cores (about 68 minutes of CPU time), of which the sign-off was nearly
+all. On a 2-core machine the same run would take about 35 minutes, above the 30
+minute aim, so later sweeps that lengthen the run belong in make targets.
