@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .envelope import half_period_peaks, time_to_stay_within
 from .noise import integrate_density
-from .tone import NotSettled, fundamental, settled_level, thd
+from .tone import NotSettled, settled_level, thd
 from .waveform import MeasurementError, read_wrdata
 
 FREQUENCY = 1e3
@@ -54,16 +54,6 @@ def span_db(levels):
     if len(levels) < 2 or min(levels) <= 0:
         raise MeasurementError("span needs at least two positive levels")
     return db(max(levels) / min(levels))
-
-
-def worst(values, largest=True):
-    """The worst of several cases: the largest (or smallest) value."""
-    values = list(values)
-    if not values:
-        raise MeasurementError("no cases to pick a worst from")
-    if any(not math.isfinite(v) for v in values):
-        raise MeasurementError("a case gave no finite value")
-    return max(values) if largest else min(values)
 
 
 def compression_ratio(input_low, output_low, input_high, output_high):

@@ -117,14 +117,8 @@ def test_noise_band_outside_spectrum_fails():
 
 
 # ------------------------------------------------------------------------------
-# Worst-case pickers, unequal values in both orders
+# Spread and ratio, unequal values in both orders
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
-def test_worst_picks_the_extreme_in_any_order(values):
-    assert post.worst(values) == 3.0
-    assert post.worst(values, largest=False) == 1.0
-
-
 @pytest.mark.parametrize("levels", [[0.042, 0.1, 0.074], [0.1, 0.074, 0.042]])
 def test_span_in_any_order(levels):
     assert post.span_db(levels) == pytest.approx(20 * math.log10(0.1 / 0.042))
@@ -135,13 +129,6 @@ def test_compression_ratio_and_its_inverse():
     assert post.compression_ratio(0.01, 0.0562, 0.1, 0.1) == pytest.approx(4.0, rel=0.01)
     with pytest.raises(MeasurementError):
         post.compression_ratio(0.01, 0.1, 0.1, 0.0562)
-
-
-def test_worst_of_nothing_or_nan_fails():
-    with pytest.raises(MeasurementError):
-        post.worst([])
-    with pytest.raises(MeasurementError):
-        post.worst([1.0, float("nan")])
 
 
 # ------------------------------------------------------------------------------
