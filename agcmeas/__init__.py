@@ -4,11 +4,11 @@
 
 from .waveform import MeasurementError, Waveform, read_wrdata
 from .tone import fundamental, thd, settled_level, NotSettled
-from .envelope import half_period_peaks, time_to_stay_within
+from .envelope import period_amplitudes, time_to_stay_within
 from .noise import integrate_density
 
 __all__ = [
     "MeasurementError", "NotSettled", "Waveform", "read_wrdata",
     "fundamental", "thd", "settled_level",
-    "half_period_peaks", "time_to_stay_within", "integrate_density",
+    "period_amplitudes", "time_to_stay_within", "integrate_density",
 ]

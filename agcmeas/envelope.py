@@ -7,7 +7,7 @@ import numpy as np
 from .waveform import MeasurementError
 
 
-def half_period_peaks(wave, frequency, start, stop):
+def period_amplitudes(wave, frequency, start, stop):
     """Half the peak-to-peak value over each one-period window from `start` to
     `stop`, the windows sliding by half a period. Each is stamped midway between
     its two extremes, where the mean of two successive peaks stands for the

@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from .envelope import half_period_peaks, time_to_stay_within
+from .envelope import period_amplitudes, time_to_stay_within
 from .noise import integrate_density
 from .tone import NotSettled, settled_level, thd
 from .waveform import MeasurementError, read_wrdata
@@ -136,8 +136,8 @@ def step(folder):
             times[name] = None
             emit(name, UNSETTLED)
             continue
-        stamps, peaks = half_period_peaks(wave, FREQUENCY, event, end)
-        times[name] = time_to_stay_within(stamps, peaks, event, final)
+        stamps, amplitudes = period_amplitudes(wave, FREQUENCY, event, end)
+        times[name] = time_to_stay_within(stamps, amplitudes, event, final)
         emit(name, times[name] * 1e3)
 
     attack, release = times["attack_ms"], times["release_ms"]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agcmeas import (MeasurementError, NotSettled, Waveform, fundamental, half_period_peaks,
+from agcmeas import (MeasurementError, NotSettled, Waveform, fundamental, period_amplitudes,
                      integrate_density, read_wrdata, settled_level, thd, time_to_stay_within)
 from agcmeas import post
 
@@ -75,9 +75,9 @@ def test_attack_and_release_of_known_envelope():
     from tests.cases.make_cases import ATTACK_TAU, HIGH, LOW, RELEASE_TAU, STEP_DOWN, STEP_UP, STOP
 
     wave = case("envelope_steps.dat")
-    times, peaks = half_period_peaks(wave, F0, STEP_UP, STEP_DOWN)
+    times, peaks = period_amplitudes(wave, F0, STEP_UP, STEP_DOWN)
     attack = time_to_stay_within(times, peaks, STEP_UP, HIGH)
-    times, peaks = half_period_peaks(wave, F0, STEP_DOWN, STOP)
+    times, peaks = period_amplitudes(wave, F0, STEP_DOWN, STOP)
     release = time_to_stay_within(times, peaks, STEP_DOWN, LOW)
 
     # half-period sampling limits the resolution to 0.5 ms
@@ -91,7 +91,7 @@ def test_output_offset_is_not_amplitude_error():
     # 30 % DC offset on a steady tone: every amplitude is the tone's
     time = np.linspace(0, 0.02, 20001)
     wave = Waveform(time, 0.015 + 0.05 * np.sin(2e3 * np.pi * time))
-    times, amplitudes = half_period_peaks(wave, F0, 0.0, 0.02)
+    times, amplitudes = period_amplitudes(wave, F0, 0.0, 0.02)
     assert amplitudes == pytest.approx(np.full_like(amplitudes, 0.05), rel=1e-3)
     assert time_to_stay_within(times, amplitudes, 0.0, 0.05) == 0.0
 
