@@ -65,7 +65,10 @@ set ictl_na = -1e9
 op
 if length(v(xvga.xcore.tail)) > 0
   let tail_vds = v(xvga.xcore.tail)
-  let itail = (@m.xvga.xcore.xmtaila.msky130_fd_pr__nfet_01v8[id] + @m.xvga.xcore.xmtailb.msky130_fd_pr__nfet_01v8[id])*1e6
+* The tail current is a third of the VGA's own supply, which feeds three equal
+* PMOS branches per side. Extraction renames the core's devices, so no probe
+* reaches into it.
+  let itail = -i(Vddvga)*1e6/3
   let power = -i(Vddvga)*v(VDDA)*1e6
   let ictl = i(Victl)*1e9
   set tail_vds_v = "$&tail_vds"

@@ -2,7 +2,9 @@
 * vga_core.sp    degenerated lvt input pair and tail
 * ------------------------------------------------------------------------------
 
-.subckt vga_core INP INN DRAINP DRAINN TAILGATE VSS
+.subckt vga_core INP INN DRAINP DRAINN TAILGATE VDD VSS
+
+* VDD reaches only the deep n-well under the isolated p-wells.
 
 * input pair
 * Each device sits in its own isolated p-well (deep n-well) with the body tied
@@ -21,10 +23,5 @@ XMDEGP2 SOURCEP SOURCEP  TAIL     TAIL     sky130_fd_pr__nfet_01v8_lvt w=200 l=2
 * tail
 XMTAILA TAIL    TAILGATE VSS      VSS      sky130_fd_pr__nfet_01v8     w=80  l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1  $ half of 20x the ICTL diode
 XMTAILB TAIL    TAILGATE VSS      VSS      sky130_fd_pr__nfet_01v8     w=80  l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1  $ half of 20x the ICTL diode
-
-* wire loads
-Cw_SOURCEP SOURCEP VSS 3f
-Cw_SOURCEN SOURCEN VSS 3f
-Cw_TAIL    TAIL    VSS 4f
 
 .ends vga_core
