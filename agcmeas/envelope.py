@@ -32,7 +32,10 @@ def period_amplitudes(wave, frequency, start, stop):
 
 
 def time_to_stay_within(times, levels, event, final, tolerance_db=2.0):
-    """Time after `event` from which every level stays within `tolerance_db` of `final`."""
+    """Time after `event` from which every level stays within `tolerance_db` of
+    `final`. The crossing into the band is interpolated linearly in dB between
+    the last stamp outside and the first inside, so the result is not tied to
+    the half-period grid of the stamps."""
     times = np.asarray(times, dtype=float)
     levels = np.asarray(levels, dtype=float)
     if final <= 0 or np.any(levels <= 0):
@@ -40,11 +43,16 @@ def time_to_stay_within(times, levels, event, final, tolerance_db=2.0):
     after = times >= event
     if np.count_nonzero(after) < 2:
         raise MeasurementError("no envelope samples after the event")
-    error_db = np.abs(20.0 * np.log10(levels[after] / final))
-    outside = np.nonzero(error_db > tolerance_db)[0]
+    stamps = times[after]
+    error_db = 20.0 * np.log10(levels[after] / final)
+    outside = np.nonzero(np.abs(error_db) > tolerance_db)[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
     if last == error_db.size - 1:
         raise MeasurementError("envelope never stays within the tolerance")
-    return times[after][last + 1] - event
+
+    # edge of the band on the side where the envelope was last outside
+    edge = np.copysign(tolerance_db, error_db[last])
+    share = (error_db[last] - edge) / (error_db[last] - error_db[last + 1])
+    return stamps[last] + share * (stamps[last + 1] - stamps[last]) - event

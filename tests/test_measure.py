@@ -80,9 +80,9 @@ def test_attack_and_release_of_known_envelope():
     times, peaks = period_amplitudes(wave, F0, STEP_DOWN, STOP)
     release = time_to_stay_within(times, peaks, STEP_DOWN, LOW)
 
-    # half-period sampling limits the resolution to 0.5 ms
-    assert attack == pytest.approx(expected_time(10 * LOW / HIGH, ATTACK_TAU), abs=0.5e-3)
-    assert release == pytest.approx(expected_time(HIGH / 10 / LOW, RELEASE_TAU), abs=0.5e-3)
+    # stamps are half a period apart, the crossing is interpolated between them
+    assert attack == pytest.approx(expected_time(10 * LOW / HIGH, ATTACK_TAU), abs=0.1e-3)
+    assert release == pytest.approx(expected_time(HIGH / 10 / LOW, RELEASE_TAU), abs=0.1e-3)
     # swapping the edges gives times that are far apart
     assert release > 5 * attack
 
@@ -94,6 +94,39 @@ def test_output_offset_is_not_amplitude_error():
     times, amplitudes = period_amplitudes(wave, F0, 0.0, 0.02)
     assert amplitudes == pytest.approx(np.full_like(amplitudes, 0.05), rel=1e-3)
     assert time_to_stay_within(times, amplitudes, 0.0, 0.05) == 0.0
+
+
+def linear_db_envelope(start_db, rate_db_per_ms):
+    """Stamps half a period apart and levels whose error from 1.0 shrinks linearly
+    in dB to zero."""
+    times = np.arange(12) * 0.5e-3
+    error_db = np.sign(start_db) * np.maximum(abs(start_db) - rate_db_per_ms * times * 1e3, 0.0)
+    return times, 10 ** (error_db / 20)
+
+
+def test_crossing_between_stamps_from_above():
+    # 5 dB falling at 4 dB/ms enters the 2 dB band at 0.75 ms, between stamps at 0.5 and 1.0 ms
+    times, levels = linear_db_envelope(5.0, 4.0)
+    assert time_to_stay_within(times, levels, 0.0, 1.0) == pytest.approx(0.75e-3, abs=1e-9)
+
+
+def test_crossing_between_stamps_from_below():
+    times, levels = linear_db_envelope(-5.0, 4.0)
+    assert time_to_stay_within(times, levels, 0.0, 1.0) == pytest.approx(0.75e-3, abs=1e-9)
+
+
+def test_crossing_through_overshoot_uses_the_side_it_left():
+    # +3 dB at 1.0 ms, -1 dB at 1.5 ms: the +2 dB edge is passed a quarter of the way
+    times = np.arange(6) * 0.5e-3
+    levels = 10 ** (np.array([9.0, 6.0, 3.0, -1.0, -0.5, 0.0]) / 20)
+    assert time_to_stay_within(times, levels, 0.0, 1.0) == pytest.approx(1.125e-3, abs=1e-9)
+
+
+def test_crossing_with_the_edge_swapped_fails():
+    # the same envelope in reverse order leaves the band instead of entering it
+    times, levels = linear_db_envelope(5.0, 4.0)
+    with pytest.raises(MeasurementError):
+        time_to_stay_within(times, levels[::-1], 0.0, 1.0)
 
 
 def test_envelope_that_never_settles_fails():
