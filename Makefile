@@ -3,9 +3,12 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/agc.toml
+CORE    := signoff/vga_core.toml
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sweep test signoff check cases clean
+.PHONY: all sweep test layout plot signoff check cases clean
 
 all: check
 
@@ -16,13 +19,27 @@ sweep:
 	signoff sim $(CONFIG) levels --corner tt
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# Magic takes about 2 s, so the GDS is always redrawn rather than tracked.
+layout:
+	$(MAGIC) layout/vga_core.tcl
+
+plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} doc/plot_layout.py build/gds/vga_core.gds doc/vga_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails.
+signoff: layout
+	status=0; \
+	signoff run $(CORE) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 check: test signoff
 
