@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .envelope import period_amplitudes, time_to_stay_within
 from .noise import integrate_density
-from .tone import NotSettled, settled_level, thd
+from .tone import NotSettled, fundamental, settled_level, thd
 from .waveform import MeasurementError, read_wrdata
 
 FREQUENCY = 1e3
@@ -26,6 +26,10 @@ SCHEDULES = {
     "gain": [(1e-3, 35e-3)],
     "thd": [(30e-3, 50e-3), (100e-3, 100e-3)],
 }
+# The core bench has no loop, so it is settled after 2 ms; its window is the
+# ten periods that end its 12 ms run.
+CORE_STOP = 12e-3
+
 # Each step is (figure, time of the step, end of the hold that follows it).
 STEPS = [
     ("attack_1to10_ms", 30e-3, 80e-3),
@@ -149,6 +153,12 @@ def step(folder):
         emit("release_ratio", release / attack)
 
 
+def core(folder):
+    wave = read_wrdata(folder / "core.dat", ["idiff"])["idiff"]
+    emit("thd_30mv_pct", thd(wave, FREQUENCY, CORE_STOP, periods=10))
+    emit("idiff_na", fundamental(wave, FREQUENCY, CORE_STOP, periods=10) * 1e9)
+
+
 def noise(folder):
     spectrum = read_wrdata(folder / "noise.dat", ["inoise_spectrum"])["inoise_spectrum"]
     total = integrate_density(spectrum.time, spectrum.value, 100.0, 8e3)
@@ -157,7 +167,7 @@ def noise(folder):
 
 BENCHES = {
     "levels": levels, "ratio": ratio, "gain": gain, "thd": distortion,
-    "step": step, "noise": noise,
+    "step": step, "noise": noise, "core": core,
 }
 
 
