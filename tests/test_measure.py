@@ -184,3 +184,18 @@ def test_step_schedule_matches_deck():
     for _, event, end in post.STEPS:
         assert any(abs(t - event) < 1e-9 for t, _ in points)
         assert any(abs(t - end) < 1e-9 for t, _ in points)
+
+
+def test_core_window_ends_with_the_deck():
+    line = next(l for l in (BENCHES / "core.sp").read_text().splitlines() if l.startswith("tran"))
+    stop = line.split()[2]
+    assert float(stop.rstrip("m")) * 1e-3 == pytest.approx(post.CORE_STOP)
+
+
+def test_core_reads_the_drain_current(tmp_path, monkeypatch, capsys):
+    (tmp_path / "core.dat").write_text(
+        (CASES / "tone_thd_1pct.dat").read_text().replace("vout", "idiff", 1))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["core"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["thd_30mv_pct"]) == pytest.approx(1.0, rel=0.02)
