@@ -99,12 +99,15 @@ bash .ci/run
 ```
 
 `make test` runs the measurement tests alone, and `make signoff` the sign-off
-alone.
+alone. `make layout` draws the VGA core into build/gds/vga_core.gds, which both
+sign-off configurations read, and `make plot` redraws the picture of it in doc/.
 
 ## 4. Required tools
 
 - ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`).
 - Python 3 with numpy and scipy (requirements.txt), and pytest for the tests.
+- Magic 8.3 with the PDK's sky130A tech files, for the drawn core, and the
+  klayout Python module (`$PYTHON_EXE`) for its picture.
 - `signoff`, the project's sign-off command. `signoff run signoff/agc.toml`
   runs every bench at the typical, slow_cold and fast_hot corners with the
   mismatch samples that the limits ask for, and holds each figure to the
@@ -120,6 +123,7 @@ reset test and a routed flow with timing) do not apply.
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, agc_channel.sp at the top |
+| layout/ | Magic script that draws vga_core from the PDK's device generators |
 | benches/ | ngspice decks, one per bench of signoff/agc.toml |
 | agcmeas/ | measurement code (THD, settled level, attack and release, noise) |
 | tests/ | tests of the measurement code, test inputs in tests/cases/ |
