@@ -4,8 +4,6 @@
 # Run from the project root in batch Magic. Coordinates are in um, with the
 # core's axis of symmetry at x = 0.
 
-set output [expr {[info exists env(VGA_CORE_GDS)] ? $env(VGA_CORE_GDS) : "build/gds/vga_core.gds"}]
-
 load vga_core -silent
 units microns
 snap internal
@@ -142,7 +140,6 @@ set row_edge [expr {$dummy_x + [dict get [geometry $W $L 1] well_x]}]
 
 set degeneration_y 0.0
 set input_y [expr {2 * [dict get $pair well_y] + 6.0}]
-set tail_y -31.6
 
 set tail [geometry 20 8 4]
 set tail_x [dict get $tail well_x]
@@ -160,6 +157,7 @@ set deep_x1 [expr {-$row_edge - 3.0}]
 set deep_x2 [expr {$row_edge + 3.0}]
 set deep_y1 [expr {$well_bottom - 3.0}]
 set deep_y2 [expr {$well_top + 8.0}]
+set tail_y  [expr {$deep_y1 - 4.0 - [dict get $tail well_y]}]
 
 rect dnwell $deep_x1 $deep_y1 $deep_x2 $deep_y2
 rect nwell [expr {$deep_x1 - 1.0}] [expr {$deep_y1 - 1.0}] [expr {$deep_x2 + 1.0}] [expr {$deep_y2 + 1.0}]
@@ -314,6 +312,6 @@ port_label VSS      metal1 0 [expr {$ring_y2 - 0.3}] 7
 # ------------------------------------------------------------------------------
 
 select top cell
-file mkdir [file dirname $output]
-gds write $output
+file mkdir build/gds
+gds write build/gds/vga_core.gds
 quit -noprompt
