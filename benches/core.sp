@@ -18,10 +18,13 @@ Vinn    INN   0     dc {vdd/2} sin({vdd/2} -15m 1k)
 * tail and drains
 * ------------------------------------------------------------------------------
 * The channel settles to 4.95 nA of control current at 30 mVpk (thd bench
-* schematic, tt), about a ninth of its maximum-gain tail. In weak inversion the
-* pair's distortion hardly depends on the tail current, so the typical value
-* serves at every corner. The drains sit 0.43 V under VDD there, each on its
-* PMOS diode and degeneration resistor.
+* schematic, tt), about a ninth of its maximum-gain tail. Its drains then sit
+* 0.43 V under VDD, each on its PMOS diode and degeneration resistor. Both
+* typical values serve at every corner. In weak inversion the pair's distortion
+* hardly depends on either: on the extracted core, half and twice this tail
+* give 0.439 and 0.427 % at tt, and the drains at their own corner voltages
+* (0.57 V under VDD at slow_cold, 0.27 V at fast_hot) move the figure by less
+* than 0.001 %.
 
 Ictl    VDD   TAILGATE 4.95n
 XMREF   TAILGATE TAILGATE 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1  $ 1:20 against the tail, as in the VGA
