@@ -65,28 +65,42 @@ def run_at(wheres):
     return f"{text}, {samples} mismatch samples" if samples else text
 
 
-def table(configs, build, pending):
+def describe(row, mine):
+    """Range, corners, netlists and verdict of one row's values."""
+    low = min(mine, key=lambda v: float(v["value"]))
+    high = max(mine, key=lambda v: float(v["value"]))
+    span = (f"{number(low['value'])} ({low['where']})" if low is high else
+            f"{number(low['value'])} ({low['where']}) to {number(high['value'])} ({high['where']})")
+    netlists = ", ".join(sorted({v["netlist"] for v in mine}))
+    missed = sum(1 for v in mine if not within(row, float(v["value"])))
+    result = "met" if missed == 0 else ("unmet" if len(mine) == 1 else f"unmet in {missed} of {len(mine)}")
+    result += " (stretch)" if row.get("stretch") else ""
+    return f"{span} | {run_at([v['where'] for v in mine])} | {netlists} | {result}"
+
+
+def table(configs, build, pending, only=None, by_corner=False):
     lines = ["| row | limit | range (where) | run at | netlist | result |",
              "|---|---|---|---|---|---|"]
     for config in configs:
         name = tomllib.loads(config.read_text()).get("name", config.stem)
         values = load_values(build / name / "spec" / "values.csv")
         for row in load_rows(config):
+            if only and row["name"] not in only:
+                continue
             mine = [v for v in values if v["row"] == row["name"]]
             if not mine:
                 key = f"{name}:spec:{row['name']}"
                 result = f"pending: {pending[key]}" if key in pending else "missing from the run"
                 lines.append(f"| {row['name']} | {limit_text(row)} | not measured | | | {result} |")
                 continue
-            low = min(mine, key=lambda v: float(v["value"]))
-            high = max(mine, key=lambda v: float(v["value"]))
-            span = (f"{number(low['value'])} ({low['where']})" if low is high else
-                    f"{number(low['value'])} ({low['where']}) to {number(high['value'])} ({high['where']})")
-            netlists = ", ".join(sorted({v["netlist"] for v in mine}))
-            met = all(within(row, float(v["value"])) for v in mine)
-            result = ("met" if met else "unmet") + (" (stretch)" if row.get("stretch") else "")
-            lines.append(f"| {row['name']} | {limit_text(row)} | {span} | "
-                         f"{run_at([v['where'] for v in mine])} | {netlists} | {result} |")
+            groups = [mine]
+            if by_corner:
+                corners = {}
+                for value in mine:
+                    corners.setdefault(re.sub(r" sample \d+$", "", value["where"]), []).append(value)
+                groups = list(corners.values())
+            for group in groups:
+                lines.append(f"| {row['name']} | {limit_text(row)} | {describe(row, group)} |")
     return "\n".join(lines)
 
 
@@ -104,9 +118,13 @@ def main():
     parser.add_argument("configs", nargs="+", type=Path)
     parser.add_argument("--build", type=Path, default=Path("build/signoff"))
     parser.add_argument("--readme", type=Path, help="replace the table between its markers in this file")
+    parser.add_argument("--rows", help="only these rows, with commas between them")
+    parser.add_argument("--by-corner", action="store_true", help="one line for each row and corner")
     arguments = parser.parse_args()
 
-    text = table(arguments.configs, arguments.build, read_pending(Path("signoff/pending")))
+    only = set(arguments.rows.split(",")) if arguments.rows else None
+    text = table(arguments.configs, arguments.build, read_pending(Path("signoff/pending")),
+                 only, arguments.by_corner)
     if arguments.readme is None:
         print(text)
         return 0
