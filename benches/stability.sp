@@ -208,7 +208,7 @@ destroy all
 * kind 2: the positive loop of the beta multiplier. Its return ratio T is
 *         negative at DC, and -T must stay below 1.
 * The servo probe draws current from X for the NMOS side and feeds it for the
-* PMOS side. The attack cases draw 0.5 nA from a hold, a third of its attack
+* PMOS side. The attack cases draw 0.17 nA from a hold, a third of its attack
 * source at slow_cold. Nearer that limit the source's cascode puts a pole pair
 * into T, and a single-crossing margin no longer describes the loop.
 
@@ -216,7 +216,7 @@ set names = ( ed_servo_n ed_servo_p ed_servo_n_small ed_servo_p_small ed_servo_z
 set probes = ( iservo iservo iservo iservo iservo iholdp iholdp iholdn iholdn iwils4 iwilr4 iwilb icel1s4 icel2s4 icel3s4 iflrs4 icel1r4 icel2r4 icel3r4 iflrr4 icel1s2 icel2s2 icel3s2 iflrs2 icel1r2 icel2r2 icel3r2 iflrr2 ibias )
 set nulls = ( cservo cservo cservo cservo cservo choldp choldp choldn choldn cwils4 cwilr4 cwilb ccel1s4 ccel2s4 ccel3s4 cflrs4 ccel1r4 ccel2r4 ccel3r4 cflrr4 ccel1s2 ccel2s2 ccel3s2 cflrs2 ccel1r2 ccel2r2 ccel3r2 cflrr2 cbias )
 set ports = ( xeda.x xeda.x xeda.x xeda.x xeda.x xedb.hp xedb.hp xedb.hn xedb.hn xs4.xmg.sense xr4.xmg.sense xmgb.sense xs4.iscl xs4.xgc.in2 xs4.xgc.in3 xs4.xgc.floor xr4.iscl xr4.xgc.in2 xr4.xgc.in3 xr4.xgc.floor xs2.iscl xs2.xgc.in2 xs2.xgc.in3 xs2.xgc.floor xr2.iscl xr2.xgc.in2 xr2.xgc.in3 xr2.xgc.floor xs4.xbias.ngate )
-set currents = ( 2n -2n 0.5n -0.5n 0 0 0.5n 0 0.5n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set currents = ( 2n -2n 0.5n -0.5n 0 0 0.17n 0 0.17n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 set kinds = ( 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 0 1 0 0 1 1 0 0 0 2 )
 set slots = ( 1 2 3 4 5 1 2 3 4 1 1 1 2 3 4 5 2 3 4 5 1 2 3 4 1 2 3 4 6 )
 

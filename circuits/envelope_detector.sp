@@ -36,14 +36,20 @@ XMND2  VN2  VN2  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 * level-shift source from VP1
 XMQP   GT   VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 1.6 nA, amplifier absorbs the excess
 
-* attack sources, three stacks of two units, about 1.6 nA
-* The hold charges at this bounded rate, so the gain falls while the hold rises and
-* charging stops at equilibrium. Charging to the first crest after a step would hold
-* the level of the old, higher gain.
-XMKP1  KP1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3  $ 110 mV/ms on the hold, about 1.2 ms closed-loop attack
-XMKP2  KP   VP1  KP1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-XMKN1  KN1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-XMKN2  KN   VP1  KN1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+* attack sources, one stack of two units, about 0.5 nA
+* Near equilibrium the hold charges at this bounded rate, so the gain falls while
+* the hold rises and charging stops at the crest. Charging to the first crest after
+* a step would hold the level of the old, higher gain.
+XMKP1  KP1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 37 mV/ms on the hold, small overshoot at res and cap low
+XMKP2  KP   VP1  KP1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMKN1  KN1  VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMKN2  KN   VP1  KN1  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* boost sources, three stacks of two units, about 1.6 nA
+XMFKP1 FKP1 VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3  $ joins the attack source while a crest stands far above the hold
+XMFKP2 FSP  VP1  FKP1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+XMFKN1 FKN1 VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+XMFKN2 FSN  VP1  FKN1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
 
 * ------------------------------------------------------------------------------
 * Input coupling and attenuator
@@ -157,6 +163,53 @@ XMRN7  RN6  VN2  RN7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ------------------------------------------------------------------------------
+* Attack boost
+* ------------------------------------------------------------------------------
+
+* A hold that charges alone reaches its crest while the other hold still lags, and
+* it then sits above its final level, which only the release removes. While either
+* crest stands more than about 40 mV above its hold, both holds charge from both
+* sources, so they rise together and stop short of the crest. The hold that is
+* higher is never pushed by the other, or an offset between the peaks would lift it
+* past its own crest.
+
+* boost comparators, FGP and FGN low while the crest leads the hold
+XMFTP  FTP  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA tail
+XMFP1  FGP  HPI  FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ 1:3 pair, trips nUT ln 3 above the hold
+XMFP2  FDP  HP   FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+XMFP3  FDP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFP4  FGP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFTN  FTN  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFN1  FGN  HNI  FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFN2  FDN  HN   FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+XMFN3  FDN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFN4  FGN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+
+* boost switches, either comparator
+XMFSPP KP   FGP  FSP  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ minimum switch, the source sets the current
+XMFSPN KP   FGN  FSP  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFSNP KN   FGP  FSN  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMFSNN KN   FGN  FSN  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* hold order, PAN low while HP is above HN, NAP low while HN is above HP
+XMDT1  DT1  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA tail
+XMDA1  PAN  HP   DT1  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ same pair as the boost comparators
+XMDA2  DA   HN   DT1  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMDA3  DA   DA   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMDA4  PAN  DA   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMDT2  DT2  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMDB1  NAP  HN   DT2  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMDB2  DB   HP   DT2  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMDB3  DB   DB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMDB4  NAP  DB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+
+* the lower hold's comparator output forced high
+XMXN   XN1  FGP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ microamps, far above the 40 nA comparator tail
+XMXN2  ONG  PAN  XN1  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMXP   XP1  FGN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMXP2  OPG  NAP  XP1  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* ------------------------------------------------------------------------------
 * Peak sum and readout
 * ------------------------------------------------------------------------------
 
@@ -246,6 +299,26 @@ Cw_RN4  RN4  VSS 1f
 Cw_RN5  RN5  VSS 1f
 Cw_RN6  RN6  VSS 1f
 Cw_RN7  RN7  VSS 1f
+
+* attack boost
+Cw_FKP1 FKP1 VSS 1f
+Cw_FKN1 FKN1 VSS 1f
+Cw_FSP  FSP  VSS 1f
+Cw_FSN  FSN  VSS 1f
+Cw_FTP  FTP  VSS 1f
+Cw_FTN  FTN  VSS 1f
+Cw_FDP  FDP  VSS 1f
+Cw_FDN  FDN  VSS 1f
+Cw_FGP  FGP  VSS 2f
+Cw_FGN  FGN  VSS 2f
+Cw_DT1  DT1  VSS 1f
+Cw_DT2  DT2  VSS 1f
+Cw_DA   DA   VSS 1f
+Cw_DB   DB   VSS 1f
+Cw_PAN  PAN  VSS 1f
+Cw_NAP  NAP  VSS 1f
+Cw_XN1  XN1  VSS 1f
+Cw_XP1  XP1  VSS 1f
 
 * readout
 Cw_RS1  RS1  VSS 1f
