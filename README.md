@@ -101,6 +101,10 @@ bash .ci/run
 `make test` runs the measurement tests alone, and `make signoff` the sign-off
 alone.
 
+`make attack-seeds` runs the step bench at slow_cold with 30 fixed-seed
+mismatch samples from sweeps/attack_seeds.toml, which lies outside signoff/ so
+that CI does not run it. It writes its table to doc/attack_seeds.md.
+
 ## 4. Required tools
 
 - ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`).
@@ -125,3 +129,4 @@ reset test and a routed flow with timing) do not apply.
 | tests/ | tests of the measurement code, test inputs in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | plan review record and design notes |
+| sweeps/ | long sweeps outside CI and the scripts that tabulate them |

@@ -57,6 +57,10 @@ the corner named.
 | THD at 30 mVpk not settled in 4 of 8 mismatch samples, and one level of the sweep not settled | A linear ramp from silence rises by 150 %/ms at its start, so the output overshot to about 207 mVpk and the holds charged past their final values, which only the release brings back | Every channel bench ramps geometrically (equal dB per step) from a level below the knee, so the input rises at a bounded rate in dB. All 8 samples then settle, with THD of 0.51 to 0.55 % and spans of 8.20 to 8.37 dB |
 | Attack after a 1 to 10 mVpk step read 6.3 to 13.3 ms in one of 8 mismatch samples (1.7 to 2.3 ms in the others) | A measurement fault. The envelope was the largest magnitude in each half period, so the channel's own output offset (about 8 mV at 55 mVpk in that sample) made alternate half periods read 2.2 dB low against a final level taken from the fundamental | The envelope is half the peak-to-peak value over each one-period window, stamped midway between its extremes. A test tone with a 30 % DC offset now reads its true amplitude. All 8 samples give 1.96 to 2.47 ms at tt |
 | A faster attack (four attack stacks, about 2.1 nA per hold) cut the slow_cold attack after 1 to 10 mVpk from 2.99 to 2.47 ms | The dip after 10 to 100 mVpk grew to 1.5 dB at tt and the attack at fast_hot read 3.5 ms | Kept three stacks (1.6 nA). The slow_cold case keeps little margin (2.99 ms nominal, and up to 3.48 ms in mismatch samples at slow_cold, which the sign-off does not run) |
+| Attack after a 1 to 10 mVpk step of 2.99 ms at slow_cold and at ss, 1.62 V, 70 C with res and cap high (up to 3.48 ms in mismatch samples at slow_cold), while the attack after 10 to 100 mVpk read 2.51 ms at ss, 1.62 V, 0 C with res and cap low (step bench, schematic) | The attack source is a PTAT current over a poly resistor and charges a MIM hold, so the hold's step per crest goes as 1/(RC) and spans 34 mV (slow_cold) to 54 mV (res and cap low). Small steps need six half periods to climb the 90 mV from below the knee. With large steps the first hold to charge reaches its crest while the other still lags, and both end 5 to 7 mV above their final levels, a dip of 2.19 dB that only the release removes | The attack source is cut to a third (about 0.5 nA) for the final approach. A boost comparator on each hold trips while its crest leads the hold by more than nUT ln 3 (about 40 mV), and both holds then charge from their attack and boost sources together, so they rise as one and stop short of the crest. Step bench at tt, slow_cold and fast_hot: attack 0.98 to 0.99 ms, attack_1to10 0.96 to 1.46 ms, release ratio 66 to 102. At the seven crossed corners (ss, 1.62 V, 70 C, res and cap high; ss, 1.62 V, 0 C, low; ff, 1.62 V, 70 C, low; ff, 1.98 V, 0 C, low; fs, 1.98 V, 70 C; sf, 1.62 V, 0 C; ff, 1.98 V, 70 C, high): attack 0.97 to 1.00 ms, attack_1to10 0.95 to 1.50 ms, with no dip below 1.2 dB. Over 8 mismatch samples at slow_cold: attack_1to10 1.45 to 2.50 ms |
+| A boost source on each hold alone (attack source at 2/3, boost of 1.6 nA above about 40 mV) made the 1 to 10 mVpk attack 1.98 ms at slow_cold, but the 10 to 100 mVpk attack read 8.5 ms at ss, 1.62 V, 0 C with res and cap low | The faster first crest took HP 13 mV past its final level while HN still lagged, a dip of 3.28 dB | Both holds charge while either boost comparator trips |
+| The same with the attack source at 1/3 and the threshold at nUT ln 4 gave 2.50 ms at slow_cold and 2.98 to 3.00 ms in mismatch samples there. With both sources at 2/3, the dip at res and cap low was 2.16 dB again | The last 20 mV of the approach runs on the attack source alone, which still scales as 1/(RC) | Both holds charge together in the boost |
+| With both holds charged while either boost comparator tripped, six of eight mismatch samples at slow_cold never settled after the 1 to 10 mVpk step (step bench, level still moving 0.3 dB per 5 ms at the end of each hold), although ten corners without mismatch gave 0.95 to 2.0 ms | With the VGA's output offset at maximum gain, HP sat 210 mV above HN at 1 mVpk. After the step the lower hold's boost pushed the higher hold past its own crest | Two order comparators let a boost comparator force only the hold that is lower than its own |
 
 ## 5. CI run time
 
