@@ -102,6 +102,10 @@ bash .ci/run
 alone. `make layout` draws the VGA core into build/gds/vga_core.gds, which both
 sign-off configurations read, and `make plot` redraws the picture of it in doc/.
 
+`make attack-seeds` runs the step bench at slow_cold with 30 fixed-seed
+mismatch samples from sweeps/attack_seeds.toml, which lies outside signoff/ so
+that CI does not run it. It writes its table to doc/attack_seeds.md.
+
 ## 4. Required tools
 
 - ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`).
@@ -129,3 +133,4 @@ reset test and a routed flow with timing) do not apply.
 | tests/ | tests of the measurement code, test inputs in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | plan review record and design notes |
+| sweeps/ | long sweeps outside CI and the scripts that tabulate them |
