@@ -6,7 +6,7 @@ PYTHON         ?= python3
 CONFIG         := signoff/agc.toml
 CROSSINGS      := sweeps/crossings.toml
 CROSSINGS_JOBS ?= 3
-CROSSINGS_OUT  ?= build/signoff/crossings
+CROSSINGS_OUT  ?= build/signoff/crossing_sweep
 
 .PHONY: all sweep test signoff check cases crossings clean
 
@@ -26,6 +26,7 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 check: test signoff
 

@@ -87,10 +87,14 @@ XML2D  X    P1   ML2C ML2C sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=
 * Class-AB rectifier and servo amplifier
 * ------------------------------------------------------------------------------
 
-* PMOS of the rectifier in own n-wells tied to source, to keep GB above VSS at slow_cold
-XMN    DN   GT   X    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ 1:20 of the shift, lvt for headroom
-XMP    DP   GB   X    X    sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
-XMLN   GT   GT   MS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1  $ two-diode shift
+* Every rectifier device sits in its own well with the body tied to its source. On
+* the NMOS side this keeps GT off VDD where X is high (fs, 1.98 V, 70 C), and on the
+* PMOS side it keeps GB above VSS at slow_cold. The pair is drawn at L=4, because the
+* lvt PMOS at fs leaks nanoamperes at L=1 with X across it, and that idle current
+* adds to each peak.
+XMN    DN   GT   X    X    sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ 1:20 of the shift, lvt for headroom, L=4 against DIBL
+XMP    DP   GB   X    X    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ twin of XMN, L=4 against leakage
+XMLN   GT   GT   MS   MS   sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1  $ two-diode shift, body tied like XMN
 XMLP   GB   GB   MS   MS   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 
 * servo amplifier holds X at P1
@@ -103,12 +107,14 @@ XMAL2  GT   AD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 XCGT   GT   VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1  $ 0.5 pF servo compensation, margin at 0.5 nA
 
 * rectified halves
-XMPDN  DN   DN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* The lvt PMOS mirrors are W/L=1/8. At W/L=1 their diodes dropped only 20 mV at
+* fs, 70 C, below 4UT, and the copies doubled the idle current into the log stages.
+XMPDN  DN   DN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ W/L=1/8 keeps the diode saturated at fs, 70 C
 XMNDP  DP   DP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XMCN   HNI  DN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ negative half to its log stage
+XMCN   HNI  DN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ negative half to its log stage, twin of XMPDN
 XMCP0  PC   DP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ positive half, turned over
-XMCP1  PC   PC   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XMCP2  HPI  PC   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMCP1  PC   PC   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ as XMPDN
+XMCP2  HPI  PC   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ twin of XMCP1
 
 * ------------------------------------------------------------------------------
 * Log stages and peak hold
