@@ -99,7 +99,11 @@ bash .ci/run
 ```
 
 `make test` runs the measurement tests alone, and `make signoff` the sign-off
-alone.
+alone. `make crossings` runs the channel at nine crossed corners of supply,
+temperature, process and passives (sweeps/crossings.toml, outside CI, about 15
+minutes on 3 cores, `CROSSINGS_JOBS=N` to change) and writes doc/crossings.md,
+even when a crossing fails. A crossing that once failed and was repaired keeps
+its row in signoff/crossings.toml, which CI runs.
 
 ## 4. Required tools
 
@@ -123,5 +127,6 @@ reset test and a routed flow with timing) do not apply.
 | benches/ | ngspice decks, one per bench of signoff/agc.toml |
 | agcmeas/ | measurement code (THD, settled level, attack and release, noise) |
 | tests/ | tests of the measurement code, test inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | plan review record and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | crossed-corner configuration and the generator of its table |
+| doc/ | plan review record, design notes and the crossed-corner table |
