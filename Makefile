@@ -2,13 +2,16 @@
 # Makefile             AGC channel benches, tests and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
-PDK_ROOT ?= /opt/pdk
-CONFIG  := signoff/agc.toml
-CORE    := signoff/vga_core.toml
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON         ?= python3
+PDK_ROOT       ?= /opt/pdk
+CONFIG         := signoff/agc.toml
+CORE           := signoff/vga_core.toml
+MAGIC          := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CROSSINGS      := sweeps/crossings.toml
+CROSSINGS_JOBS ?= 3
+CROSSINGS_OUT  ?= build/signoff/crossing_sweep
 
-.PHONY: all sweep test layout plot signoff check cases attack-seeds clean
+.PHONY: all sweep test layout plot signoff check cases attack-seeds crossings clean
 
 all: check
 
@@ -34,14 +37,27 @@ plot: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails.
+# Every configuration runs even when an earlier one fails.
 signoff: layout
 	status=0; \
 	signoff run $(CORE) || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/crossings.toml || status=1; \
 	exit $$status
 
 check: test signoff
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+# The table is written whatever the verdict, and the target then exits with the
+# sign-off's status, so a failing crossing fails the target too.
+crossings:
+	@mkdir -p $(dir $(CROSSINGS_OUT))
+	{ signoff run $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT) 2>&1; \
+	  echo $$? > $(CROSSINGS_OUT).status; } | tee $(CROSSINGS_OUT).log
+	$(PYTHON) sweeps/crossings_table.py $(CROSSINGS) $(CROSSINGS_OUT) > doc/crossings.md.new && mv doc/crossings.md.new doc/crossings.md
+	@exit $$(cat $(CROSSINGS_OUT).status)
 
 # generated measurement test inputs
 cases:

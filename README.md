@@ -106,6 +106,12 @@ sign-off configurations read, and `make plot` redraws the picture of it in doc/.
 mismatch samples from sweeps/attack_seeds.toml, which lies outside signoff/ so
 that CI does not run it. It writes its table to doc/attack_seeds.md.
 
+`make crossings` runs the channel at nine crossed corners of supply,
+temperature, process and passives (sweeps/crossings.toml, outside CI, about 15
+minutes on 3 cores, `CROSSINGS_JOBS=N` to change) and writes doc/crossings.md,
+even when a crossing fails. A crossing that once failed and was repaired keeps
+its row in signoff/crossings.toml, which CI runs.
+
 ## 4. Required tools
 
 - ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`).
@@ -131,6 +137,6 @@ reset test and a routed flow with timing) do not apply.
 | benches/ | ngspice decks, one per bench of signoff/agc.toml |
 | agcmeas/ | measurement code (THD, settled level, attack and release, noise) |
 | tests/ | tests of the measurement code, test inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | plan review record and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | long sweeps outside CI and the scripts that tabulate them |
+| doc/ | plan review record, design notes, crossed-corner and seed tables |
