@@ -72,7 +72,7 @@ cases:
 # Only the spec check runs, because this configuration includes no locked limits
 # for the lock check to compare. The table is written even when the row fails,
 # and the target then fails too.
-attack-seeds:
+attack-seeds: layout
 	signoff run sweeps/attack_seeds.toml --only spec -j 3 --out build/attack_seeds; \
 	status=$$?; \
 	$(PYTHON) sweeps/attack_seeds_table.py build/attack_seeds doc/attack_seeds.md || exit 1; \
