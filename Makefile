@@ -11,6 +11,7 @@ CROSSINGS      := sweeps/crossings.toml
 CROSSINGS_JOBS ?= 3
 CROSSINGS_OUT  ?= build/signoff/crossing_sweep
 EXTREMES_JOBS  ?= 8
+SEEDS_JOBS     ?= 3
 EXTREMES_OUT   ?= build/extremes
 EXTREMES_ROWS  := span_4to1,gain_1mv_4to1,thd_30mv,attack_offset_step
 
@@ -73,7 +74,7 @@ cases:
 # for the lock check to compare. The table is written even when the row fails,
 # and the target then fails too.
 attack-seeds: layout
-	signoff run sweeps/attack_seeds.toml --only spec -j 3 --out build/attack_seeds; \
+	signoff run sweeps/attack_seeds.toml --only spec -j $(SEEDS_JOBS) --out build/attack_seeds; \
 	status=$$?; \
 	$(PYTHON) sweeps/attack_seeds_table.py build/attack_seeds doc/attack_seeds.md || exit 1; \
 	exit $$status
