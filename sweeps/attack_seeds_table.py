@@ -7,10 +7,14 @@ its run folder and writes doc/attack_seeds.md. Rerun `make attack-seeds`
 rather than editing that file."""
 
 import csv
+import statistics
 import sys
+import tomllib
 from pathlib import Path
 
+CONFIG = Path("sweeps/attack_seeds.toml")
 ROW = "attack_offset_step_seeds"
+NOMINAL = "attack_offset_step_nominal"
 LIMIT_MS = 3.0
 SAMPLES = 30
 
@@ -24,12 +28,22 @@ def main(argv):
         sys.exit(f"attack_seeds_table: {values} is missing")
 
     with values.open(newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if row["row"] == ROW and "sample" in row["where"]]
+        table = list(csv.DictReader(handle))
+    rows = [row for row in table if row["row"] == ROW and "sample" in row["where"]]
     if len(rows) != SAMPLES:
         sys.exit(f"attack_seeds_table: {len(rows)} values of {ROW}, expected {SAMPLES}")
-    netlists = sorted({row["netlist"] for row in rows})
+    nominal = [float(row["value"]) for row in table if row["row"] == NOMINAL]
+    if len(nominal) != 1:
+        sys.exit(f"attack_seeds_table: {len(nominal)} values of {NOMINAL}, expected 1")
+    nominal = nominal[0]
+    # values.csv names the channel's netlist, so the drawn cells come from the configuration
+    drawn = [cell["name"] for cell in tomllib.loads(CONFIG.read_text()).get("cell", []) if cell.get("layout")]
+    netlists = (f"{', '.join(drawn)} extracted from its layout and the other blocks from their schematics"
+                if drawn else "schematic")
     figures = [float(row["value"]) for row in rows]
+    sigma = statistics.stdev(figures)
     failing = sum(value > LIMIT_MS for value in figures)
+    target = nominal + 3 * sigma
 
     # sorted sample table
     lines = [
@@ -39,9 +53,11 @@ def main(argv):
         "(`signoff run sweeps/attack_seeds.toml --only spec`). Do not edit by hand.",
         "",
         f"The step bench ran at slow_cold with {SAMPLES} fixed-seed mismatch samples on the",
-        f"{', '.join(netlists)} netlist. The row holds attack_1to10_ms to at most {LIMIT_MS:g} ms.",
+        f"channel with {netlists}. The row holds attack_1to10_ms to at most {LIMIT_MS:g} ms.",
         f"The figures range from {min(figures):.3f} to {max(figures):.3f} ms, with a mean of",
         f"{sum(figures) / len(figures):.3f} ms, and {failing} of {SAMPLES} samples exceed the limit.",
+        f"Without mismatch the figure is {nominal:.3f} ms and the samples' sigma is {sigma:.3f} ms,",
+        f"so the value without mismatch plus three sigma is {target:.3f} ms, against {LIMIT_MS:g} ms.",
         "",
         "The samples are listed below in the order of the run.",
         "",
@@ -51,7 +67,7 @@ def main(argv):
     for row in rows:
         lines.append(f"| {row['where']} | {float(row['value']):.3f} |")
     output.write_text("\n".join(lines) + "\n")
-    return 1 if failing else 0
+    return 1 if failing or target >= LIMIT_MS else 0
 
 
 if __name__ == "__main__":
