@@ -1,8 +1,8 @@
 # AGC channel design notes
 
-Each entry is a design failure met while the first cut was built, with its cause
+Each entry is a design failure met while the channel was built, with its cause
 and its fix. Figures are from the schematic, in block benches run with ngspice at
-the corner named.
+the corner named, unless an entry says that the VGA core was extracted.
 
 ## 1. Variable-gain amplifier and bias
 
@@ -62,7 +62,23 @@ the corner named.
 | The same with the attack source at 1/3 and the threshold at nUT ln 4 gave 2.50 ms at slow_cold and 2.98 to 3.00 ms in mismatch samples there. With both sources at 2/3, the dip at res and cap low was 2.16 dB again | The last 20 mV of the approach runs on the attack source alone, which still scales as 1/(RC) | Both holds charge together in the boost |
 | With both holds charged while either boost comparator tripped, six of eight mismatch samples at slow_cold never settled after the 1 to 10 mVpk step (step bench, level still moving 0.3 dB per 5 ms at the end of each hold), although ten corners without mismatch gave 0.95 to 2.0 ms | With the VGA's output offset at maximum gain, HP sat 210 mV above HN at 1 mVpk. After the step the lower hold's boost pushed the higher hold past its own crest | Two order comparators let a boost comparator force only the hold that is lower than its own |
 
-## 5. CI run time
+## 5. Detector at crossed corners
+
+| failure | cause | fix |
+|---|---|---|
+| 4:1 span of 9.73 dB at fs, 1.98 V, 70 C (levels bench, crossing sweep), the output rising from 33.5 to 102.7 mVpk | In the kit's fs corner the lvt PMOS threshold shifts by +0.155 V (ff by +0.09 V), to a magnitude of about 0.19 V at 70 C, so fs is that device's leakiest corner. The rectifier's PMOS at L = 1 then leaked about 1 nA with X across it, the W/L = 1 lvt mirror diodes dropped only 22 mV and their copies doubled that idle current, and the detector idled at 10.4 nA against 1.45 nA at tt. The fixed current added to each peak moved the knee and flattened the compression | Every rectifier device in its own well with the body tied to its source, the pair at W/L = 2/4 and the lvt PMOS mirrors at W/L = 1/8. Idle current at fs falls to 2.9 nA, and the span at every crossing is 8.09 to 8.86 dB (`make crossings`, extracted core) |
+| With that repair and the earlier single-hold attack, two of 8 mismatch samples at tt never settled at 3 mVpk (level still rising 0.06 to 0.12 dB over the last 5 ms), and the same happened in one sample on the extracted core without the repair | At the end of the ramp one hold charged past its final value while the other lagged (output 54 mVpk), and only the release brought it back | The attack boost charges both holds together and never pushes the higher one (section 4). With both changes all 8 samples settle at tt on the extracted core, with spans of 8.04 to 8.20 dB |
+
+## 6. Drawn VGA core
+
+| failure | cause | fix |
+|---|---|---|
+| LVS found TAILGATE shorted to VSS and the extraction made no sense | Each generator cell was placed with `box X Y 0 0`, which spans to the origin, so the devices overlapped | The placement box has equal corners |
+| 6 KLayout and 38 Magic errors of wide-metal spacing | Each dummy was shorted by one metal-1 plate 3.66 um wide, 0.3 um from a guard ring, against 0.28 um for wide metal | Each dummy is shorted by two bars across its ends |
+| 10 KLayout and 40 Magic errors of metal-2 enclosure of via 1 | The metal-2 landings at the gate vias started at the via centre | Each landing extends 0.4 um past its via |
+| The same rule at the row-end dummy vias (4 and 16 errors) | The row tracks ended short of the dummies' outer vias | The tracks extend 0.3 um past the row edge |
+
+## 7. CI run time
 
 One whole `.ci/run` on a clean clone, with an empty HOME, took 530 s of wall
 time on 8 cores (about 68 minutes of CPU time), of which the sign-off was nearly
