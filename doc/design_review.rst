@@ -104,3 +104,63 @@ listed in the following table.
      - No ripple pole. The detector's hold charges at a bounded rate (1.6 nA on 14.8 pF), so it rises only while a crest is above it and stops where the falling gain meets it
      - attack row: 0.99 to 1.49 ms over the corners. release_ratio 56 to 68
 
+
+
+4. Review of the first cut and of the drawn core
+================================================
+
+The landed first cut was run at crossed corners, and the plan of the drawn core
+was read, by a reviewer who had no part in either. The cases are listed in the
+following table. Results on the extracted core come from runs in which the VGA
+core is simulated from its extracted layout and the other blocks from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - coverage and result now
+   * - T2-1
+     - Attack after a 1 to 10 mVpk step of 2.99 ms at slow_cold and at ss, 1.62 V, 70 C with resistors and MIM high, and 3.48 ms in a mismatch sample at slow_cold. Attack after 10 to 100 mVpk of 2.51 ms at ss, 1.62 V, 0 C with resistors and MIM low
+     - high
+     - The hold's step per crest went as 1/(RC), too small at slow corners and, at fast ones, large enough for the first hold to overshoot while the other lagged. The attack source is cut to about 0.5 nA for the final approach, and a boost of 1.6 nA charges both holds together while a crest leads its hold by about 40 mV, never pushing the higher hold
+     - attack and attack_offset_step at every lock corner and crossing: @@T21_CORNERS@@. Own row attack_offset_step_slow_cold (8 samples at slow_cold, in CI): @@T21_CI@@. `make attack-seeds` (30 samples at slow_cold, extracted core): @@T21_SEEDS@@
+   * - T2-2
+     - 4:1 span of 9.73 dB at fs, 1.98 V, 70 C without mismatch
+     - medium
+     - The cause is the detector's rectifier. At fs the lvt PMOS leaks about 1 nA at L = 1 and its W/L = 1 mirrors double that idle current, which adds to each peak. The rectifier devices now sit in source-tied wells at L = 4, with the mirrors at W/L = 1/8
+     - `make crossings` (doc/crossings.md, extracted core): span 8.09 to 8.86 dB at every crossing. signoff/crossings.toml holds the span at fs, 1.98 V, 70 C to 9.5 dB in CI: @@T22_CI@@
+   * - T2-3
+     - Attack and release read on envelope stamps half a period apart, so 2.99 and 3.48 ms are neighbouring grid points
+     - low
+     - The 2 dB crossing is interpolated linearly in dB between the last stamp outside the band and the first inside, on the side where the envelope last was
+     - measurement tests with a known crossing between stamps from above and from below, through an overshoot, and with the edge swapped, which must fail. The known envelope's attack and release now read within 0.1 ms
+   * - T2-4
+     - The isolated p-wells need a deep n-well and a bias, and vga_core had no supply pin
+     - plan
+     - vga_core gains VDD in the schematic and the layout, where it reaches only the deep n-well's ring
+     - LVS of vga_core in `signoff run signoff/vga_core.toml`: match
+   * - L-1
+     - Every extracted finger draws its own mismatch, so samples on the schematic say nothing of the extracted runs
+     - high
+     - Every sampled row now runs on the extracted core in the sign-off, and the targets are set by the value without mismatch plus three sigma
+     - `make attack-seeds` on the extracted core (above). `make mismatch-extremes` (doc/mismatch_extremes.md): @@L1_EXTREMES@@
+   * - L-2
+     - CI time could pass 30 minutes with narrow fingers, and the model bins change at W = 7 um
+     - medium
+     - Input and degeneration halves are 8 fingers of 25 um, tail halves 4 fingers of 20 um, 78 extracted transistors. Crossings and long sweeps run from make targets outside signoff/
+     - one extracted step run at slow_cold took 157 s against 86 s on the schematic. CI wall time in the design notes: @@L2_CI@@
+   * - L-3
+     - benches/blk_vga.sp read the tail current by device name, which extraction renames
+     - medium
+     - The bench reads the tail current as a third of the VGA's own supply current, which feeds three equal PMOS branches per side. No bench probes a core device by name
+     - vga_tail_headroom on the extracted core: @@L3_ROW@@
+   * - L-4
+     - vga_core.sp held three ideal wire-load capacitors, which LVS refuses in a drawn cell
+     - low
+     - Removed in the same change that added VDD
+     - LVS of vga_core: match
