@@ -119,9 +119,15 @@ def unrun_benches(config):
     return [bench["name"] for bench in config.get("bench", []) if bench["name"] not in used]
 
 
-def netlists(values):
+def netlists(config, values):
+    """values.csv names the channel's netlist, so the drawn cells come from the configuration."""
     kinds = sorted({netlist for _, _, netlist in values.values() if netlist})
-    return " and ".join(kinds) if kinds else "none"
+    if not kinds:
+        return "none"
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return " and ".join(kinds)
+    return f"{', '.join(drawn)} extracted from its layout, the other blocks from their schematics"
 
 
 def write(config_path, folder):
@@ -146,7 +152,7 @@ def write(config_path, folder):
         "|---|---|",
         f"| configuration | {config_path} |",
         f"| report written | {run_date(folder, report)} |",
-        f"| netlists | {netlists(values)} |",
+        f"| netlists | {netlists(config, values)} |",
         f"| sign-off verdict | {verdict} |",
         "",
         "Every row holds the limit of its namesake in the specification's rows of the"

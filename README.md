@@ -95,8 +95,9 @@ mismatch samples from sweeps/attack_seeds.toml, which lies outside signoff/ so
 that CI does not run it. It writes its table to doc/attack_seeds.md.
 
 `make crossings` runs the channel at nine crossed corners of supply,
-temperature, process and passives (sweeps/crossings.toml, outside CI, about 15
-minutes on 3 cores, `CROSSINGS_JOBS=N` to change) and writes doc/crossings.md,
+temperature, process and passives (sweeps/crossings.toml, outside CI, 80
+minutes on 3 cores of a busy machine in its last run, `CROSSINGS_JOBS=N` to
+change) and writes doc/crossings.md,
 even when a crossing fails. A crossing that once failed and was repaired keeps
 its row in signoff/crossings.toml, which CI runs.
 

@@ -9,8 +9,8 @@ The run that gave every figure below is described here.
 | item | value |
 |---|---|
 | configuration | sweeps/crossings.toml |
-| report written | 2026-12-20 03:15 UTC |
-| netlists | schematic |
+| report written | 2026-12-20 05:31 UTC |
+| netlists | vga_core extracted from its layout, the other blocks from their schematics |
 | sign-off verdict | PASS |
 
 Every row holds the limit of its namesake in the specification's rows of the sign-off, without mismatch samples. A figure that the run did not print counts as a failure.
@@ -21,15 +21,15 @@ The crossed corners and their failures are listed below.
 
 | crossing | process | supply (V) | temperature (C) | resistors / MIM | met | failed | stretch missed |
 |---|---|---|---|---|---|---|---|
-| ss_1v62_70c_high | ss | 1.62 | 70 | high / high | 16 | 1 | 1 |
-| ff_1v62_70c_low | ff | 1.62 | 70 | low / low | 16 | 1 | 1 |
-| ff_1v98_0c_low | ff | 1.98 | 0 | low / low | 16 | 1 | 1 |
-| sf_1v62_0c | sf | 1.62 | 0 | typical | 16 | 1 | 1 |
-| fs_1v62_0c | fs | 1.62 | 0 | typical | 16 | 1 | 1 |
-| sf_1v98_70c | sf | 1.98 | 70 | typical | 16 | 1 | 1 |
-| fs_1v98_70c | fs | 1.98 | 70 | typical | 16 | 1 | 1 |
-| ss_1v62_0c_low | ss | 1.62 | 0 | low / low | 16 | 1 | 1 |
-| ff_1v98_70c_high | ff | 1.98 | 70 | high / high | 16 | 1 | 1 |
+| ss_1v62_70c_high | ss | 1.62 | 70 | high / high | 17 | 0 | 1 |
+| ff_1v62_70c_low | ff | 1.62 | 70 | low / low | 17 | 0 | 1 |
+| ff_1v98_0c_low | ff | 1.98 | 0 | low / low | 17 | 0 | 1 |
+| sf_1v62_0c | sf | 1.62 | 0 | typical | 17 | 0 | 1 |
+| fs_1v62_0c | fs | 1.62 | 0 | typical | 17 | 0 | 1 |
+| sf_1v98_70c | sf | 1.98 | 70 | typical | 17 | 0 | 1 |
+| fs_1v98_70c | fs | 1.98 | 70 | typical | 17 | 0 | 1 |
+| ss_1v62_0c_low | ss | 1.62 | 0 | low / low | 17 | 0 | 1 |
+| ff_1v98_70c_high | ff | 1.98 | 70 | high / high | 17 | 0 | 1 |
 
 ## 3. Figures
 
@@ -37,165 +37,165 @@ Each figure at each crossing is listed below with its limit.
 
 | crossing | bench | figure | limit | value | result |
 |---|---|---|---|---|---|
-| ss_1v62_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.294 | met |
-| ss_1v62_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.85 | met |
-| ss_1v62_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.85 | met |
-| ss_1v62_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.4069 | met |
-| ss_1v62_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.361 | missed (stretch, gates nothing) |
-| ss_1v62_70c_high | step | attack_ms | ≤ 3 ms | 1.476 | met |
-| ss_1v62_70c_high | step | release_ratio | ≥ 4 | 69.11 | met |
+| ss_1v62_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.219 | met |
+| ss_1v62_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.76 | met |
+| ss_1v62_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.76 | met |
+| ss_1v62_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.4148 | met |
+| ss_1v62_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.347 | missed (stretch, gates nothing) |
+| ss_1v62_70c_high | step | attack_ms | ≤ 3 ms | 0.8971 | met |
+| ss_1v62_70c_high | step | release_ratio | ≥ 4 | 114.3 | met |
 | ss_1v62_70c_high | startup | bias_settle_us | ≤ 1000 us | 7.064 | met |
-| ss_1v62_70c_high | stability | phase_margin_deg | ≥ 45 deg | 64.5 | met |
-| ss_1v62_70c_high | blk_vga | tail_vds_v | ≥ 0.1 V | 0.325 | met |
+| ss_1v62_70c_high | stability | phase_margin_deg | ≥ 45 deg | 69.45 | met |
+| ss_1v62_70c_high | blk_vga | tail_vds_v | ≥ 0.1 V | 0.3251 | met |
 | ss_1v62_70c_high | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.11 | met |
 | ss_1v62_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.6371 | met |
 | ss_1v62_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9982 | met |
-| ss_1v62_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.84 | met |
-| ss_1v62_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1736 | met |
-| ss_1v62_70c_high | step | attack_1to10_ms | ≤ 3 ms | 2.993 | met |
-| ss_1v62_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 73.58 | met |
-| ff_1v62_70c_low | levels | span_4to1_db | ≤ 10 dB | 8.603 | met |
-| ff_1v62_70c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.75 | met |
-| ff_1v62_70c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.75 | met |
-| ff_1v62_70c_low | thd | thd_30mv_pct | ≤ 1 % | 0.4946 | met |
-| ff_1v62_70c_low | thd | thd_100mv_pct | ≤ 1 % | 3.376 | missed (stretch, gates nothing) |
-| ff_1v62_70c_low | step | attack_ms | ≤ 3 ms | 0.9814 | met |
-| ff_1v62_70c_low | step | release_ratio | ≥ 4 | 68.28 | met |
+| ss_1v62_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5027 | met |
+| ss_1v62_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1619 | met |
+| ss_1v62_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.416 | met |
+| ss_1v62_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.42 | met |
+| ss_1v62_70c_high | blk_bias | bias_power_uw | ≤ 2 uW | 0.5842 | met |
+| ff_1v62_70c_low | levels | span_4to1_db | ≤ 10 dB | 8.341 | met |
+| ff_1v62_70c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.73 | met |
+| ff_1v62_70c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.73 | met |
+| ff_1v62_70c_low | thd | thd_30mv_pct | ≤ 1 % | 0.5104 | met |
+| ff_1v62_70c_low | thd | thd_100mv_pct | ≤ 1 % | 3.373 | missed (stretch, gates nothing) |
+| ff_1v62_70c_low | step | attack_ms | ≤ 3 ms | 0.7834 | met |
+| ff_1v62_70c_low | step | release_ratio | ≥ 4 | 86.1 | met |
 | ff_1v62_70c_low | startup | bias_settle_us | ≤ 1000 us | 26.14 | met |
-| ff_1v62_70c_low | stability | phase_margin_deg | ≥ 45 deg | 65.99 | met |
+| ff_1v62_70c_low | stability | phase_margin_deg | ≥ 45 deg | 63.25 | met |
 | ff_1v62_70c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.3893 | met |
 | ff_1v62_70c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.12 | met |
 | ff_1v62_70c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5238 | met |
 | ff_1v62_70c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9995 | met |
-| ff_1v62_70c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7713 | met |
-| ff_1v62_70c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1609 | met |
-| ff_1v62_70c_low | step | attack_1to10_ms | ≤ 3 ms | 1.48 | met |
-| ff_1v62_70c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 72.23 | met |
-| ff_1v98_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.28 | met |
-| ff_1v98_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.23 | met |
-| ff_1v98_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.23 | met |
-| ff_1v98_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.6616 | met |
-| ff_1v98_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.07 | missed (stretch, gates nothing) |
-| ff_1v98_0c_low | step | attack_ms | ≤ 3 ms | 0.9779 | met |
-| ff_1v98_0c_low | step | release_ratio | ≥ 4 | 61.37 | met |
+| ff_1v62_70c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.6753 | met |
+| ff_1v62_70c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1464 | met |
+| ff_1v62_70c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8213 | met |
+| ff_1v62_70c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.36 | met |
+| ff_1v62_70c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.7465 | met |
+| ff_1v98_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.136 | met |
+| ff_1v98_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.2 | met |
+| ff_1v98_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.2 | met |
+| ff_1v98_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.6776 | met |
+| ff_1v98_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.054 | missed (stretch, gates nothing) |
+| ff_1v98_0c_low | step | attack_ms | ≤ 3 ms | 0.726 | met |
+| ff_1v98_0c_low | step | release_ratio | ≥ 4 | 83.56 | met |
 | ff_1v98_0c_low | startup | bias_settle_us | ≤ 1000 us | 20.4 | met |
-| ff_1v98_0c_low | stability | phase_margin_deg | ≥ 45 deg | 65.66 | met |
+| ff_1v98_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.43 | met |
 | ff_1v98_0c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.4275 | met |
 | ff_1v98_0c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.14 | met |
 | ff_1v98_0c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5198 | met |
 | ff_1v98_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9987 | met |
-| ff_1v98_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8636 | met |
-| ff_1v98_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.04981 | met |
-| ff_1v98_0c_low | step | attack_1to10_ms | ≤ 3 ms | 1.503 | met |
-| ff_1v98_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.52 | met |
-| sf_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.376 | met |
-| sf_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.48 | met |
-| sf_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.42 | met |
-| sf_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.5851 | met |
-| sf_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 4.974 | missed (stretch, gates nothing) |
-| sf_1v62_0c | step | attack_ms | ≤ 3 ms | 1.491 | met |
-| sf_1v62_0c | step | release_ratio | ≥ 4 | 54.01 | met |
+| ff_1v98_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7378 | met |
+| ff_1v98_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.06264 | met |
+| ff_1v98_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8155 | met |
+| ff_1v98_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.85 | met |
+| ff_1v98_0c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.9393 | met |
+| sf_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.341 | met |
+| sf_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.47 | met |
+| sf_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.41 | met |
+| sf_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.5965 | met |
+| sf_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 4.957 | missed (stretch, gates nothing) |
+| sf_1v62_0c | step | attack_ms | ≤ 3 ms | 0.7985 | met |
+| sf_1v62_0c | step | release_ratio | ≥ 4 | 101.1 | met |
 | sf_1v62_0c | startup | bias_settle_us | ≤ 1000 us | 22.24 | met |
-| sf_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 65.37 | met |
-| sf_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.2716 | met |
+| sf_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 68.82 | met |
+| sf_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.2715 | met |
 | sf_1v62_0c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.11 | met |
 | sf_1v62_0c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.2876 | met |
 | sf_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9837 | met |
-| sf_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.9495 | met |
-| sf_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.04397 | met |
-| sf_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 2.464 | met |
-| sf_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 72.31 | met |
-| fs_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.293 | met |
-| fs_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.9 | met |
-| fs_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.9 | met |
-| fs_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.6297 | met |
-| fs_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 5.022 | missed (stretch, gates nothing) |
-| fs_1v62_0c | step | attack_ms | ≤ 3 ms | 1.487 | met |
-| fs_1v62_0c | step | release_ratio | ≥ 4 | 54.49 | met |
+| sf_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7038 | met |
+| sf_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.05595 | met |
+| sf_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.21 | met |
+| sf_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.43 | met |
+| sf_1v62_0c | blk_bias | bias_power_uw | ≤ 2 uW | 0.5387 | met |
+| fs_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.166 | met |
+| fs_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
+| fs_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
+| fs_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.6437 | met |
+| fs_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 5.009 | missed (stretch, gates nothing) |
+| fs_1v62_0c | step | attack_ms | ≤ 3 ms | 0.7512 | met |
+| fs_1v62_0c | step | release_ratio | ≥ 4 | 108.5 | met |
 | fs_1v62_0c | startup | bias_settle_us | ≤ 1000 us | 17.22 | met |
-| fs_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 64.78 | met |
-| fs_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.162 | met |
+| fs_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 66.94 | met |
+| fs_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.1622 | met |
 | fs_1v62_0c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.09 | met |
 | fs_1v62_0c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.6836 | met |
 | fs_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9967 | met |
-| fs_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8934 | met |
-| fs_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.04274 | met |
-| fs_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.971 | met |
-| fs_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 70.46 | met |
-| sf_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.351 | met |
-| sf_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.09 | met |
-| sf_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.09 | met |
-| sf_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4168 | met |
-| sf_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.29 | missed (stretch, gates nothing) |
-| sf_1v98_70c | step | attack_ms | ≤ 3 ms | 1.483 | met |
-| sf_1v98_70c | step | release_ratio | ≥ 4 | 54.62 | met |
+| fs_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7035 | met |
+| fs_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.05412 | met |
+| fs_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.211 | met |
+| fs_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 66.62 | met |
+| fs_1v62_0c | blk_bias | bias_power_uw | ≤ 2 uW | 0.5509 | met |
+| sf_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.278 | met |
+| sf_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.08 | met |
+| sf_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.08 | met |
+| sf_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4266 | met |
+| sf_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.283 | missed (stretch, gates nothing) |
+| sf_1v98_70c | step | attack_ms | ≤ 3 ms | 0.8408 | met |
+| sf_1v98_70c | step | release_ratio | ≥ 4 | 96.74 | met |
 | sf_1v98_70c | startup | bias_settle_us | ≤ 1000 us | 28.59 | met |
-| sf_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 63.71 | met |
-| sf_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.592 | met |
+| sf_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 65.54 | met |
+| sf_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.5919 | met |
 | sf_1v98_70c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.16 | met |
 | sf_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5056 | met |
 | sf_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9988 | met |
-| sf_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8778 | met |
-| sf_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1669 | met |
-| sf_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.988 | met |
-| sf_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 72.81 | met |
-| fs_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 9.733 | met |
-| fs_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.36 | met |
-| fs_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.35 | met |
-| fs_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4241 | met |
-| fs_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.403 | missed (stretch, gates nothing) |
-| fs_1v98_70c | step | attack_ms | ≤ 3 ms | 1.485 | met |
-| fs_1v98_70c | step | release_ratio | ≥ 4 | 58.95 | met |
+| sf_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5757 | met |
+| sf_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1535 | met |
+| sf_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 0.9317 | met |
+| sf_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.95 | met |
+| sf_1v98_70c | blk_bias | bias_power_uw | ≤ 2 uW | 0.9376 | met |
+| fs_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.858 | met |
+| fs_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.26 | met |
+| fs_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.25 | met |
+| fs_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4494 | met |
+| fs_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.389 | missed (stretch, gates nothing) |
+| fs_1v98_70c | step | attack_ms | ≤ 3 ms | 0.8461 | met |
+| fs_1v98_70c | step | release_ratio | ≥ 4 | 105.6 | met |
 | fs_1v98_70c | startup | bias_settle_us | ≤ 1000 us | 30 | met |
-| fs_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 74.5 | met |
-| fs_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.4815 | met |
-| fs_1v98_70c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.14 | met |
+| fs_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 66.7 | met |
+| fs_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.4816 | met |
+| fs_1v98_70c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.15 | met |
 | fs_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5015 | met |
 | fs_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9858 | met |
-| fs_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.6632 | met |
-| fs_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1658 | met |
-| fs_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.486 | met |
-| fs_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 77.21 | met |
-| ss_1v62_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.157 | met |
-| ss_1v62_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.74 | met |
-| ss_1v62_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.73 | met |
-| ss_1v62_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.689 | met |
-| ss_1v62_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.046 | missed (stretch, gates nothing) |
-| ss_1v62_0c_low | step | attack_ms | ≤ 3 ms | 2.51 | met |
-| ss_1v62_0c_low | step | release_ratio | ≥ 4 | 23.51 | met |
+| fs_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.576 | met |
+| fs_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1551 | met |
+| fs_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.481 | met |
+| fs_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.96 | met |
+| fs_1v98_70c | blk_bias | bias_power_uw | ≤ 2 uW | 0.966 | met |
+| ss_1v62_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.089 | met |
+| ss_1v62_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.63 | met |
+| ss_1v62_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.62 | met |
+| ss_1v62_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.7031 | met |
+| ss_1v62_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.045 | missed (stretch, gates nothing) |
+| ss_1v62_0c_low | step | attack_ms | ≤ 3 ms | 0.6824 | met |
+| ss_1v62_0c_low | step | release_ratio | ≥ 4 | 86.19 | met |
 | ss_1v62_0c_low | startup | bias_settle_us | ≤ 1000 us | 19.59 | met |
-| ss_1v62_0c_low | stability | phase_margin_deg | ≥ 45 deg | 59.79 | met |
-| ss_1v62_0c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.164 | met |
+| ss_1v62_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.53 | met |
+| ss_1v62_0c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.1641 | met |
 | ss_1v62_0c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.1 | met |
 | ss_1v62_0c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5863 | met |
 | ss_1v62_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9894 | met |
-| ss_1v62_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.9131 | met |
-| ss_1v62_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.04835 | met |
-| ss_1v62_0c_low | step | attack_1to10_ms | ≤ 3 ms | 1.443 | met |
-| ss_1v62_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.82 | met |
-| ff_1v98_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.782 | met |
-| ff_1v98_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.16 | met |
-| ff_1v98_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.16 | met |
-| ff_1v98_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.3718 | met |
-| ff_1v98_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.306 | missed (stretch, gates nothing) |
-| ff_1v98_70c_high | step | attack_ms | ≤ 3 ms | 1.481 | met |
-| ff_1v98_70c_high | step | release_ratio | ≥ 4 | 72.23 | met |
+| ss_1v62_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7713 | met |
+| ss_1v62_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.06162 | met |
+| ss_1v62_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.7545 | met |
+| ss_1v62_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.1 | met |
+| ss_1v62_0c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.6524 | met |
+| ff_1v98_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.479 | met |
+| ff_1v98_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.14 | met |
+| ff_1v98_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.14 | met |
+| ff_1v98_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.3848 | met |
+| ff_1v98_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.292 | missed (stretch, gates nothing) |
+| ff_1v98_70c_high | step | attack_ms | ≤ 3 ms | 0.9233 | met |
+| ff_1v98_70c_high | step | release_ratio | ≥ 4 | 117.4 | met |
 | ff_1v98_70c_high | startup | bias_settle_us | ≤ 1000 us | 35.98 | met |
-| ff_1v98_70c_high | stability | phase_margin_deg | ≥ 45 deg | 70.2 | met |
+| ff_1v98_70c_high | stability | phase_margin_deg | ≥ 45 deg | 67.97 | met |
 | ff_1v98_70c_high | blk_vga | tail_vds_v | ≥ 0.1 V | 0.5903 | met |
 | ff_1v98_70c_high | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.15 | met |
 | ff_1v98_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.4717 | met |
 | ff_1v98_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 1 | met |
-| ff_1v98_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7839 | met |
-| ff_1v98_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.172 | met |
-| ff_1v98_70c_high | step | attack_1to10_ms | ≤ 3 ms | 2.475 | met |
-| ff_1v98_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 75.98 | met |
-| ss_1v62_70c_high | blk_bias | none | none | none | failed: no row runs this bench |
-| ff_1v62_70c_low | blk_bias | none | none | none | failed: no row runs this bench |
-| ff_1v98_0c_low | blk_bias | none | none | none | failed: no row runs this bench |
-| sf_1v62_0c | blk_bias | none | none | none | failed: no row runs this bench |
-| fs_1v62_0c | blk_bias | none | none | none | failed: no row runs this bench |
-| sf_1v98_70c | blk_bias | none | none | none | failed: no row runs this bench |
-| fs_1v98_70c | blk_bias | none | none | none | failed: no row runs this bench |
-| ss_1v62_0c_low | blk_bias | none | none | none | failed: no row runs this bench |
-| ff_1v98_70c_high | blk_bias | none | none | none | failed: no row runs this bench |
+| ff_1v98_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5304 | met |
+| ff_1v98_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1603 | met |
+| ff_1v98_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.463 | met |
+| ff_1v98_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 71.9 | met |
+| ff_1v98_70c_high | blk_bias | bias_power_uw | ≤ 2 uW | 0.8762 | met |
