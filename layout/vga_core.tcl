@@ -104,6 +104,23 @@ proc column {x y1 y2} {
     rect metal3 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
 }
 
+# One row of four halves P N N P. Each list holds the P side's track, then the N side's.
+proc half_row {names y drains sources gates} {
+    global xs W L pair
+    foreach name $names x $xs side {0 1 1 0} {
+        device $name sky130_fd_pr__nfet_01v8_lvt $W $L 8 $x $y
+        set source [lindex $sources $side]
+        set gate   [lindex $gates $side]
+        stripes $pair $x 1 [lindex $drains $side]
+        stripes $pair $x 0 $source
+        guard_vias $pair $x $source
+        set landing [gate_bars $pair $x $y 1]
+        via2 $x $landing
+        column $x [expr {$landing - 0.4}] [expr {$gate + 0.4}]
+        via2 $x $gate
+    }
+}
+
 # Tap ring of one diffusion type, with metal 1 over it
 proc tap_ring {diffusion contact x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
@@ -188,19 +205,8 @@ set sourcep_y [expr {$input_y - 8.0}]
 set inp_y     [expr {$well_top + 2.4}]
 set inn_y     [expr {$well_top + 4.4}]
 
-foreach name {XMINP1 XMINN1 XMINN2 XMINP2} x $xs side {p n n p} {
-    device $name sky130_fd_pr__nfet_01v8_lvt $W $L 8 $x $input_y
-    set drain  [expr {$side eq "p" ? $drainp_y : $drainn_y}]
-    set source [expr {$side eq "p" ? $sourcep_y : $sourcen_y}]
-    set gate   [expr {$side eq "p" ? $inp_y : $inn_y}]
-    stripes $pair $x 1 $drain
-    stripes $pair $x 0 $source
-    guard_vias $pair $x $source
-    set landing [gate_bars $pair $x $input_y 1]
-    via2 $x $landing
-    column $x [expr {$landing - 0.4}] [expr {$gate + 0.4}]
-    via2 $x $gate
-}
+half_row {XMINP1 XMINN1 XMINN2 XMINP2} $input_y \
+    [list $drainp_y $drainn_y] [list $sourcep_y $sourcen_y] [list $inp_y $inn_y]
 foreach name {XDUMMYINL XDUMMYINR} x [list [expr {-$dummy_x}] $dummy_x] {
     dummy $name sky130_fd_pr__nfet_01v8_lvt $W $L $x $input_y $sourcep_y
 }
@@ -223,18 +229,8 @@ set tail_net_y [expr {$degeneration_y - 6.5}]
 set degp_gate_y [expr {$degeneration_y + [dict get $pair well_y] + 2.0}]
 set degn_gate_y [expr {$degp_gate_y + 2.0}]
 
-foreach name {XMDEGP1 XMDEGN1 XMDEGN2 XMDEGP2} x $xs side {p n n p} {
-    device $name sky130_fd_pr__nfet_01v8_lvt $W $L 8 $x $degeneration_y
-    set drain [expr {$side eq "p" ? $degp_y : $degn_y}]
-    set gate  [expr {$side eq "p" ? $degp_gate_y : $degn_gate_y}]
-    stripes $pair $x 1 $drain
-    stripes $pair $x 0 $tail_net_y
-    guard_vias $pair $x $tail_net_y
-    set landing [gate_bars $pair $x $degeneration_y 1]
-    via2 $x $landing
-    column $x [expr {$landing - 0.4}] [expr {$gate + 0.4}]
-    via2 $x $gate
-}
+half_row {XMDEGP1 XMDEGN1 XMDEGN2 XMDEGP2} $degeneration_y \
+    [list $degp_y $degn_y] [list $tail_net_y $tail_net_y] [list $degp_gate_y $degn_gate_y]
 foreach name {XDUMMYDEGL XDUMMYDEGR} x [list [expr {-$dummy_x}] $dummy_x] {
     dummy $name sky130_fd_pr__nfet_01v8_lvt $W $L $x $degeneration_y $tail_net_y
 }
