@@ -174,20 +174,23 @@ XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 
 * A hold that charges alone reaches its crest while the other hold still lags, and
 * it then sits above its final level, which only the release removes. While either
-* crest stands more than about 40 mV above its hold, both holds charge from both
+* crest stands more than about 58 mV above its hold, both holds charge from both
 * sources, so they rise together and stop short of the crest. The hold that is
 * higher is never pushed by the other, or an offset between the peaks would lift it
-* past its own crest.
+* past its own crest. The gain follows a hold with some lag, and the crest falls
+* three times as fast as the hold rises, so the boost must stop while the gap is
+* still more than four times its rise within that lag, or the hold ends above the
+* next crest.
 
 * boost comparators, FGP and FGN low while the crest leads the hold
 XMFTP  FTP  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA tail
-XMFP1  FGP  HPI  FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ 1:3 pair, trips nUT ln 3 above the hold
-XMFP2  FDP  HP   FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+XMFP1  FGP  HPI  FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ 1:5 pair, trips nUT ln 5 above the hold
+XMFP2  FDP  HP   FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 XMFP3  FDP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMFP4  FGP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMFTN  FTN  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMFN1  FGN  HNI  FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFN2  FDN  HN   FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+XMFN2  FDN  HN   FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 XMFN3  FDN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMFN4  FGN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 

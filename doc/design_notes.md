@@ -61,6 +61,7 @@ the corner named, unless an entry says that the VGA core was extracted.
 | A boost source on each hold alone (attack source at 2/3, boost of 1.6 nA above about 40 mV) made the 1 to 10 mVpk attack 1.98 ms at slow_cold, but the 10 to 100 mVpk attack read 8.5 ms at ss, 1.62 V, 0 C with res and cap low | The faster first crest took HP 13 mV past its final level while HN still lagged, a dip of 3.28 dB | Both holds charge while either boost comparator trips |
 | The same with the attack source at 1/3 and the threshold at nUT ln 4 gave 2.50 ms at slow_cold and 2.98 to 3.00 ms in mismatch samples there. With both sources at 2/3, the dip at res and cap low was 2.16 dB again | The last 20 mV of the approach runs on the attack source alone, which still scales as 1/(RC) | Both holds charge together in the boost |
 | With both holds charged while either boost comparator tripped, six of eight mismatch samples at slow_cold never settled after the 1 to 10 mVpk step (step bench, level still moving 0.3 dB per 5 ms at the end of each hold), although ten corners without mismatch gave 0.95 to 2.0 ms | With the VGA's output offset at maximum gain, HP sat 210 mV above HN at 1 mVpk. After the step the lower hold's boost pushed the higher hold past its own crest | Two order comparators let a boost comparator force only the hold that is lower than its own |
+| On the extracted core, mismatch sample 6 at tt read 5.82 ms after the 1 to 10 mVpk step and 5.72 ms after 10 to 100 mVpk, with a dip of 2.66 dB (full sign-off run); slow_cold sample 3 gave a span of 9.69 dB against 8.06 to 8.17 dB in the others | In one crest the boost raised HN by 22 mV while its crest led it by 56 mV. The gain follows the hold with some lag and the crest falls three times as fast as the hold rises, so the next crest landed below HN, which sat about 20 mV above its final level until the release removed it | The boost comparators trip at nUT ln 5 (about 58 mV, 1:5 pair) instead of nUT ln 3. Sample 6 at tt then reads 1.19 and 0.90 ms with a dip of 0.73 dB (its own deck rerun). Cutting the boost to two units instead gave 0.89 and 0.88 ms with a dip of 0.84 dB; the threshold was kept because it leaves more margin against the overshoot at the same speed at slow_cold (1.92 against 1.89 ms without mismatch) |
 
 ## 5. Detector at crossed corners
 
