@@ -63,13 +63,14 @@ The table is written by doc/results_table.py.
 The drawn core occupies @@AREA@@ um² (vga_core.area_um2, from the LVS of
 `signoff run signoff/vga_core.toml`), as shown in doc/vga_core_layout.png.
 
-Three tables in doc/ hold runs that are too long for CI, each written by its
-make target: doc/crossings.md (`make crossings`, the channel and every block at
-nine crossed corners of process, supply, temperature and passives),
-doc/attack_seeds.md (`make attack-seeds`, the attack after a 1 to 10 mVpk step
-with 30 samples at slow_cold) and doc/mismatch_extremes.md
+Runs that are too long for CI are make targets, each writing its table into
+doc/. doc/attack_seeds.md (`make attack-seeds`) holds the attack after a 1 to
+10 mVpk step with 30 samples at slow_cold on the final design.
+doc/crossings.md (`make crossings`) holds the channel and every block at nine
+crossed corners of process, supply, temperature and passives, from the design
+before the boost comparators' threshold was raised, and doc/mismatch_extremes.md
 (`make mismatch-extremes`, the sampled rows with 8 samples at slow_cold and
-fast_hot).
+fast_hot) is not written yet. Both stand in signoff/pending.
 
 Rows not met yet, with their best figures, stand in signoff/pending, which CI
 prints before every run.
