@@ -128,7 +128,7 @@ schematics.
      - Attack after a 1 to 10 mVpk step of 2.99 ms at slow_cold and at ss, 1.62 V, 70 C with resistors and MIM high, and 3.48 ms in a mismatch sample at slow_cold. Attack after 10 to 100 mVpk of 2.51 ms at ss, 1.62 V, 0 C with resistors and MIM low
      - high
      - The hold's step per crest went as 1/(RC), too small at slow corners and, at fast ones, large enough for the first hold to overshoot while the other lagged. The attack source is cut to about 0.5 nA for the final approach, and a boost of 1.6 nA charges both holds together while a crest leads its hold by about 40 mV, never pushing the higher hold
-     - attack and attack_offset_step at every lock corner and crossing: @@T21_CORNERS@@. Own row attack_offset_step_slow_cold (8 samples at slow_cold, in CI): @@T21_CI@@. `make attack-seeds` (30 samples at slow_cold, extracted core): 0.86 to 2.01 ms over 30 samples, 1.43 ms without mismatch and a sigma of 0.28 ms, so 2.27 ms for the value without mismatch plus three sigma (doc/attack_seeds.md)
+     - attack and attack_offset_step at every lock corner and crossing: @@T21_CORNERS@@. Own row attack_offset_step_slow_cold (8 samples at slow_cold, in CI): @@T21_CI@@. `make attack-seeds` (30 samples at slow_cold, extracted core): 0.94 to 2.65 ms over 30 samples, every one within 3 ms, but 1.92 ms without mismatch and a sigma of 0.38 ms give 3.07 ms for the value without mismatch plus three sigma, above the 3 ms target (doc/attack_seeds.md, listed in signoff/pending). With the boost threshold at nUT ln 3 the same run gave 0.86 to 2.01 ms and 2.27 ms, but one extracted sample at tt overshot (design notes, section 4)
    * - T2-2
      - 4:1 span of 9.73 dB at fs, 1.98 V, 70 C without mismatch
      - medium
