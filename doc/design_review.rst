@@ -128,12 +128,12 @@ schematics.
      - Attack after a 1 to 10 mVpk step of 2.99 ms at slow_cold and at ss, 1.62 V, 70 C with resistors and MIM high, and 3.48 ms in a mismatch sample at slow_cold. Attack after 10 to 100 mVpk of 2.51 ms at ss, 1.62 V, 0 C with resistors and MIM low
      - high
      - The hold's step per crest went as 1/(RC), too small at slow corners and, at fast ones, large enough for the first hold to overshoot while the other lagged. The attack source is cut to about 0.5 nA for the final approach, and a boost of 1.6 nA charges both holds together while a crest leads its hold by about 40 mV, never pushing the higher hold
-     - attack and attack_offset_step at every lock corner and crossing: @@T21_CORNERS@@. Own row attack_offset_step_slow_cold (8 samples at slow_cold, in CI): @@T21_CI@@. `make attack-seeds` (30 samples at slow_cold, extracted core): 0.94 to 2.65 ms over 30 samples, every one within 3 ms, but 1.92 ms without mismatch and a sigma of 0.38 ms give 3.07 ms for the value without mismatch plus three sigma, above the 3 ms target (doc/attack_seeds.md, listed in signoff/pending). With the boost threshold at nUT ln 3 the same run gave 0.86 to 2.01 ms and 2.27 ms, but one extracted sample at tt overshot (design notes, section 4)
+     - attack and attack_offset_step at every lock corner and crossing: attack 0.93 ms and attack after 1 to 10 mVpk 0.89 to 1.92 ms at the lock corners (clean-clone CI run of commit a7f7f7c, extracted core), and 0.68 to 1.48 ms at the nine crossings (doc/crossings.md, before the boost threshold was raised). Own row attack_offset_step_slow_cold (8 samples at slow_cold, in CI): 1.32 to 2.60 ms, and attack_offset_step 0.84 to 1.87 ms over 8 samples at tt, in the same CI run. `make attack-seeds` (30 samples at slow_cold, extracted core): 0.94 to 2.65 ms over 30 samples, every one within 3 ms, but 1.92 ms without mismatch and a sigma of 0.38 ms give 3.07 ms for the value without mismatch plus three sigma, above the 3 ms target (doc/attack_seeds.md, listed in signoff/pending). With the boost threshold at nUT ln 3 the same run gave 0.86 to 2.01 ms and 2.27 ms, but one extracted sample at tt overshot (design notes, section 4)
    * - T2-2
      - 4:1 span of 9.73 dB at fs, 1.98 V, 70 C without mismatch
      - medium
      - The cause is the detector's rectifier. At fs the lvt PMOS leaks about 1 nA at L = 1 and its W/L = 1 mirrors double that idle current, which adds to each peak. The rectifier devices now sit in source-tied wells at L = 4, with the mirrors at W/L = 1/8
-     - `make crossings` (doc/crossings.md, extracted core): span 8.09 to 8.86 dB at every crossing. signoff/crossings.toml holds the span at fs, 1.98 V, 70 C to 9.5 dB in CI: @@T22_CI@@
+     - `make crossings` (doc/crossings.md, extracted core): span 8.09 to 8.86 dB at every crossing. signoff/crossings.toml holds the span at fs, 1.98 V, 70 C to 9.5 dB in CI: 8.86 dB in the same CI run
    * - T2-3
      - Attack and release read on envelope stamps half a period apart, so 2.99 and 3.48 ms are neighbouring grid points
      - low
@@ -148,17 +148,17 @@ schematics.
      - Every extracted finger draws its own mismatch, so samples on the schematic say nothing of the extracted runs
      - high
      - Every sampled row now runs on the extracted core in the sign-off, and the targets are set by the value without mismatch plus three sigma
-     - `make attack-seeds` on the extracted core (above). `make mismatch-extremes` (doc/mismatch_extremes.md): @@L1_EXTREMES@@
+     - `make attack-seeds` on the extracted core (above). `make mismatch-extremes` (doc/mismatch_extremes.md): not yet finished on the final design (signoff/pending). A run on the design before the last attack change, stopped after levels, gain and part of thd, met every row but left little margin in slow_cold sample 3 (gain at 1 mVpk 24.11 dB, span 9.69 dB)
    * - L-2
      - CI time could pass 30 minutes with narrow fingers, and the model bins change at W = 7 um
      - medium
      - Input and degeneration halves are 8 fingers of 25 um, tail halves 4 fingers of 20 um, 78 extracted transistors. Crossings and long sweeps run from make targets outside signoff/
-     - one extracted step run at slow_cold took 157 s against 86 s on the schematic. CI wall time in the design notes: @@L2_CI@@
+     - one extracted step run at slow_cold took 157 s against 86 s on the schematic. CI wall time in the design notes: 1,150 s for the whole clean-clone `.ci/run` on 8 cores
    * - L-3
      - benches/blk_vga.sp read the tail current by device name, which extraction renames
      - medium
      - The bench reads the tail current as a third of the VGA's own supply current, which feeds three equal PMOS branches per side. No bench probes a core device by name
-     - vga_tail_headroom on the extracted core: @@L3_ROW@@
+     - vga_tail_headroom on the extracted core: 0.18 V (slow_cold) to 0.57 V (fast_hot) in the same CI run
    * - L-4
      - vga_core.sp held three ideal wire-load capacitors, which LVS refuses in a drawn cell
      - low

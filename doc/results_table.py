@@ -65,13 +65,16 @@ def run_at(wheres):
     return f"{text}, {samples} mismatch samples" if samples else text
 
 
-def describe(row, mine):
-    """Range, corners, netlists and verdict of one row's values."""
+def describe(row, mine, drawn=()):
+    """Range, corners, netlists and verdict of one row's values. values.csv names
+    the channel's netlist, so cells drawn inside a schematic channel are named."""
     low = min(mine, key=lambda v: float(v["value"]))
     high = max(mine, key=lambda v: float(v["value"]))
     span = (f"{number(low['value'])} ({low['where']})" if low is high else
             f"{number(low['value'])} ({low['where']}) to {number(high['value'])} ({high['where']})")
     netlists = ", ".join(sorted({v["netlist"] for v in mine}))
+    if drawn and netlists == "schematic":
+        netlists = f"{', '.join(drawn)} extracted, other blocks schematic"
     missed = sum(1 for v in mine if not within(row, float(v["value"])))
     result = "met" if missed == 0 else ("unmet" if len(mine) == 1 else f"unmet in {missed} of {len(mine)}")
     result += " (stretch)" if row.get("stretch") else ""
@@ -82,7 +85,9 @@ def table(configs, build, pending, only=None, by_corner=False):
     lines = ["| row | limit | range (where) | run at | netlist | result |",
              "|---|---|---|---|---|---|"]
     for config in configs:
-        name = tomllib.loads(config.read_text()).get("name", config.stem)
+        data = tomllib.loads(config.read_text())
+        name = data.get("name", config.stem)
+        drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
         values = load_values(build / name / "spec" / "values.csv")
         for row in load_rows(config):
             if only and row["name"] not in only:
@@ -100,7 +105,7 @@ def table(configs, build, pending, only=None, by_corner=False):
                     corners.setdefault(re.sub(r" sample \d+$", "", value["where"]), []).append(value)
                 groups = list(corners.values())
             for group in groups:
-                lines.append(f"| {row['name']} | {limit_text(row)} | {describe(row, group)} |")
+                lines.append(f"| {row['name']} | {limit_text(row)} | {describe(row, group, drawn)} |")
     return "\n".join(lines)
 
 

@@ -81,7 +81,12 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 ## 7. CI run time
 
-One whole `.ci/run` on a clean clone, with an empty HOME, took 530 s of wall
-time on 8 cores (about 68 minutes of CPU time), of which the sign-off was nearly
-all. On a 2-core machine the same run would take about 35 minutes, above the 30
-minute aim, so later sweeps that lengthen the run belong in make targets.
+One whole `.ci/run` on a clean clone of commit a7f7f7c, with an empty HOME,
+took 1,150 s of wall time on 8 cores. It draws the core, runs the 39
+measurement tests and signs off signoff/vga_core.toml, signoff/agc.toml
+(every channel bench on the extracted core, 8 samples at tt and 8 step samples
+at slow_cold) and signoff/crossings.toml. One extracted step run at slow_cold
+took 157 s against 86 s on the schematic. On a 2-core machine the run would
+take about 75 minutes, inside CI's 120 minutes but above the 30 minute aim, so
+the crossing sweep, the seed sweep and the mismatch runs at the extreme
+corners stay make targets.
