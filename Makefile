@@ -10,8 +10,8 @@ MAGIC          := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/
 CROSSINGS      := sweeps/crossings.toml
 CROSSINGS_JOBS ?= 3
 CROSSINGS_OUT  ?= build/signoff/crossing_sweep
-EXTREMES_JOBS  ?= 8
 SEEDS_JOBS     ?= 3
+EXTREMES_JOBS  ?= 8
 EXTREMES_OUT   ?= build/extremes
 EXTREMES_ROWS  := span_4to1,gain_1mv_4to1,thd_30mv,attack_offset_step
 

@@ -45,7 +45,7 @@ def main(argv):
     failing = sum(value > LIMIT_MS for value in figures)
     target = nominal + 3 * sigma
 
-    # sorted sample table
+    # samples in the order of the run
     lines = [
         "# Attack after a 1 to 10 mVpk step, 30 samples at slow_cold",
         "",
