@@ -174,7 +174,7 @@ XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 
 * A hold that charges alone reaches its crest while the other hold still lags, and
 * it then sits above its final level, which only the release removes. While either
-* crest stands more than about 58 mV above its hold, both holds charge from both
+* crest stands more than about 46 mV above its hold, both holds charge from both
 * sources, so they rise together and stop short of the crest. The hold that is
 * higher is never pushed by the other, or an offset between the peaks would lift it
 * past its own crest. The gain follows a hold with some lag, and the crest falls
@@ -184,15 +184,15 @@ XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 
 * boost comparators, FGP and FGN low while the crest leads the hold
 XMFTP  FTP  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA tail
-XMFP1  FGP  HPI  FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ 1:5 pair, trips nUT ln 5 above the hold
-XMFP2  FDP  HP   FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-XMFP3  FDP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFP4  FGP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFP1  FGP  HPI  FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ 1:4 pair, trips nUT ln 4 above the hold
+XMFP2  FDP  HP   FTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ 16 um2 units halve the offset that moves the threshold
+XMFP3  FDP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ load sized as the pair, its mismatch counts as much
+XMFP4  FGP  FDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMFTN  FTN  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMFN1  FGN  HNI  FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFN2  FDN  HN   FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-XMFN3  FDN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMFN4  FGN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMFN1  FGN  HNI  FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMFN2  FDN  HN   FTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XMFN3  FDN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMFN4  FGN  FDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * boost switches, either comparator
 XMFSPP KP   FGP  FSP  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ minimum switch, the source sets the current
@@ -202,7 +202,7 @@ XMFSNN KN   FGN  FSN  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 
 * hold order, PAN low while HP is above HN, NAP low while HN is above HP
 XMDT1  DT1  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA tail
-XMDA1  PAN  HP   DT1  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ same pair as the boost comparators
+XMDA1  PAN  HP   DT1  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ a few mV of offset only matters while the holds are that close
 XMDA2  DA   HN   DT1  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMDA3  DA   DA   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMDA4  PAN  DA   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1

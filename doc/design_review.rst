@@ -127,7 +127,7 @@ schematics.
    * - T2-1
      - Attack after a 1 to 10 mVpk step of 2.99 ms at slow_cold and at ss, 1.62 V, 70 C with resistors and MIM high, and 3.48 ms in a mismatch sample at slow_cold. Attack after 10 to 100 mVpk of 2.51 ms at ss, 1.62 V, 0 C with resistors and MIM low
      - high
-     - The hold's step per crest went as 1/(RC), too small at slow corners and, at fast ones, large enough for the first hold to overshoot while the other lagged. The attack source is cut to about 0.5 nA for the final approach, and a boost of 1.6 nA charges both holds together while a crest leads its hold by about 40 mV, never pushing the higher hold
+     - The hold's step per crest went as 1/(RC), too small at slow corners and, at fast ones, large enough for the first hold to overshoot while the other lagged. The attack source is cut to about 0.5 nA for the final approach, and a boost of 1.6 nA charges both holds together while a crest leads its hold by nUT ln 4 (about 46 mV), never pushing the higher hold. The boost comparators are drawn at 4/4, so offset moves their threshold half as much as at 2/2
      - attack and attack_offset_step at every lock corner and crossing: attack 0.93 ms and attack after 1 to 10 mVpk 0.89 to 1.92 ms at the lock corners (clean-clone CI run of commit a7f7f7c, extracted core), and 0.68 to 1.48 ms at the nine crossings (doc/crossings.md, before the boost threshold was raised). Own row attack_offset_step_slow_cold (8 samples at slow_cold, in CI): 1.32 to 2.60 ms, and attack_offset_step 0.84 to 1.87 ms over 8 samples at tt, in the same CI run. `make attack-seeds` (30 samples at slow_cold, extracted core): 0.94 to 2.65 ms over 30 samples, every one within 3 ms, but 1.92 ms without mismatch and a sigma of 0.38 ms give 3.07 ms for the value without mismatch plus three sigma, above the 3 ms target (doc/attack_seeds.md, listed in signoff/pending). With the boost threshold at nUT ln 3 the same run gave 0.86 to 2.01 ms and 2.27 ms, but one extracted sample at tt overshot (design notes, section 4)
    * - T2-2
      - 4:1 span of 9.73 dB at fs, 1.98 V, 70 C without mismatch

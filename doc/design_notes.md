@@ -62,6 +62,7 @@ the corner named, unless an entry says that the VGA core was extracted.
 | The same with the attack source at 1/3 and the threshold at nUT ln 4 gave 2.50 ms at slow_cold and 2.98 to 3.00 ms in mismatch samples there. With both sources at 2/3, the dip at res and cap low was 2.16 dB again | The last 20 mV of the approach runs on the attack source alone, which still scales as 1/(RC) | Both holds charge together in the boost |
 | With both holds charged while either boost comparator tripped, six of eight mismatch samples at slow_cold never settled after the 1 to 10 mVpk step (step bench, level still moving 0.3 dB per 5 ms at the end of each hold), although ten corners without mismatch gave 0.95 to 2.0 ms | With the VGA's output offset at maximum gain, HP sat 210 mV above HN at 1 mVpk. After the step the lower hold's boost pushed the higher hold past its own crest | Two order comparators let a boost comparator force only the hold that is lower than its own |
 | On the extracted core, mismatch sample 6 at tt read 5.82 ms after the 1 to 10 mVpk step and 5.72 ms after 10 to 100 mVpk, with a dip of 2.66 dB (full sign-off run); slow_cold sample 3 gave a span of 9.69 dB against 8.06 to 8.17 dB in the others | In one crest the boost raised HN by 22 mV while its crest led it by 56 mV. The gain follows the hold with some lag and the crest falls three times as fast as the hold rises, so the next crest landed below HN, which sat about 20 mV above its final level until the release removed it | The boost comparators trip at nUT ln 5 (about 58 mV, 1:5 pair) instead of nUT ln 3. Sample 6 at tt then reads 1.19 and 0.90 ms with a dip of 0.73 dB (its own deck rerun). Cutting the boost to two units instead gave 0.89 and 0.88 ms with a dip of 0.84 dB; the threshold was kept because it leaves more margin against the overshoot at the same speed at slow_cold (1.92 against 1.89 ms without mismatch) |
+| With the threshold at nUT ln 5, `make attack-seeds` (30 samples at slow_cold, extracted core) gave 0.94 to 2.65 ms after the 1 to 10 mVpk step, and 1.92 ms without mismatch plus three sigma (0.38 ms) was 3.07 ms against the plan review's 3 ms target | After the boost the hold closes the last nUT ln 5 (about 58 mV) on the 0.5 nA attack source, a fixed step per crest, so a sample ends one crest earlier or later and the figures gather near 1.3 to 1.6 and 2.0 to 2.6 ms. The boost comparators' 2/2 devices let offset move the threshold itself. Three tries, each the step bench at slow_cold with 8 samples, extracted core: nUT ln 4 alone gave 1.26 to 2.08 ms (1.61 ms without mismatch), but sample 6 read 4.06 ms after 10 to 100 mVpk, a hold left above its crest; a two-unit boost at nUT ln 3 gave 1.43 to 2.49 ms, with 6.43 and 7.09 ms after 10 to 100 mVpk in samples 6 and 8; a two-unit boost at nUT ln 4 gave 2.00 ms without mismatch. Pairs and loads at 4/4 with nUT ln 5 kept the overshoot away but gave 1.32 to 2.19 ms (1.77 ms without mismatch) | Boost comparators' pairs and loads grown from 2/2 to 4/4, which halves the offset that moves the threshold, and the threshold lowered to nUT ln 4 (1:4 pair, about 46 mV). Step bench with 8 samples: 1.23 to 2.09 ms after 1 to 10 mVpk and 0.76 to 0.92 ms after 10 to 100 mVpk at slow_cold, 0.81 to 1.60 and 0.77 to 0.92 ms at tt, sample 6 included. `make attack-seeds`: 0.90 to 2.21 ms, 1.70 ms without mismatch plus three sigma (0.30 ms) is 2.59 ms. The same run's attack after 10 to 100 mVpk is 0.76 to 1.01 ms in 29 samples and 2.64 ms in sample 27, within the 3 ms limit but the one sample near it. Two own rows (attack_samples, attack_samples_slow_cold) judge the attack after 10 to 100 mVpk in the step bench's 8 samples at tt and at slow_cold |
 
 ## 5. Detector at crossed corners
 
