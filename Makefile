@@ -13,7 +13,7 @@ CROSSINGS_OUT  ?= build/signoff/crossing_sweep
 SEEDS_JOBS     ?= 3
 EXTREMES_JOBS  ?= 8
 EXTREMES_OUT   ?= build/extremes
-EXTREMES_ROWS  := span_4to1,gain_1mv_4to1,thd_30mv,attack_offset_step
+EXTREMES_ROWS  := span_4to1,gain_1mv_4to1,thd_30mv,attack_offset_step,attack_samples
 
 .PHONY: all sweep test layout plot signoff check cases attack-seeds crossings mismatch-extremes clean
 

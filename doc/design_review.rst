@@ -128,12 +128,12 @@ schematics.
      - Attack after a 1 to 10 mVpk step of 2.99 ms at slow_cold and at ss, 1.62 V, 70 C with resistors and MIM high, and 3.48 ms in a mismatch sample at slow_cold. Attack after 10 to 100 mVpk of 2.51 ms at ss, 1.62 V, 0 C with resistors and MIM low
      - high
      - The hold's step per crest went as 1/(RC), too small at slow corners and, at fast ones, large enough for the first hold to overshoot while the other lagged. The attack source is cut to about 0.5 nA for the final approach, and a boost of 1.6 nA charges both holds together while a crest leads its hold by nUT ln 4 (about 46 mV), never pushing the higher hold. The boost comparators are drawn at 4/4, so offset moves their threshold half as much as at 2/2
-     - attack and attack_offset_step at every lock corner and crossing: attack 0.93 ms and attack after 1 to 10 mVpk 0.89 to 1.92 ms at the lock corners (clean-clone CI run of commit a7f7f7c, extracted core), and 0.68 to 1.48 ms at the nine crossings (doc/crossings.md, before the boost threshold was raised). Own row attack_offset_step_slow_cold (8 samples at slow_cold, in CI): 1.32 to 2.60 ms, and attack_offset_step 0.84 to 1.87 ms over 8 samples at tt, in the same CI run. `make attack-seeds` (30 samples at slow_cold, extracted core): 0.94 to 2.65 ms over 30 samples, every one within 3 ms, but 1.92 ms without mismatch and a sigma of 0.38 ms give 3.07 ms for the value without mismatch plus three sigma, above the 3 ms target (doc/attack_seeds.md, listed in signoff/pending). With the boost threshold at nUT ln 3 the same run gave 0.86 to 2.01 ms and 2.27 ms, but one extracted sample at tt overshot (design notes, section 4)
+     - attack and attack_offset_step at every lock corner and crossing (CI_T21), and at the nine crossings attack 0.76 to 0.97 ms and attack after 1 to 10 mVpk 0.79 to 2.02 ms (doc/crossings.md, `make crossings` on the final design). `make attack-seeds` (30 samples at slow_cold, extracted core, commit 5be62f8; doc/attack_seeds.md): 0.90 to 2.21 ms, and 1.70 ms without mismatch plus three sigma (0.30 ms) is 2.59 ms, under the 3 ms target. Own rows attack_samples and attack_samples_slow_cold judge the attack after 10 to 100 mVpk over the step bench's 8 samples at tt and at slow_cold, where a threshold moved by offset once left a hold above its crest
    * - T2-2
      - 4:1 span of 9.73 dB at fs, 1.98 V, 70 C without mismatch
      - medium
      - The cause is the detector's rectifier. At fs the lvt PMOS leaks about 1 nA at L = 1 and its W/L = 1 mirrors double that idle current, which adds to each peak. The rectifier devices now sit in source-tied wells at L = 4, with the mirrors at W/L = 1/8
-     - `make crossings` (doc/crossings.md, extracted core): span 8.09 to 8.86 dB at every crossing. signoff/crossings.toml holds the span at fs, 1.98 V, 70 C to 9.5 dB in CI: 8.86 dB in the same CI run
+     - `make crossings` on the final design (doc/crossings.md, extracted core): span 8.09 to 8.86 dB at every crossing. signoff/crossings.toml holds the span at fs, 1.98 V, 70 C to 9.5 dB in CI: XCISPAN in the CI run of this change
    * - T2-3
      - Attack and release read on envelope stamps half a period apart, so 2.99 and 3.48 ms are neighbouring grid points
      - low
@@ -148,7 +148,7 @@ schematics.
      - Every extracted finger draws its own mismatch, so samples on the schematic say nothing of the extracted runs
      - high
      - Every sampled row now runs on the extracted core in the sign-off, and the targets are set by the value without mismatch plus three sigma
-     - `make attack-seeds` on the extracted core (above). `make mismatch-extremes` (doc/mismatch_extremes.md): not yet finished on the final design (signoff/pending). A run on the design before the last attack change, stopped after levels, gain and part of thd, met every row but left little margin in slow_cold sample 3 (gain at 1 mVpk 24.11 dB, span 9.69 dB)
+     - `make attack-seeds` on the extracted core (above). `make mismatch-extremes` (doc/mismatch_extremes.md, commit 5be62f8, extracted core, 8 samples at slow_cold and fast_hot): every row met; span 8.06 to 9.70 dB, gain at 1 mVpk 24.11 to 27.13 dB, THD at 30 mVpk 0.49 to 0.64 %, attack after 1 to 10 mVpk 0.82 to 2.09 ms and after 10 to 100 mVpk 0.76 to 0.92 ms. Slow_cold sample 3 keeps little margin in gain (24.11 dB) and span (9.70 dB); its causes and a reverted fix are in the design notes, section 7, and the case stands in signoff/pending
    * - L-2
      - CI time could pass 30 minutes with narrow fingers, and the model bins change at W = 7 um
      - medium

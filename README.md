@@ -95,13 +95,12 @@ The drawn core occupies 11,305 um² (vga_core.area_um2, from the LVS of
 `signoff run signoff/vga_core.toml`), as shown in doc/vga_core_layout.png.
 
 Runs that are too long for CI are make targets, each writing its table into
-doc/. doc/attack_seeds.md (`make attack-seeds`) holds the attack after a 1 to
-10 mVpk step with 30 samples at slow_cold on the final design.
-doc/crossings.md (`make crossings`) holds the channel and every block at nine
-crossed corners of process, supply, temperature and passives, from the design
-before the boost comparators' threshold was raised, and doc/mismatch_extremes.md
-(`make mismatch-extremes`, the sampled rows with 8 samples at slow_cold and
-fast_hot) is not written yet. Both stand in signoff/pending.
+doc/, all on the final design with the VGA core extracted.
+doc/attack_seeds.md (`make attack-seeds`) holds the attack after a 1 to 10
+mVpk step with 30 samples at slow_cold. doc/crossings.md (`make crossings`)
+holds the channel and every block at nine crossed corners of process, supply,
+temperature and passives. doc/mismatch_extremes.md (`make mismatch-extremes`)
+holds the sampled rows with 8 samples at slow_cold and fast_hot.
 
 Rows not met yet, with their best figures, stand in signoff/pending, which CI
 prints before every run.

@@ -9,7 +9,7 @@ The run that gave every figure below is described here.
 | item | value |
 |---|---|
 | configuration | sweeps/crossings.toml |
-| report written | 2026-12-20 05:31 UTC |
+| report written | 2026-12-20 15:46 UTC |
 | netlists | vga_core extracted from its layout, the other blocks from their schematics |
 | sign-off verdict | PASS |
 
@@ -40,162 +40,162 @@ Each figure at each crossing is listed below with its limit.
 | ss_1v62_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.219 | met |
 | ss_1v62_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.76 | met |
 | ss_1v62_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.76 | met |
-| ss_1v62_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.4148 | met |
-| ss_1v62_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.347 | missed (stretch, gates nothing) |
-| ss_1v62_70c_high | step | attack_ms | ≤ 3 ms | 0.8971 | met |
-| ss_1v62_70c_high | step | release_ratio | ≥ 4 | 114.3 | met |
+| ss_1v62_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.4346 | met |
+| ss_1v62_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.359 | missed (stretch, gates nothing) |
+| ss_1v62_70c_high | step | attack_ms | ≤ 3 ms | 0.8997 | met |
+| ss_1v62_70c_high | step | release_ratio | ≥ 4 | 114.4 | met |
 | ss_1v62_70c_high | startup | bias_settle_us | ≤ 1000 us | 7.064 | met |
-| ss_1v62_70c_high | stability | phase_margin_deg | ≥ 45 deg | 69.45 | met |
+| ss_1v62_70c_high | stability | phase_margin_deg | ≥ 45 deg | 69.43 | met |
 | ss_1v62_70c_high | blk_vga | tail_vds_v | ≥ 0.1 V | 0.3251 | met |
 | ss_1v62_70c_high | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.11 | met |
 | ss_1v62_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.6371 | met |
 | ss_1v62_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9982 | met |
-| ss_1v62_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5027 | met |
-| ss_1v62_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1619 | met |
-| ss_1v62_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.416 | met |
-| ss_1v62_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.42 | met |
+| ss_1v62_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5666 | met |
+| ss_1v62_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1324 | met |
+| ss_1v62_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.698 | met |
+| ss_1v62_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.4 | met |
 | ss_1v62_70c_high | blk_bias | bias_power_uw | ≤ 2 uW | 0.5842 | met |
 | ff_1v62_70c_low | levels | span_4to1_db | ≤ 10 dB | 8.341 | met |
 | ff_1v62_70c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.73 | met |
 | ff_1v62_70c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.73 | met |
-| ff_1v62_70c_low | thd | thd_30mv_pct | ≤ 1 % | 0.5104 | met |
-| ff_1v62_70c_low | thd | thd_100mv_pct | ≤ 1 % | 3.373 | missed (stretch, gates nothing) |
-| ff_1v62_70c_low | step | attack_ms | ≤ 3 ms | 0.7834 | met |
-| ff_1v62_70c_low | step | release_ratio | ≥ 4 | 86.1 | met |
+| ff_1v62_70c_low | thd | thd_30mv_pct | ≤ 1 % | 0.532 | met |
+| ff_1v62_70c_low | thd | thd_100mv_pct | ≤ 1 % | 3.391 | missed (stretch, gates nothing) |
+| ff_1v62_70c_low | step | attack_ms | ≤ 3 ms | 0.8436 | met |
+| ff_1v62_70c_low | step | release_ratio | ≥ 4 | 80.3 | met |
 | ff_1v62_70c_low | startup | bias_settle_us | ≤ 1000 us | 26.14 | met |
 | ff_1v62_70c_low | stability | phase_margin_deg | ≥ 45 deg | 63.25 | met |
 | ff_1v62_70c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.3893 | met |
 | ff_1v62_70c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.12 | met |
 | ff_1v62_70c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5238 | met |
 | ff_1v62_70c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9995 | met |
-| ff_1v62_70c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.6753 | met |
-| ff_1v62_70c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1464 | met |
-| ff_1v62_70c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8213 | met |
-| ff_1v62_70c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.36 | met |
+| ff_1v62_70c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.6919 | met |
+| ff_1v62_70c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.109 | met |
+| ff_1v62_70c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8298 | met |
+| ff_1v62_70c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.39 | met |
 | ff_1v62_70c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.7465 | met |
-| ff_1v98_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.136 | met |
+| ff_1v98_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.135 | met |
 | ff_1v98_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.2 | met |
 | ff_1v98_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.2 | met |
-| ff_1v98_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.6776 | met |
-| ff_1v98_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.054 | missed (stretch, gates nothing) |
-| ff_1v98_0c_low | step | attack_ms | ≤ 3 ms | 0.726 | met |
-| ff_1v98_0c_low | step | release_ratio | ≥ 4 | 83.56 | met |
+| ff_1v98_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.7059 | met |
+| ff_1v98_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.075 | missed (stretch, gates nothing) |
+| ff_1v98_0c_low | step | attack_ms | ≤ 3 ms | 0.7985 | met |
+| ff_1v98_0c_low | step | release_ratio | ≥ 4 | 76.36 | met |
 | ff_1v98_0c_low | startup | bias_settle_us | ≤ 1000 us | 20.4 | met |
 | ff_1v98_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.43 | met |
 | ff_1v98_0c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.4275 | met |
 | ff_1v98_0c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.14 | met |
 | ff_1v98_0c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5198 | met |
 | ff_1v98_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9987 | met |
-| ff_1v98_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7378 | met |
-| ff_1v98_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.06264 | met |
-| ff_1v98_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8155 | met |
-| ff_1v98_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.85 | met |
+| ff_1v98_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7965 | met |
+| ff_1v98_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.09518 | met |
+| ff_1v98_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8511 | met |
+| ff_1v98_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.88 | met |
 | ff_1v98_0c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.9393 | met |
-| sf_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.341 | met |
+| sf_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.343 | met |
 | sf_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.47 | met |
 | sf_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.41 | met |
-| sf_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.5965 | met |
-| sf_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 4.957 | missed (stretch, gates nothing) |
-| sf_1v62_0c | step | attack_ms | ≤ 3 ms | 0.7985 | met |
-| sf_1v62_0c | step | release_ratio | ≥ 4 | 101.1 | met |
+| sf_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.6271 | met |
+| sf_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 4.977 | missed (stretch, gates nothing) |
+| sf_1v62_0c | step | attack_ms | ≤ 3 ms | 0.8462 | met |
+| sf_1v62_0c | step | release_ratio | ≥ 4 | 95.83 | met |
 | sf_1v62_0c | startup | bias_settle_us | ≤ 1000 us | 22.24 | met |
-| sf_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 68.82 | met |
+| sf_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 68.8 | met |
 | sf_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.2715 | met |
 | sf_1v62_0c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.11 | met |
 | sf_1v62_0c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.2876 | met |
 | sf_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9837 | met |
-| sf_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7038 | met |
-| sf_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.05595 | met |
-| sf_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.21 | met |
+| sf_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.6716 | met |
+| sf_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.0877 | met |
+| sf_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.407 | met |
 | sf_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.43 | met |
 | sf_1v62_0c | blk_bias | bias_power_uw | ≤ 2 uW | 0.5387 | met |
-| fs_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.166 | met |
+| fs_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.169 | met |
 | fs_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
 | fs_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
-| fs_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.6437 | met |
-| fs_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 5.009 | missed (stretch, gates nothing) |
-| fs_1v62_0c | step | attack_ms | ≤ 3 ms | 0.7512 | met |
-| fs_1v62_0c | step | release_ratio | ≥ 4 | 108.5 | met |
+| fs_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.6748 | met |
+| fs_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 5.032 | missed (stretch, gates nothing) |
+| fs_1v62_0c | step | attack_ms | ≤ 3 ms | 0.8225 | met |
+| fs_1v62_0c | step | release_ratio | ≥ 4 | 99.52 | met |
 | fs_1v62_0c | startup | bias_settle_us | ≤ 1000 us | 17.22 | met |
 | fs_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 66.94 | met |
 | fs_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.1622 | met |
 | fs_1v62_0c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.09 | met |
 | fs_1v62_0c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.6836 | met |
 | fs_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9967 | met |
-| fs_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7035 | met |
-| fs_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.05412 | met |
-| fs_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.211 | met |
-| fs_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 66.62 | met |
+| fs_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7247 | met |
+| fs_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.08383 | met |
+| fs_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.296 | met |
+| fs_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 66.63 | met |
 | fs_1v62_0c | blk_bias | bias_power_uw | ≤ 2 uW | 0.5509 | met |
-| sf_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.278 | met |
+| sf_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.277 | met |
 | sf_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.08 | met |
 | sf_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.08 | met |
-| sf_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4266 | met |
-| sf_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.283 | missed (stretch, gates nothing) |
-| sf_1v98_70c | step | attack_ms | ≤ 3 ms | 0.8408 | met |
-| sf_1v98_70c | step | release_ratio | ≥ 4 | 96.74 | met |
+| sf_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4448 | met |
+| sf_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.294 | missed (stretch, gates nothing) |
+| sf_1v98_70c | step | attack_ms | ≤ 3 ms | 0.9043 | met |
+| sf_1v98_70c | step | release_ratio | ≥ 4 | 90.46 | met |
 | sf_1v98_70c | startup | bias_settle_us | ≤ 1000 us | 28.59 | met |
 | sf_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 65.54 | met |
 | sf_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.5919 | met |
 | sf_1v98_70c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.16 | met |
 | sf_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5056 | met |
 | sf_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9988 | met |
-| sf_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5757 | met |
-| sf_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1535 | met |
-| sf_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 0.9317 | met |
-| sf_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.95 | met |
+| sf_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5798 | met |
+| sf_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1197 | met |
+| sf_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.025 | met |
+| sf_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.96 | met |
 | sf_1v98_70c | blk_bias | bias_power_uw | ≤ 2 uW | 0.9376 | met |
-| fs_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.858 | met |
+| fs_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.856 | met |
 | fs_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.26 | met |
 | fs_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.25 | met |
-| fs_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4494 | met |
-| fs_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.389 | missed (stretch, gates nothing) |
-| fs_1v98_70c | step | attack_ms | ≤ 3 ms | 0.8461 | met |
-| fs_1v98_70c | step | release_ratio | ≥ 4 | 105.6 | met |
+| fs_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4657 | met |
+| fs_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.399 | missed (stretch, gates nothing) |
+| fs_1v98_70c | step | attack_ms | ≤ 3 ms | 0.8816 | met |
+| fs_1v98_70c | step | release_ratio | ≥ 4 | 101.8 | met |
 | fs_1v98_70c | startup | bias_settle_us | ≤ 1000 us | 30 | met |
 | fs_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 66.7 | met |
 | fs_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.4816 | met |
 | fs_1v98_70c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.15 | met |
 | fs_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5015 | met |
 | fs_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9858 | met |
-| fs_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.576 | met |
-| fs_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1551 | met |
-| fs_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.481 | met |
+| fs_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5838 | met |
+| fs_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1224 | met |
+| fs_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 0.9565 | met |
 | fs_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.96 | met |
 | fs_1v98_70c | blk_bias | bias_power_uw | ≤ 2 uW | 0.966 | met |
 | ss_1v62_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.089 | met |
 | ss_1v62_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.63 | met |
 | ss_1v62_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.62 | met |
-| ss_1v62_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.7031 | met |
-| ss_1v62_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.045 | missed (stretch, gates nothing) |
-| ss_1v62_0c_low | step | attack_ms | ≤ 3 ms | 0.6824 | met |
-| ss_1v62_0c_low | step | release_ratio | ≥ 4 | 86.19 | met |
+| ss_1v62_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.7408 | met |
+| ss_1v62_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.077 | missed (stretch, gates nothing) |
+| ss_1v62_0c_low | step | attack_ms | ≤ 3 ms | 0.7591 | met |
+| ss_1v62_0c_low | step | release_ratio | ≥ 4 | 78.11 | met |
 | ss_1v62_0c_low | startup | bias_settle_us | ≤ 1000 us | 19.59 | met |
-| ss_1v62_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.53 | met |
+| ss_1v62_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.56 | met |
 | ss_1v62_0c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.1641 | met |
 | ss_1v62_0c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.1 | met |
 | ss_1v62_0c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5863 | met |
 | ss_1v62_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9894 | met |
-| ss_1v62_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7713 | met |
-| ss_1v62_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.06162 | met |
-| ss_1v62_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.7545 | met |
-| ss_1v62_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.1 | met |
+| ss_1v62_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.732 | met |
+| ss_1v62_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.09668 | met |
+| ss_1v62_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.7865 | met |
+| ss_1v62_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.13 | met |
 | ss_1v62_0c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.6524 | met |
-| ff_1v98_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.479 | met |
+| ff_1v98_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.478 | met |
 | ff_1v98_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.14 | met |
 | ff_1v98_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.14 | met |
-| ff_1v98_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.3848 | met |
-| ff_1v98_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.292 | missed (stretch, gates nothing) |
-| ff_1v98_70c_high | step | attack_ms | ≤ 3 ms | 0.9233 | met |
-| ff_1v98_70c_high | step | release_ratio | ≥ 4 | 117.4 | met |
+| ff_1v98_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.3998 | met |
+| ff_1v98_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.299 | missed (stretch, gates nothing) |
+| ff_1v98_70c_high | step | attack_ms | ≤ 3 ms | 0.9695 | met |
+| ff_1v98_70c_high | step | release_ratio | ≥ 4 | 112.3 | met |
 | ff_1v98_70c_high | startup | bias_settle_us | ≤ 1000 us | 35.98 | met |
 | ff_1v98_70c_high | stability | phase_margin_deg | ≥ 45 deg | 67.97 | met |
 | ff_1v98_70c_high | blk_vga | tail_vds_v | ≥ 0.1 V | 0.5903 | met |
 | ff_1v98_70c_high | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.15 | met |
 | ff_1v98_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.4717 | met |
 | ff_1v98_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 1 | met |
-| ff_1v98_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5304 | met |
-| ff_1v98_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1603 | met |
-| ff_1v98_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.463 | met |
-| ff_1v98_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 71.9 | met |
+| ff_1v98_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5266 | met |
+| ff_1v98_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1304 | met |
+| ff_1v98_70c_high | step | attack_1to10_ms | ≤ 3 ms | 2.017 | met |
+| ff_1v98_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 71.88 | met |
 | ff_1v98_70c_high | blk_bias | bias_power_uw | ≤ 2 uW | 0.8762 | met |

@@ -80,7 +80,13 @@ the corner named, unless an entry says that the VGA core was extracted.
 | 10 KLayout and 40 Magic errors of metal-2 enclosure of via 1 | The metal-2 landings at the gate vias started at the via centre | Each landing extends 0.4 um past its via |
 | The same rule at the row-end dummy vias (4 and 16 errors) | The row tracks ended short of the dummies' outer vias | The tracks extend 0.3 um past the row edge |
 
-## 7. CI run time
+## 7. Mismatch at the extreme corners
+
+| failure | cause | fix |
+|---|---|---|
+| `make mismatch-extremes` on commit 5be62f8 (8 samples at slow_cold and fast_hot, extracted core; doc/mismatch_extremes.md) met every row, but slow_cold sample 3 read 24.11 dB of gain at 1 mVpk (limit 24 dB) and a span of 9.70 dB (limit 10 dB), against 24.91 to 26.89 dB and 8.06 to 8.17 dB in the other samples there | That sample's gain deck, rerun with series sources: at 1 mVpk iCTL was 30.4 nA against 36.6 nA in sample 4, and the VGA's supply current and output fell in the same ratio, so the maximum gain followed iMAX through max_gain's mirrors (NMOS 2/8 and lvt PMOS 2/4 at about 36 nA, near weak inversion). The same deck at 30 mVpk gave the detector's iED per volt of output 15 % below the run without mismatch in sample 3 and 28 % above in sample 4, and the gain computer 20 % more iCTL at equal iED in sample 3. In compression the output goes as that detector gain to the power -3/4, so the detector's spread sets most of the spread of the compressed level, and the low maximum gain cut the output at 3 mVpk, which widened the span | Tried: max_gain's five mirror devices at four times the area and the same W/L (NMOS 4/16, PMOS 4/8). `make mismatch-extremes` then gave 24.75 to 26.50 dB at slow_cold and 25.42 to 26.83 dB at fast_hot, and spans of 8.03 to 9.08 dB, but `make crossings` gave 24.37 dB in the 2:1 setting at sf, 1.62 V, 0 C (25.41 dB before; the gain deck at that crossing alone, 25.41 against 24.37 dB, confirmed the cause). At 1 mVpk the 2:1 setting asks for only about 1.8 times iMAX, and the larger mirrors left the minimum short of iMAX there; the cause inside the Wilson loop was not found in the time. The change was reverted, so the margin in slow_cold sample 3 stands as measured on commit 5be62f8. The detector's gain spread was not changed; its rectifier mirrors (lvt PMOS at 1/8) and peak-hold comparators are the likely parts, not measured block by block |
+
+## 8. CI run time
 
 One whole `.ci/run` on a clean clone of commit a7f7f7c, with an empty HOME,
 took 1,150 s of wall time on 8 cores. It draws the core, runs the 39
