@@ -128,12 +128,12 @@ schematics.
      - Attack after a 1 to 10 mVpk step of 2.99 ms at slow_cold and at ss, 1.62 V, 70 C with resistors and MIM high, and 3.48 ms in a mismatch sample at slow_cold. Attack after 10 to 100 mVpk of 2.51 ms at ss, 1.62 V, 0 C with resistors and MIM low
      - high
      - The hold's step per crest went as 1/(RC), too small at slow corners and, at fast ones, large enough for the first hold to overshoot while the other lagged. The attack source is cut to about 0.5 nA for the final approach, and a boost of 1.6 nA charges both holds together while a crest leads its hold by nUT ln 4 (about 46 mV), never pushing the higher hold. The boost comparators are drawn at 4/4, so offset moves their threshold half as much as at 2/2
-     - attack and attack_offset_step at every lock corner and crossing (CI_T21), and at the nine crossings attack 0.76 to 0.97 ms and attack after 1 to 10 mVpk 0.79 to 2.02 ms (doc/crossings.md, `make crossings` on the final design). `make attack-seeds` (30 samples at slow_cold, extracted core, commit 5be62f8; doc/attack_seeds.md): 0.90 to 2.21 ms, and 1.70 ms without mismatch plus three sigma (0.30 ms) is 2.59 ms, under the 3 ms target. Own rows attack_samples and attack_samples_slow_cold judge the attack after 10 to 100 mVpk over the step bench's 8 samples at tt and at slow_cold, where a threshold moved by offset once left a hold above its crest
+     - attack and attack_offset_step at every lock corner and crossing (clean-clone CI run of commit 2376cf4, extracted core: attack 0.87 to 0.89 ms and attack after 1 to 10 mVpk 0.84 to 1.70 ms at the lock corners; attack_offset_step 0.81 to 1.60 ms over 8 samples at tt and 1.23 to 2.09 ms over 8 samples at slow_cold), and at the nine crossings attack 0.76 to 0.97 ms and attack after 1 to 10 mVpk 0.79 to 2.02 ms (doc/crossings.md, `make crossings` on the final design). `make attack-seeds` (30 samples at slow_cold, extracted core, commit 5be62f8; doc/attack_seeds.md): 0.90 to 2.21 ms, and 1.70 ms without mismatch plus three sigma (0.30 ms) is 2.59 ms, under the 3 ms target. Own rows attack_samples and attack_samples_slow_cold judge the attack after 10 to 100 mVpk over the step bench's 8 samples at tt and at slow_cold, where a threshold moved by offset once left a hold above its crest
    * - T2-2
      - 4:1 span of 9.73 dB at fs, 1.98 V, 70 C without mismatch
      - medium
      - The cause is the detector's rectifier. At fs the lvt PMOS leaks about 1 nA at L = 1 and its W/L = 1 mirrors double that idle current, which adds to each peak. The rectifier devices now sit in source-tied wells at L = 4, with the mirrors at W/L = 1/8
-     - `make crossings` on the final design (doc/crossings.md, extracted core): span 8.09 to 8.86 dB at every crossing. signoff/crossings.toml holds the span at fs, 1.98 V, 70 C to 9.5 dB in CI: XCISPAN in the CI run of this change
+     - `make crossings` on the final design (doc/crossings.md, extracted core): span 8.09 to 8.86 dB at every crossing. signoff/crossings.toml holds the span at fs, 1.98 V, 70 C to 9.5 dB in CI: 8.86 dB in the same CI run
    * - T2-3
      - Attack and release read on envelope stamps half a period apart, so 2.99 and 3.48 ms are neighbouring grid points
      - low

@@ -88,12 +88,14 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 ## 8. CI run time
 
-One whole `.ci/run` on a clean clone of commit a7f7f7c, with an empty HOME,
-took 1,150 s of wall time on 8 cores. It draws the core, runs the 39
-measurement tests and signs off signoff/vga_core.toml, signoff/agc.toml
-(every channel bench on the extracted core, 8 samples at tt and 8 step samples
-at slow_cold) and signoff/crossings.toml. One extracted step run at slow_cold
-took 157 s against 86 s on the schematic. On a 2-core machine the run would
-take about 75 minutes, inside CI's 120 minutes but above the 30 minute aim, so
-the crossing sweep, the seed sweep and the mismatch runs at the extreme
-corners stay make targets.
+One whole `.ci/run` on a clean clone of commit 2376cf4, with an empty HOME,
+took 1,617 s of wall time on 8 cores (1,150 s for commit a7f7f7c; the channel's
+sign-off alone took 1,462 s). It draws the core, runs the 39 measurement tests
+and signs off signoff/vga_core.toml, signoff/agc.toml (every channel bench on
+the extracted core, 8 samples at tt and 8 step samples at slow_cold) and
+signoff/crossings.toml. The new rows on the attack after 10 to 100 mVpk add no
+runs, and the cause of the longer run was not looked into. One extracted step
+run at slow_cold took 157 s against 86 s on the schematic. The run is inside
+the 30 minutes on 8 cores but above 25; on a 2-core machine it would take
+about 105 minutes, inside CI's 120. The crossing sweep, the seed sweep and the
+mismatch runs at the extreme corners stay make targets.
