@@ -97,5 +97,5 @@ signoff/crossings.toml. The new rows on the attack after 10 to 100 mVpk add no
 runs, and the cause of the longer run was not looked into. One extracted step
 run at slow_cold took 157 s against 86 s on the schematic. The run is inside
 the 30 minutes on 8 cores but above 25; on a 2-core machine it would take
-about 105 minutes, inside CI's 120. The crossing sweep, the seed sweep and the
+about 108 minutes, inside CI's 120. The crossing sweep, the seed sweep and the
 mismatch runs at the extreme corners stay make targets.
