@@ -52,7 +52,7 @@ transistors with junction areas and estimated wire loads. signoff labels such
 a channel run `schematic`, because four of its five blocks are not drawn, so
 the THD rows, which the specification judges with the core extracted, are
 extracted figures. Rows with mismatch samples are judged over 8 fixed-seed
-samples at typical (attack_offset_step_slow_cold at slow_cold), and the rows
+samples at typical (attack_offset_step_slow_cold and attack_samples_slow_cold at slow_cold), and the rows
 named `_corners` hold the same figures at every corner without mismatch. The
 rows from vga_tail_headroom on are the project's own, from the plan reviews.
 The table is written by doc/results_table.py.
