@@ -74,7 +74,7 @@ let started = (final[0] gt 10n) and (final[1] gt 10n) and (final[2] gt 10n) and 
 set started = "$&started"
 
 * ramps from zero
-save i(VimaxF) i(ViscF) i(VibedF) i(VibgcF) i(VimaxS) i(ViscS) i(VibedS) i(VibgcS)
+save i(VimaxF) i(ViscF) i(VibedF) i(VibgcF) i(VimaxS) i(ViscS) i(VibedS) i(VibgcS) v(VDDF) v(VDDS)
 tran 0.2u 7m 0 5u
 if $started > 0
   let last = length(time) - 1
@@ -97,5 +97,10 @@ end
 echo "fast_settle_us = $fast_settle_us"
 echo "slow_settle_us = $slow_settle_us"
 echo "bias_settle_us = $bias_settle_us"
+
+* waveforms
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(VDDF) i(VimaxF) i(ViscF) i(VibedF) i(VibgcF) v(VDDS) i(VimaxS) i(ViscS) i(VibedS) i(VibgcS)
 .endc
 .end
