@@ -1,0 +1,164 @@
+# ==============================================================================
+# bench.py             model bench: fit the blocks, compare with transistors
+# ==============================================================================
+"""Run as `python3 -m model.bench` from the project root, by signoff's command
+bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
+
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from agcmeas.post import SCHEDULES, settled_outputs
+from agcmeas.waveform import MeasurementError, read_wrdata
+
+from . import decks
+from .blocks import ModelError
+from .channel import Channel, channel_to_parameters
+from .fit import fit_detector, fit_gain_computer, fit_max_gain, fit_noise, fit_vga
+from .spice import SimulationError, read_table, run
+
+# gain-law fit ranges in iED, as multiples of iREF
+GC_RANGES = {"4to1": (1.1, 6.0), "2to1": (1.1, 20.0)}
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise ModelError(f"figure {name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Block decks and fits
+# ------------------------------------------------------------------------------
+def control_path(header, netlist, folder):
+    result = run("control", decks.control_deck(header, netlist), folder)
+    columns = ["i(vieda)", "i(vgaina)", "i(vctla)", "i(vctlb)", "i(vimaxb)"]
+    tables = {mode: read_table(result / f"control_{mode}.dat", columns) for mode in ("4to1", "2to1")}
+    gain_computer = {}
+    for mode, (low, high) in GC_RANGES.items():
+        table = tables[mode]
+        gain_computer[mode] = fit_gain_computer(table["i(vieda)"], table["i(vgaina)"], decks.IREF,
+                                                low * decks.IREF, high * decks.IREF)
+    table = tables["4to1"]
+    ceiling = float(table["i(vctlb)"][0])
+    max_gain = fit_max_gain(table["i(vgaina)"], table["i(vctlb)"], ceiling)
+    imax = float(np.median(table["i(vimaxb)"]))
+    return gain_computer, max_gain, imax
+
+
+def vga_block(header, netlist, folder, noise_current):
+    result = run("vga", decks.vga_deck(header, netlist, noise_current), folder)
+    points = []
+    for line in (result / "vga.log").read_text().splitlines():
+        if line.startswith("vga_point"):
+            try:
+                points.append([float(field) for field in line.split()[1:3]])
+            except ValueError:
+                raise SimulationError(f"vga: unparsed line {line!r}") from None
+    if len(points) != len(decks.VGA_CURRENTS):
+        raise SimulationError(f"vga: {len(points)} gain points of {len(decks.VGA_CURRENTS)}")
+    currents, gains = np.array(points).T
+    transfers = []
+    for index, current in enumerate(decks.VGA_TRANSFER_CURRENTS):
+        table = read_table(result / f"vga_transfer_{index}.dat", ["vout"])
+        transfers.append((current, table["scale"], table["vout"]))
+    vga = fit_vga(currents, gains, transfers)
+    table = read_table(result / "vga_noise.dat", ["inoise_spectrum"])
+    noise = fit_noise(table["scale"], table["inoise_spectrum"])
+    return vga, noise
+
+
+def detector_block(header, netlist, folder):
+    result = run("detector", decks.detector_deck(header, netlist), folder)
+    table = read_table(result / "detector.dat", ["ied_static", "ied_step"])
+    times = table["scale"]
+    static = []
+    for index, _ in enumerate(decks.ED_LEVELS):
+        end = (index + 1) * decks.ED_HOLD
+        window = (times > end - 3e-3) & (times <= end)
+        if window.sum() < 10:
+            raise SimulationError("detector: a staircase window holds too few points")
+        static.append(float(np.mean(table["ied_static"][window])))
+    return fit_detector(decks.ED_LEVELS, static, times, table["ied_step"],
+                        decks.ED_STEP_LOW, decks.ED_STEP_HIGH,
+                        decks.ED_STEP_UP, decks.ED_STEP_DOWN)
+
+
+def transistor_levels(header, netlist, folder):
+    result = run("channel", decks.channel_deck(header, netlist), folder)
+    wave = read_wrdata(result / "out.dat", ["vout"])["vout"]
+    outputs = settled_outputs(wave, SCHEDULES["levels"])
+    if None in outputs:
+        raise SimulationError("channel: a level of the 4:1 sweep did not settle")
+    return outputs
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            sweep = pool.submit(transistor_levels, header, netlist, folder)
+            gain_computer, max_gain, imax = control_path(header, netlist, folder)
+            vga, noise = vga_block(header, netlist, folder, max_gain.ceiling)
+            detector, rate_error = detector_block(header, netlist, folder)
+            measured = sweep.result()
+        channel = Channel(vga=vga, detector=detector, gain_computer=gain_computer,
+                          max_gain=max_gain, noise=noise)
+        amplitudes = [amplitude for amplitude, _ in SCHEDULES["levels"]]
+        predicted = channel.level_curve(amplitudes, "4to1")
+    except (SimulationError, MeasurementError, ModelError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+
+    parameters = channel_to_parameters(channel)
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+
+    errors = [20 * math.log10(model / circuit) for model, circuit in zip(predicted, measured)]
+    for amplitude, circuit, model in zip(amplitudes, measured, predicted):
+        emit(f"out_{amplitude * 1e3:g}mv_transistors_mvpk", circuit * 1e3)
+        emit(f"out_{amplitude * 1e3:g}mv_model_mvpk", model * 1e3)
+    emit("level_error_db", max(abs(error) for error in errors))
+
+    emit("vga_gain_15na", vga.gain_ref)
+    emit("vga_exponent", vga.exponent)
+    emit("vga_linear_range_mv", vga.linear_range_ref * 1e3)
+    emit("vga_linear_range_slope_mv", vga.linear_range_slope * 1e3)
+    emit("ed_per_volt_na_per_v", detector.per_volt * 1e9)
+    emit("ed_compression_mv", detector.compression * 1e3)
+    emit("ed_idle_na", detector.idle * 1e9)
+    emit("ed_attack_db_per_ms", detector.attack_rate)
+    emit("ed_boost_db_per_ms", detector.boost_rate)
+    emit("ed_boost_gap_db", detector.boost_gap)
+    emit("ed_release_db_per_ms", detector.release_rate)
+    emit("ed_rate_fit_error_db", rate_error)
+    for mode in ("4to1", "2to1"):
+        emit(f"gc_exponent_{mode}", gain_computer[mode].exponent)
+        emit(f"gc_scale_{mode}_na", gain_computer[mode].scale * 1e9)
+        emit(f"gc_floor_{mode}_na", gain_computer[mode].floor * 1e9)
+    emit("imax_na", imax * 1e9)
+    emit("mg_ceiling_na", max_gain.ceiling * 1e9)
+    emit("mg_ratio", max_gain.ratio)
+    emit("mg_sharpness", max_gain.sharpness)
+    emit("noise_white_nv", noise.white * 1e9)
+    emit("noise_corner_hz", noise.corner)
+    emit("noise_uvrms", noise.rms() * 1e6)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

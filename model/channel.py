@@ -1,0 +1,151 @@
+# ==============================================================================
+# channel.py           settled levels and time response of the AGC loop
+# ==============================================================================
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from agcmeas.envelope import period_amplitudes, time_to_stay_within
+from agcmeas.tone import settled_level, thd
+from agcmeas.waveform import Waveform
+
+from .blocks import Detector, GainComputer, MaxGain, ModelError, Noise, Vga, tanh_fundamental
+
+MODES = ("4to1", "2to1")
+
+
+@dataclass
+class Channel:
+    vga: Vga
+    detector: Detector
+    gain_computer: dict        # mode name to GainComputer
+    max_gain: MaxGain
+    noise: Noise
+
+    # ------------------------------------------------------------------------------
+    # Control path
+    # ------------------------------------------------------------------------------
+    def control(self, ied, mode):
+        if mode not in self.gain_computer:
+            raise ModelError(f"no gain computer for mode {mode!r}")
+        return self.max_gain.current(self.gain_computer[mode].current(ied))
+
+    # ------------------------------------------------------------------------------
+    # Settled loop
+    # ------------------------------------------------------------------------------
+    def settled(self, amplitude, mode):
+        """Settled control current, crest and fundamental for a sine of `amplitude`.
+
+        The loop closes where iCTL = f(iED(crest(iCTL))). The left side rises
+        and the right side falls with iCTL, so there is exactly one root."""
+        if not amplitude > 0:
+            raise ModelError(f"input amplitude {amplitude!r} is not positive")
+
+        def crest(ictl):
+            return float(self.vga.output(amplitude, ictl))
+
+        def mismatch(log_ictl):
+            ictl = math.exp(log_ictl)
+            return log_ictl - math.log(float(self.control(self.detector.current(crest(ictl)), mode)))
+
+        top = self.max_gain.ceiling * 1.01
+        low, high = math.log(top * 1e-6), math.log(top)
+        if mismatch(low) > 0:
+            raise ModelError(f"no loop solution at {amplitude:g} V: control below {top * 1e-6:g} A")
+        ictl = top if mismatch(high) <= 0 else math.exp(brentq(mismatch, low, high, xtol=1e-9))
+        range_ = float(self.vga.linear_range(ictl))
+        gain = float(self.vga.gain(ictl))
+        fundamental = gain * amplitude * tanh_fundamental(amplitude / range_)
+        return {"ictl": ictl, "crest": crest(ictl), "output": fundamental,
+                "gain": fundamental / amplitude}
+
+    def level_curve(self, amplitudes, mode):
+        return np.array([self.settled(amplitude, mode)["output"] for amplitude in amplitudes])
+
+    # ------------------------------------------------------------------------------
+    # Time response
+    # ------------------------------------------------------------------------------
+    def simulate(self, vin, rate, mode, settled_at=None):
+        """Output and control current for an input record sampled at `rate`.
+
+        Each sample moves the two holds toward half the detector current of
+        their own polarity, so the ripple between crests reaches iCTL as it
+        does in the circuit. The control path itself has no lag here. The
+        loop starts in silence, or settled at the amplitude `settled_at`."""
+        if rate <= 0:
+            raise ModelError("sample rate must be positive")
+        step = 1.0 / rate
+        vin = np.asarray(vin, dtype=float)
+        output = np.empty_like(vin)
+        control = np.empty_like(vin)
+        if settled_at is None:
+            hold_pos = hold_neg = max(self.detector.idle / 2, 1e-15)
+        else:
+            start = self.settled(settled_at, mode)
+            hold_pos = hold_neg = float(self.detector.current(start["crest"])) / 2
+        ictl = float(self.control(hold_pos + hold_neg, mode))
+        for index, sample in enumerate(vin):
+            out = float(self.vga.output(sample, ictl))
+            target_pos = float(self.detector.current(max(out, 0.0))) / 2
+            target_neg = float(self.detector.current(max(-out, 0.0))) / 2
+            hold_pos = self.detector.hold_step(hold_pos, target_pos, step)
+            hold_neg = self.detector.hold_step(hold_neg, target_neg, step)
+            ictl = float(self.control(hold_pos + hold_neg, mode))
+            output[index] = out
+            control[index] = ictl
+        return output, control
+
+
+    # ------------------------------------------------------------------------------
+    # Distortion and step response
+    # ------------------------------------------------------------------------------
+    def thd(self, amplitude, mode, frequency=1e3, rate=256e3, periods=10, settle=20e-3):
+        """THD in percent of the output over whole periods, loop settled first."""
+        times = np.arange(int(round((settle + periods / frequency) * rate)) + 1) / rate
+        output, _ = self.simulate(amplitude * np.sin(2 * np.pi * frequency * times), rate, mode,
+                                  settled_at=amplitude)
+        return thd(Waveform(times, output), frequency, times[-1], periods=periods)
+
+    def step_response(self, mode, low=10e-3, high=100e-3, frequency=1e3, rate=64e3,
+                      before=20e-3, hold_high=40e-3, hold_low=160e-3):
+        """Attack and release times in s, as the step bench measures them."""
+        up, down = before, before + hold_high
+        stop = down + hold_low
+        times = np.arange(int(round(stop * rate)) + 1) / rate
+        amplitude = np.where((times >= up) & (times < down), high, low)
+        output, _ = self.simulate(amplitude * np.sin(2 * np.pi * frequency * times), rate, mode,
+                                  settled_at=low)
+        wave = Waveform(times, output)
+        result = {}
+        for name, event, end in (("attack", up, down), ("release", down, stop)):
+            final = settled_level(wave, frequency, end)
+            stamps, levels = period_amplitudes(wave, frequency, event, end)
+            result[name] = time_to_stay_within(stamps, levels, event, final)
+        return result, wave
+
+
+# ------------------------------------------------------------------------------
+# Whole model from fitted parameters
+# ------------------------------------------------------------------------------
+def channel_from_parameters(parameters):
+    try:
+        return Channel(
+            vga=Vga.from_dict(parameters["vga"]),
+            detector=Detector.from_dict(parameters["detector"]),
+            gain_computer={mode: GainComputer.from_dict(parameters["gain_computer"][mode])
+                           for mode in MODES},
+            max_gain=MaxGain.from_dict(parameters["max_gain"]),
+            noise=Noise.from_dict(parameters["noise"]))
+    except (KeyError, TypeError) as missing:
+        raise ModelError(f"parameter set lacks {missing}") from None
+
+
+def channel_to_parameters(channel):
+    return {"vga": channel.vga.to_dict(),
+            "detector": channel.detector.to_dict(),
+            "gain_computer": {mode: channel.gain_computer[mode].to_dict() for mode in MODES},
+            "max_gain": channel.max_gain.to_dict(),
+            "noise": channel.noise.to_dict()}

@@ -1,0 +1,238 @@
+# ==============================================================================
+# decks.py             block decks that give the model its parameters
+# ==============================================================================
+
+from .spice import ROOT, assemble, fill
+
+NFET = "sky130_fd_pr__nfet_01v8"
+DIODE_8X8 = f"{NFET} w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1"
+DIODE_2X4 = f"{NFET} w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1"
+
+# ------------------------------------------------------------------------------
+# Stimulus values shared with the fits
+# ------------------------------------------------------------------------------
+# Tail control currents of the gain points, the three DC transfer sweeps, and
+# the detector's staircase of crest levels (one every 12 ms).
+VGA_CURRENTS = [1e-9, 1.5e-9, 2.2e-9, 3.3e-9, 4.7e-9, 6.8e-9, 10e-9, 15e-9,
+                22e-9, 33e-9, 47e-9, 68e-9]
+VGA_TRANSFER_CURRENTS = [4.7e-9, 15e-9, 47e-9]
+VGA_TRANSFER_SPAN = 0.3
+ED_LEVELS = [5e-3, 10e-3, 20e-3, 30e-3, 45e-3, 65e-3, 90e-3, 130e-3, 190e-3,
+             270e-3, 390e-3]
+ED_HOLD = 12e-3
+ED_STEP_LOW = 33.1e-3
+ED_STEP_HIGH = 331e-3
+ED_STEP_UP = 20e-3
+ED_STEP_DOWN = 40e-3
+ED_STOP = ED_HOLD * len(ED_LEVELS)
+IED_LOW = 1e-9
+IED_DECADES = 2.6
+IED_STEPS = 80
+IREF = 20e-9
+FREQUENCY = 1e3
+
+
+# ------------------------------------------------------------------------------
+# Gain computer and minimum
+# ------------------------------------------------------------------------------
+# iED is swept on a log scale, from 1 nA over 2.6 decades in 80 steps, because
+# each DC point takes gmin stepping and a linear sweep of equal resolution
+# would take ten times as long.
+# Chain A gets 1 uA at its iMAX pin, so the minimum passes iGain and the gain
+# law is read clear of the knee. Chain B is the channel's own, with iMAX from
+# the bias block. Both see the same swept iED through a current copy.
+CONTROL = """
+Vdd     vdd    0      {vdd}
+Vmode   mode   0      {vdd}
+
+XBA     vdd    0      imaxa  iscla  ibeda  ibgca  bias
+XDIMAXA imaxa  imaxa  0      0      @DIODE_8X8@
+XDIBEDA ibeda  ibeda  0      0      @DIODE_8X8@
+XREFA   vdd    irefa  iref_source
+Ibig    0      mgmaxa 1u
+Vsweep  sweep  0      dc 0
+Bied    0      iedsrc I = @IED_LOW@*exp(@IED_DECADES@*2.302585*v(sweep))
+Vieda   iedsrc ieda   0
+XGCA    ieda   irefa  iscla  ibgca  mode   gca    vdd    0      gain_computer
+Vgaina  mga    gca    0
+XMGA    mga    mgmaxa ctla   vdd    0      max_gain
+Vctla   ctla   dctla  0
+XLOADA  dctla  dctla  0      0      @DIODE_8X8@
+
+XBB     vdd    0      imaxb  isclb  ibedb  ibgcb  bias
+Vimaxb  imaxb  mgmaxb 0
+XDIBEDB ibedb  ibedb  0      0      @DIODE_8X8@
+XREFB   vdd    irefb  iref_source
+Fcopy   0      iedb   Vieda  1
+XGCB    iedb   irefb  isclb  ibgcb  mode   gcb    vdd    0      gain_computer
+Vgainb  mgb    gcb    0
+XMGB    mgb    mgmaxb ctlb   vdd    0      max_gain
+Vctlb   ctlb   dctlb  0
+XLOADB  dctlb  dctlb  0      0      @DIODE_8X8@
+
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vsweep 0 1 @SWEEP_STEP@
+wrdata control_4to1.dat i(vieda) i(vgaina) i(vctla) i(vgainb) i(vctlb) i(vimaxb)
+alter vmode = 0
+dc Vsweep 0 1 @SWEEP_STEP@
+wrdata control_2to1.dat i(vieda) i(vgaina) i(vctla) i(vgainb) i(vctlb) i(vimaxb)
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------
+# VGA
+# ------------------------------------------------------------------------------
+# The tail control current comes from a bench source, and the outputs carry the
+# channel's 2 pF loads and about 1 pF of detector input each.
+VGA = """
+Vdd     vdd    0      {vdd}
+Vmid    vmid   0      {vdd/2}
+Vd      d      0      dc 0 ac 1
+Xmic    d      vmid   inp    inn    0      mic_source
+Ictl    vdd    ictl   dc 45n
+XVGA    inp    inn    outp   outn   vmid   ictl   vdd    0      vga
+Coutp   outp   0      2p
+Coutn   outn   0      2p
+Cedp    outp   0      1p
+Cedn    outn   0      1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+alter ictl = @NOISE_CURRENT@
+noise v(outp, outn) vd dec 20 50 10k
+setplot noise1
+wrdata vga_noise.dat inoise_spectrum
+foreach current @CURRENTS@
+  alter ictl = $current
+  ac lin 1 1k 1k
+  let gain = mag(v(outp) - v(outn))
+  echo "vga_point $current $&gain"
+end
+@TRANSFERS@
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------
+# Envelope detector
+# ------------------------------------------------------------------------------
+# Instance S climbs a staircase of crest levels for the static curve. Instance T
+# takes a 20 dB step up and, 20 ms later, one down for the hold rates. Each
+# drives the detector's inputs through the VGA's load resistance.
+DETECTOR = """
+Vdd     vdd    0      {vdd}
+Vmid    vmid   0      {vdd/2}
+
+XBS     vdd    0      imaxs  iscls  ibeds  ibgcs  bias
+XDIMAXS imaxs  imaxs  0      0      @DIODE_8X8@
+XDISCLS iscls  iscls  0      0      @DIODE_8X8@
+XDIBGCS ibgcs  ibgcs  0      0      @DIODE_8X8@
+Vamps   amps   0      PWL(@STAIRCASE@)
+Bsigs   sigs   0      V = v(amps)*sin(2*pi*@FREQUENCY@*time)
+Eps     srcps  vmid   sigs   0      0.5
+Ens     srcns  vmid   sigs   0      -0.5
+Rps     srcps  outps  1.5meg
+Rns     srcns  outns  1.5meg
+Cps     outps  0      2p
+Cns     outns  0      2p
+XEDS    outps  outns  vmid   ibeds  ieds   vdd    0      envelope_detector
+Vieds   ieds   lds    0
+XLDS    lds    lds    0      0      @DIODE_2X4@
+
+XBT     vdd    0      imaxt  isclt  ibedt  ibgct  bias
+XDIMAXT imaxt  imaxt  0      0      @DIODE_8X8@
+XDISCLT isclt  isclt  0      0      @DIODE_8X8@
+XDIBGCT ibgct  ibgct  0      0      @DIODE_8X8@
+Vampt   ampt   0      PWL(@STEPS@)
+Bsigt   sigt   0      V = v(ampt)*sin(2*pi*@FREQUENCY@*time)
+Ept     srcpt  vmid   sigt   0      0.5
+Ent     srcnt  vmid   sigt   0      -0.5
+Rpt     srcpt  outpt  1.5meg
+Rnt     srcnt  outnt  1.5meg
+Cpt     outpt  0      2p
+Cnt     outnt  0      2p
+XEDT    outpt  outnt  vmid   ibedt  iedt   vdd    0      envelope_detector
+Viedt   iedt   ldt    0
+XLDT    ldt    ldt    0      0      @DIODE_2X4@
+
+.save i(vieds) i(viedt)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10u @STOP@ 0 10u
+let ied_static = i(vieds)
+let ied_step = i(viedt)
+wrdata detector.dat ied_static ied_step
+.endc
+"""
+
+
+def staircase():
+    points = []
+    for index, level in enumerate(ED_LEVELS):
+        start = index * ED_HOLD
+        points += [(start, level), (start + ED_HOLD - 1e-6, level)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def steps():
+    points = [(0.0, ED_STEP_LOW), (ED_STEP_UP - 1e-6, ED_STEP_LOW),
+              (ED_STEP_UP, ED_STEP_HIGH), (ED_STEP_DOWN - 1e-6, ED_STEP_HIGH),
+              (ED_STEP_DOWN, ED_STEP_LOW), (ED_STOP, ED_STEP_LOW)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+# ------------------------------------------------------------------------------
+# Channel level sweep
+# ------------------------------------------------------------------------------
+def channel_levels_body():
+    """The levels bench's own deck, less its title, includes and end."""
+    lines = (ROOT / "benches" / "levels.sp").read_text().splitlines()[1:]
+    kept = [line for line in lines
+            if not line.lower().startswith((".include", ".end "))
+            and line.strip().lower() != ".end"]
+    return "\n".join(kept)
+
+
+# ------------------------------------------------------------------------------
+# Deck texts
+# ------------------------------------------------------------------------------
+def control_deck(header, netlist):
+    body = fill(CONTROL, diode_8x8=DIODE_8X8, ied_low=f"{IED_LOW:g}",
+                ied_decades=f"{IED_DECADES:g}", sweep_step=f"{1 / IED_STEPS:g}")
+    return assemble("model control: gain computer and minimum", body, header, netlist)
+
+
+def vga_deck(header, netlist, noise_current):
+    body = fill(VGA,
+                currents=" ".join(f"{value:g}" for value in VGA_CURRENTS),
+                transfers=transfers(),
+                noise_current=f"{noise_current:.6g}")
+    return assemble("model vga: gain law, transfer and noise", body, header, netlist)
+
+
+def transfers():
+    lines = []
+    for index, current in enumerate(VGA_TRANSFER_CURRENTS):
+        lines += [f"alter ictl = {current:g}",
+                  f"dc vd -{VGA_TRANSFER_SPAN:g} {VGA_TRANSFER_SPAN:g} 5m",
+                  "let vout = v(outp) - v(outn)",
+                  f"wrdata vga_transfer_{index}.dat vout"]
+    return "\n".join(lines)
+
+
+def detector_deck(header, netlist):
+    body = fill(DETECTOR, diode_8x8=DIODE_8X8, diode_2x4=DIODE_2X4,
+                staircase=staircase(), steps=steps(),
+                frequency=f"{FREQUENCY:g}", stop=f"{ED_STOP:.6g}")
+    return assemble("model detector: static curve and hold rates", body, header, netlist)
+
+
+def channel_deck(header, netlist):
+    return assemble("model channel: 4:1 level sweep on transistors",
+                    channel_levels_body(), header, netlist)

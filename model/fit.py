@@ -1,0 +1,210 @@
+# ==============================================================================
+# fit.py               block parameters from block simulation data
+# ==============================================================================
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .blocks import Detector, GainComputer, MaxGain, ModelError, Noise, Vga
+
+
+class FitError(ModelError):
+    """Block data that a fit cannot use, or a fit that did not converge."""
+
+
+def _finite(name, *arrays):
+    for array in arrays:
+        array = np.asarray(array, dtype=float)
+        if array.size == 0 or not np.all(np.isfinite(array)):
+            raise FitError(f"{name}: empty, NaN or infinite data")
+
+
+def _log_line(x, y):
+    """Least-squares slope and intercept of ln y against ln x."""
+    if np.any(np.asarray(x) <= 0) or np.any(np.asarray(y) <= 0):
+        raise FitError("log fit of values that are not positive")
+    slope, intercept = np.polyfit(np.log(x), np.log(y), 1)
+    return slope, intercept
+
+
+# ------------------------------------------------------------------------------
+# VGA
+# ------------------------------------------------------------------------------
+def fit_vga(currents, gains, transfers, current_ref=15e-9):
+    """Gain law from AC points, linear range from DC transfers.
+
+    `transfers` is a list of (control current, input array, output array)."""
+    currents, gains = np.asarray(currents, float), np.asarray(gains, float)
+    _finite("vga gain points", currents, gains)
+    if currents.size < 3:
+        raise FitError("vga: fewer than three gain points")
+    exponent, intercept = _log_line(currents / current_ref, gains)
+    gain_ref = math.exp(intercept)
+
+    ranges = []
+    for current, vin, vout in transfers:
+        vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+        _finite("vga transfer", vin, vout)
+        small = np.abs(vin) < 0.02
+        if small.sum() < 3:
+            raise FitError("vga transfer: too few points near zero input")
+
+        def residual(p):
+            gain, range_, offset = p
+            return gain * range_ * np.tanh(vin / range_) + offset - vout
+
+        slope = np.polyfit(vin[small], vout[small], 1)[0]
+        result = least_squares(residual, [slope, 0.13, 0.0],
+                               bounds=([0, 0.01, -1], [1e3, 2.0, 1]))
+        if not result.success:
+            raise FitError(f"vga transfer at {current:g} A: {result.message}")
+        ranges.append((current, result.x[1]))
+    if len(ranges) < 2:
+        raise FitError("vga: fewer than two transfer curves")
+    range_currents, range_values = np.array(ranges).T
+    slope, intercept = np.polyfit(np.log(range_currents / current_ref), range_values, 1)
+    return Vga(gain_ref=gain_ref, current_ref=current_ref, exponent=exponent,
+               linear_range_ref=intercept, linear_range_slope=slope)
+
+
+# ------------------------------------------------------------------------------
+# Envelope detector
+# ------------------------------------------------------------------------------
+def fit_detector_static(crests, currents):
+    """i0, k and Vc of iED = i0 + k Vc tanh(A/Vc), in relative error."""
+    crests, currents = np.asarray(crests, float), np.asarray(currents, float)
+    _finite("detector static curve", crests, currents)
+    if crests.size < 4 or np.any(currents <= 0):
+        raise FitError("detector: fewer than four levels, or a level with no current")
+
+    def residual(p):
+        idle, per_volt, compression = p
+        model = idle + per_volt * compression * np.tanh(crests / compression)
+        return np.log(model / currents)
+
+    slope = np.polyfit(crests[:3], currents[:3], 1)[0]
+    result = least_squares(residual, [currents[0] * 0.1, slope, 1.0],
+                           bounds=([0, 0, 0.05], [currents.min(), 10 * slope, 100.0]))
+    if not result.success:
+        raise FitError(f"detector static curve: {result.message}")
+    return result.x
+
+
+def detector_open_loop(detector, crest_of_time, rate, duration, start):
+    """iED of the holds alone for a sine whose crest follows crest_of_time."""
+    step = 1.0 / rate
+    times = np.arange(int(duration * rate)) * step
+    hold_pos = hold_neg = float(detector.current(start)) / 2
+    currents = np.empty_like(times)
+    for index, time in enumerate(times):
+        sample = crest_of_time(time) * math.sin(2 * math.pi * 1e3 * time)
+        hold_pos = detector.hold_step(hold_pos, float(detector.current(max(sample, 0.0))) / 2, step)
+        hold_neg = detector.hold_step(hold_neg, float(detector.current(max(-sample, 0.0))) / 2, step)
+        currents[index] = hold_pos + hold_neg
+    return times, currents
+
+
+def fit_detector(crests, static_currents, step_times, step_currents, low, high,
+                 step_up, step_down, rate=64e3):
+    """Static curve, then the attack, boost and release rates from a 20 dB step.
+
+    The rates are those of the hold while it charges, so they are fitted by
+    running the model's own holds on the same stimulus and matching the rise
+    in dB from the step to 10 ms after it."""
+    idle, per_volt, compression = fit_detector_static(crests, static_currents)
+    step_times, step_currents = np.asarray(step_times, float), np.asarray(step_currents, float)
+    _finite("detector step", step_times, step_currents)
+    if np.any(step_currents <= 0):
+        raise FitError("detector step: a current that is not positive")
+
+    # release from the slope in dB once the hold has left the crest
+    late = (step_times > step_down + 10e-3) & (step_times <= step_down + 50e-3)
+    if late.sum() < 10:
+        raise FitError("detector step: release window holds too few points")
+    slope = np.polyfit(step_times[late] * 1e3, 20 * np.log10(step_currents[late]), 1)[0]
+    release = -slope
+    if release <= 0:
+        raise FitError("detector step: the hold does not fall after the step down")
+
+    window = (step_times > step_up) & (step_times <= step_up + 10e-3)
+    target_times = step_times[window] - step_up
+    target_db = 20 * np.log10(step_currents[window])
+
+    def trial(p):
+        attack, boost, gap = p
+        detector = Detector(per_volt=per_volt, compression=compression, idle=idle,
+                            attack_rate=attack, boost_rate=boost, boost_gap=gap,
+                            release_rate=release)
+        times, currents = detector_open_loop(detector, lambda t: high, rate, 10e-3, low)
+        return np.interp(target_times, times, 20 * np.log10(currents)) - target_db
+
+    result = least_squares(trial, [3.0, 12.0, 6.0], bounds=([0.1, 0.5, 0.5], [100, 300, 20]),
+                           diff_step=0.05, max_nfev=200)
+    if not result.success:
+        raise FitError(f"detector rates: {result.message}")
+    attack, boost, gap = result.x
+    return Detector(per_volt=per_volt, compression=compression, idle=idle,
+                    attack_rate=attack, boost_rate=boost, boost_gap=gap,
+                    release_rate=release), float(np.max(np.abs(result.fun)))
+
+
+# ------------------------------------------------------------------------------
+# Gain computer and minimum
+# ------------------------------------------------------------------------------
+def fit_gain_computer(ied, igain, reference, low, high):
+    """n and iS of iGain = iS (iREF/iED)^n over [low, high], floor from the lowest iED."""
+    ied, igain = np.asarray(ied, float), np.asarray(igain, float)
+    _finite("gain computer", ied, igain)
+    inside = (ied >= low) & (ied <= high)
+    if inside.sum() < 5:
+        raise FitError("gain computer: fewer than five points in the fit range")
+    slope, intercept = _log_line(ied[inside] / reference, igain[inside])
+    exponent = -slope
+    if exponent <= 0:
+        raise FitError("gain computer: iGain does not fall with iED")
+    scale = math.exp(intercept)
+    lowest = np.argmin(ied)
+    floor = reference * (scale / igain[lowest]) ** (1 / exponent)
+    return GainComputer(exponent=exponent, scale=scale, reference=reference, floor=floor)
+
+
+def fit_max_gain(igain, ictl, ceiling):
+    """Ratio well below the ceiling, then the sharpness of the knee.
+
+    `ceiling` is iCTL with iGain far above iMAX."""
+    igain, ictl = np.asarray(igain, float), np.asarray(ictl, float)
+    _finite("max gain", igain, ictl)
+    below = (igain > 0.03 * ceiling) & (igain < 0.3 * ceiling)
+    if below.sum() < 3:
+        raise FitError("max gain: fewer than three points below the knee")
+    ratio = float(np.exp(np.mean(np.log(ictl[below] / igain[below]))))
+    knee = (igain > 0.3 * ceiling) & (igain < 3 * ceiling)
+    if knee.sum() < 3:
+        raise FitError("max gain: fewer than three points around the knee")
+
+    def residual(p):
+        model = MaxGain(ceiling=ceiling, ratio=ratio, sharpness=p[0]).current(igain[knee])
+        return np.log(model / ictl[knee])
+
+    result = least_squares(residual, [4.0], bounds=([0.5], [50.0]))
+    if not result.success:
+        raise FitError(f"max gain: {result.message}")
+    return MaxGain(ceiling=ceiling, ratio=ratio, sharpness=float(result.x[0]))
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+def fit_noise(frequency, density, low=100.0, high=8e3):
+    """ew and fc of e^2 = ew^2 (1 + fc/f), linear in 1/f."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    _finite("noise", frequency, density)
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 5:
+        raise FitError("noise: fewer than five points in band")
+    slope, intercept = np.polyfit(1 / frequency[band], density[band] ** 2, 1)
+    if intercept <= 0:
+        raise FitError("noise: no white floor")
+    return Noise(white=math.sqrt(intercept), corner=max(slope / intercept, 1e-3))
