@@ -32,6 +32,18 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def worst_level_error_db(model_levels, transistor_levels):
+    """Largest absolute difference in dB between matching levels."""
+    if len(model_levels) != len(transistor_levels) or not model_levels:
+        raise ModelError("level lists are empty or of unequal length")
+    errors = []
+    for model, circuit in zip(model_levels, transistor_levels):
+        if not (model > 0 and circuit > 0):
+            raise ModelError(f"level {model!r} or {circuit!r} is not positive")
+        errors.append(abs(20 * math.log10(model / circuit)))
+    return max(errors)
+
+
 # ------------------------------------------------------------------------------
 # Block decks and fits
 # ------------------------------------------------------------------------------
@@ -128,11 +140,10 @@ def main():
     parameters = channel_to_parameters(channel)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
 
-    errors = [20 * math.log10(model / circuit) for model, circuit in zip(predicted, measured)]
     for amplitude, circuit, model in zip(amplitudes, measured, predicted):
         emit(f"out_{amplitude * 1e3:g}mv_transistors_mvpk", circuit * 1e3)
         emit(f"out_{amplitude * 1e3:g}mv_model_mvpk", model * 1e3)
-    emit("level_error_db", max(abs(error) for error in errors))
+    emit("level_error_db", worst_level_error_db(list(predicted), measured))
 
     emit("vga_gain_15na", vga.gain_ref)
     emit("vga_exponent", vga.exponent)
