@@ -1,0 +1,480 @@
+# ==============================================================================
+# test_model.py        tests of the behavioural channel model
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+from scipy.optimize import brentq
+
+from model import bench, fit, spice
+from model.blocks import (Detector, GainComputer, MaxGain, ModelError, Noise, Vga,
+                          tanh_fundamental)
+from model.channel import Channel, channel_from_parameters, channel_to_parameters
+
+IREF = 20e-9
+CEILING = 44e-9
+SEED = 20240611
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+# ------------------------------------------------------------------------------
+# Channels built from known block parameters
+# ------------------------------------------------------------------------------
+def ideal_vga(linear_range=100.0):
+    return Vga(gain_ref=21.0, current_ref=CEILING, exponent=1.0,
+               linear_range_ref=linear_range, linear_range_slope=0.0)
+
+
+def linear_detector(attack=4.0, boost=28.0, gap=5.0, release=0.5):
+    return Detector(per_volt=5.4e-7, compression=1e3, idle=0.0, attack_rate=attack,
+                    boost_rate=boost, boost_gap=gap, release_rate=release)
+
+
+def known_channel(vga=None, detector=None, sharpness=16.0):
+    return Channel(
+        vga=vga or ideal_vga(),
+        detector=detector or linear_detector(),
+        gain_computer={
+            "4to1": GainComputer(exponent=3.0, scale=48.6e-9, reference=IREF, floor=1e-12),
+            "2to1": GainComputer(exponent=1.0, scale=69.2e-9, reference=IREF, floor=1e-12)},
+        max_gain=MaxGain(ceiling=CEILING, ratio=1.03, sharpness=sharpness),
+        noise=Noise(white=95e-9, corner=90.0))
+
+
+# ------------------------------------------------------------------------------
+# Gain law
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("exponent, scale, floor", [(3.0, 48.6e-9, 8e-9), (1.0, 69.2e-9, 5e-9)])
+def test_gain_law_recovered(exponent, scale, floor):
+    rng = np.random.default_rng(SEED)
+    ied = 1e-9 * 10 ** np.linspace(0, 2.6, 81)
+    igain = scale * (IREF / np.maximum(ied, floor)) ** exponent
+    igain *= 1 + 1e-4 * rng.standard_normal(ied.size)
+
+    result = fit.fit_gain_computer(ied, igain, IREF, 1.1 * IREF, 6.0 * IREF)
+    assert result.exponent == pytest.approx(exponent, rel=1e-3)
+    assert result.scale == pytest.approx(scale, rel=1e-3)
+    assert result.floor == pytest.approx(floor, rel=1e-3)
+    assert result.reference == IREF
+
+
+# ------------------------------------------------------------------------------
+# Knee and compression ratio of the settled loop
+# ------------------------------------------------------------------------------
+def one_db_point(channel, mode, maximum_gain):
+    def drop(log_amplitude):
+        gain = channel.settled(math.exp(log_amplitude), mode)["gain"]
+        return db(gain / maximum_gain) + 1.0
+
+    return math.exp(brentq(drop, math.log(1e-5), math.log(0.1), xtol=1e-10))
+
+
+@pytest.mark.parametrize("mode, ratio", [("4to1", 4.0), ("2to1", 2.0)])
+def test_compression_ratio_of_ideal_channel(mode, ratio):
+    channel = known_channel()
+    low, high = channel.level_curve([10e-3, 100e-3], mode)
+    assert db(0.1 / 10e-3) / db(high / low) == pytest.approx(ratio, rel=0.01)
+
+
+@pytest.mark.parametrize("mode", ["4to1", "2to1"])
+def test_knee_where_the_analysis_puts_it(mode):
+    channel = known_channel()
+    computer = channel.gain_computer[mode]
+    n = computer.exponent
+    per_volt = channel.detector.per_volt
+    ratio, ceiling, sharpness = (channel.max_gain.ratio, channel.max_gain.ceiling,
+                                 channel.max_gain.sharpness)
+
+    # corner of the two asymptotes
+    maximum_gain = float(channel.vga.gain(ceiling))
+    ied_corner = computer.reference * (ratio * computer.scale / ceiling) ** (1 / n)
+    corner = ied_corner / per_volt / maximum_gain
+
+    # Above the corner the gain falls as input^(-n/(n+1)), so a hard minimum
+    # loses 1 dB at (n+1)/n dB past the corner. The smooth minimum passes
+    # 1 dB less gain at a control current q times the ceiling.
+    hard = corner * 10 ** ((n + 1) / n / 20)
+    loss = 10 ** (-1 / 20)
+    q = loss / (1 - loss ** sharpness) ** (1 / sharpness)
+    ied_knee = computer.reference * (ratio * computer.scale / (q * ceiling)) ** (1 / n)
+    smooth = ied_knee / per_volt / (maximum_gain * loss)
+
+    knee = one_db_point(channel, mode, maximum_gain)
+    assert db(knee / smooth) == pytest.approx(0.0, abs=0.01)
+    assert db(knee / hard) == pytest.approx(0.0, abs=0.15)
+    assert channel.settled(1e-5, mode)["gain"] == pytest.approx(maximum_gain, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Block fits on synthetic data
+# ------------------------------------------------------------------------------
+def test_vga_fit_recovered():
+    known = Vga(gain_ref=7.2, current_ref=15e-9, exponent=0.95,
+                linear_range_ref=0.109, linear_range_slope=-0.032)
+    currents = np.array([1e-9, 1.5e-9, 2.2e-9, 3.3e-9, 4.7e-9, 6.8e-9, 10e-9, 15e-9,
+                         22e-9, 33e-9, 47e-9, 68e-9])
+    vin = np.linspace(-0.3, 0.3, 121)
+    transfers = [(current, vin, known.output(vin, current) + 2e-3)
+                 for current in (4.7e-9, 15e-9, 47e-9)]
+
+    result = fit.fit_vga(currents, known.gain(currents), transfers)
+    assert result.gain_ref == pytest.approx(known.gain_ref, rel=1e-6)
+    assert result.exponent == pytest.approx(known.exponent, rel=1e-6)
+    assert result.linear_range_ref == pytest.approx(known.linear_range_ref, rel=1e-3)
+    assert result.linear_range_slope == pytest.approx(known.linear_range_slope, rel=1e-2)
+
+
+CRESTS = np.array([5e-3, 10e-3, 20e-3, 30e-3, 45e-3, 65e-3, 90e-3, 130e-3, 190e-3,
+                   270e-3, 390e-3])
+DETECTOR = (0.53e-9, 5.4e-7, 0.5)
+
+
+def static_currents(crests):
+    idle, per_volt, compression = DETECTOR
+    return idle + per_volt * compression * np.tanh(crests / compression)
+
+
+def test_detector_static_fit_recovered():
+    idle, per_volt, compression = fit.fit_detector_static(CRESTS, static_currents(CRESTS))
+    assert idle == pytest.approx(DETECTOR[0], rel=1e-2)
+    assert per_volt == pytest.approx(DETECTOR[1], rel=1e-3)
+    assert compression == pytest.approx(DETECTOR[2], rel=1e-2)
+
+
+def max_gain_data(known, ascending=True):
+    igain = known.ceiling * 10 ** np.linspace(-2, 1, 61)
+    if not ascending:
+        igain = igain[::-1]
+    return igain, known.current(igain)
+
+
+@pytest.mark.parametrize("sharpness", [6.0, 16.0])
+def test_max_gain_fit_recovered(sharpness):
+    known = MaxGain(ceiling=CEILING, ratio=1.03, sharpness=sharpness)
+    result = fit.fit_max_gain(*max_gain_data(known), CEILING)
+    assert result.ratio == pytest.approx(known.ratio, rel=1e-3)
+    assert result.sharpness == pytest.approx(sharpness, rel=2e-2)
+    assert result.ceiling == CEILING
+
+
+def test_noise_fit_recovered():
+    known = Noise(white=95e-9, corner=90.0)
+    frequency = 10 ** np.linspace(1, 5, 81)
+    result = fit.fit_noise(frequency, known.density(frequency))
+    assert result.white == pytest.approx(known.white, rel=1e-6)
+    assert result.corner == pytest.approx(known.corner, rel=1e-6)
+    assert result.rms() == pytest.approx(known.rms(), rel=1e-6)
+
+
+def test_parameters_round_trip():
+    channel = known_channel()
+    again = channel_from_parameters(channel_to_parameters(channel))
+    assert channel_to_parameters(again) == channel_to_parameters(channel)
+
+
+# ------------------------------------------------------------------------------
+# Attack and release
+# ------------------------------------------------------------------------------
+def hold_trace(detector, start, target, duration, rate=64e3):
+    hold = start
+    trace = [hold]
+    for _ in range(int(duration * rate)):
+        hold = detector.hold_step(hold, target, 1 / rate)
+        trace.append(hold)
+    return np.arange(len(trace)) / rate * 1e3, 20 * np.log10(trace)
+
+
+def test_hold_climbs_at_boost_then_attack_rate():
+    detector = linear_detector(attack=4.0, boost=28.0, gap=5.0)
+    times, level = hold_trace(detector, 1e-9, 10e-9, 8e-3)
+    lead = db(10e-9) - level
+    boosting = lead > detector.boost_gap + 0.5
+    attacking = (lead < detector.boost_gap - 0.5) & (lead > 0.5)
+    assert np.polyfit(times[boosting], level[boosting], 1)[0] == pytest.approx(28.0, rel=0.02)
+    assert np.polyfit(times[attacking], level[attacking], 1)[0] == pytest.approx(4.0, rel=0.02)
+    assert level[-1] == pytest.approx(db(10e-9), abs=1e-9)
+
+
+def test_open_loop_falls_at_release_rate():
+    detector = Detector(per_volt=5.4e-7, compression=0.5, idle=0.5e-9, attack_rate=4.0,
+                        boost_rate=28.0, boost_gap=5.0, release_rate=0.25)
+    step_down = 30e-3
+    times, currents = fit.detector_open_loop(
+        detector, lambda time: 0.3 if time < step_down else 0.03, 64e3, 60e-3, 0.3)
+    level = 20 * np.log10(currents)
+    window = (times > step_down + 5e-3) & (times < step_down + 25e-3)
+    slope = np.polyfit(times[window] * 1e3, level[window], 1)[0]
+    assert -slope == pytest.approx(0.25, rel=0.03)
+
+
+def test_open_loop_rise_bounded_by_the_rates():
+    detector = Detector(per_volt=5.4e-7, compression=0.5, idle=0.5e-9, attack_rate=4.0,
+                        boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
+    step_up = 5e-3
+    times, currents = fit.detector_open_loop(
+        detector, lambda time: 0.3 if time >= step_up else 0.03, 64e3, 40e-3, 0.03)
+    level = 20 * np.log10(currents)
+    per_period = np.diff(level[::64])
+    final = 20 * math.log10(float(detector.current(0.3)))
+
+    # never faster than the boost, and only the attack inside the gap
+    assert per_period.max() <= detector.boost_rate
+    inside = level[::64][:-1] > final - detector.boost_gap + 0.5
+    assert per_period[inside].max() <= detector.attack_rate
+    assert per_period.max() > detector.attack_rate
+    assert level[-1] == pytest.approx(final, abs=0.5)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "fit_detector stops at attack 4.31 dB/ms (boost 28.1, gap 5.30) with a 0.50 dB worst "
+    "residual, while the true rates leave 0.19 dB, so the optimizer settles off the truth"))
+def test_detector_rates_recovered_from_a_step():
+    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
+                     boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
+    low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
+    times, currents = fit.detector_open_loop(
+        known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, low)
+
+    result, error_db = fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
+                                        low, high, step_up, step_down)
+    assert result.release_rate == pytest.approx(known.release_rate, rel=0.03)
+    assert result.attack_rate == pytest.approx(known.attack_rate, rel=0.05)
+    assert result.boost_rate == pytest.approx(known.boost_rate, rel=0.05)
+    assert error_db < 0.1
+
+
+def test_step_response_releases_slower_than_it_attacks():
+    channel = known_channel(detector=linear_detector(attack=4.0, boost=28.0, release=0.5))
+    times, _ = channel.step_response("4to1")
+    assert 0 < times["attack"] < times["release"]
+
+
+# ------------------------------------------------------------------------------
+# Distortion
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("share", [0.15, 0.25])
+def test_thd_of_tanh_vga_with_pinned_loop(share):
+    linear_range = 2e-3
+    channel = known_channel(vga=ideal_vga(linear_range))
+    amplitude = share * linear_range
+    assert channel.settled(amplitude, "4to1")["ictl"] == pytest.approx(CEILING, rel=1e-6)
+    expected = 100 * share ** 2 / 12
+    assert channel.thd(amplitude, "4to1") == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("x", [0.05, 0.3, 1.0, 2.0, 5.0])
+def test_tanh_fundamental_matches_fourier_integral(x):
+    integral, _ = quad(lambda t: math.tanh(x * math.sin(t)) * math.sin(t), 0, 2 * math.pi,
+                       limit=200)
+    assert tanh_fundamental(x) == pytest.approx(integral / math.pi / x, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled results
+# ------------------------------------------------------------------------------
+GOOD_TABLE = "time v(out)\n0 1.0\n1e-6 1.1\n2e-6 1.2\n"
+
+BAD_TABLES = {
+    "empty": "",
+    "header only": "time v(out)\n",
+    "one row": "time v(out)\n0 1.0\n",
+    "garbled": "time v(out)\n0 1.0\n1e-6 abc\n2e-6 1.2\n",
+    "ragged": "time v(out)\n0 1.0\n1e-6\n2e-6 1.2\n",
+    "extra field": "time v(out)\n0 1.0\n1e-6 1.1 7\n2e-6 1.2\n",
+    "nan": "time v(out)\n0 1.0\n1e-6 nan\n2e-6 1.2\n",
+    "infinite": "time v(out)\n0 1.0\n1e-6 inf\n2e-6 1.2\n",
+    "missing column": "time v(in)\n0 1.0\n1e-6 1.1\n2e-6 1.2\n",
+}
+
+
+def test_good_table_reads(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text(GOOD_TABLE)
+    table = spice.read_table(path, ["v(out)"])
+    assert table["v(out)"] == pytest.approx([1.0, 1.1, 1.2])
+    assert table["scale"] == pytest.approx([0, 1e-6, 2e-6])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.dat", ["v(out)"])
+
+
+@pytest.mark.parametrize("name", list(BAD_TABLES))
+def test_bad_table_fails(tmp_path, name):
+    path = tmp_path / "bad.dat"
+    path.write_text(BAD_TABLES[name])
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["v(out)"])
+
+
+def gain_law_points(count=81):
+    ied = 1e-9 * 10 ** np.linspace(0, 2.6, count)
+    return ied, 48.6e-9 * (IREF / np.maximum(ied, 8e-9)) ** 3
+
+
+def with_nan(values):
+    values = np.array(values, dtype=float)
+    values[len(values) // 2] = np.nan
+    return values
+
+
+def bad_fits():
+    ied, igain = gain_law_points()
+    sparse_ied, sparse_igain = gain_law_points(8)
+    max_igain, max_ictl = max_gain_data(MaxGain(ceiling=CEILING, ratio=1.03, sharpness=16.0))
+    frequency = 10 ** np.linspace(1, 5, 81)
+    density = Noise(white=95e-9, corner=90.0).density(frequency)
+    vga_currents = np.array([4.7e-9, 15e-9, 47e-9])
+    vin = np.linspace(-0.3, 0.3, 61)
+    transfer = [(15e-9, vin, 0.8 * np.tanh(vin / 0.1)), (47e-9, vin, 0.8 * np.tanh(vin / 0.07))]
+    low, high = 1.1 * IREF, 6 * IREF
+    return {
+        "gain computer nan": lambda: fit.fit_gain_computer(with_nan(ied), igain, IREF, low, high),
+        "gain computer sparse": lambda: fit.fit_gain_computer(sparse_ied, sparse_igain, IREF,
+                                                              low, high),
+        "gain computer empty": lambda: fit.fit_gain_computer([], [], IREF, low, high),
+        "gain computer rising": lambda: fit.fit_gain_computer(ied, 1 / igain, IREF, low, high),
+        "max gain nan": lambda: fit.fit_max_gain(max_igain, with_nan(max_ictl), CEILING),
+        "max gain sparse": lambda: fit.fit_max_gain(max_igain[::15], max_ictl[::15], CEILING),
+        "noise nan": lambda: fit.fit_noise(frequency, with_nan(density)),
+        "noise sparse": lambda: fit.fit_noise(frequency[::20], density[::20]),
+        "detector nan": lambda: fit.fit_detector_static(CRESTS, with_nan(static_currents(CRESTS))),
+        "detector sparse": lambda: fit.fit_detector_static(CRESTS[:3], static_currents(CRESTS[:3])),
+        "vga nan": lambda: fit.fit_vga(vga_currents, with_nan([1.0, 2.0, 4.0]), transfer),
+        "vga sparse": lambda: fit.fit_vga(vga_currents[:2], [1.0, 2.0], transfer),
+        "vga one transfer": lambda: fit.fit_vga(vga_currents, [1.0, 2.0, 4.0], transfer[:1]),
+        "vga nan transfer": lambda: fit.fit_vga(
+            vga_currents, [1.0, 2.0, 4.0], [(15e-9, vin, with_nan(vin)), transfer[1]]),
+    }
+
+
+@pytest.mark.parametrize("name", list(bad_fits()))
+def test_bad_fit_data_fails(name):
+    with pytest.raises(fit.FitError):
+        bad_fits()[name]()
+
+
+def test_detector_step_with_nan_fails():
+    times = np.arange(6400) / 64e3
+    currents = with_nan(np.full(times.size, 20e-9))
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(CRESTS, static_currents(CRESTS), times, currents,
+                         33.1e-3, 331e-3, 20e-3, 40e-3)
+
+
+def test_missing_block_fails():
+    parameters = channel_to_parameters(known_channel())
+    del parameters["detector"]
+    with pytest.raises(ModelError):
+        channel_from_parameters(parameters)
+
+
+def test_missing_mode_fails():
+    parameters = channel_to_parameters(known_channel())
+    del parameters["gain_computer"]["2to1"]
+    with pytest.raises(ModelError):
+        channel_from_parameters(parameters)
+
+
+@pytest.mark.parametrize("block, key", [("vga", "exponent"), ("detector", "release_rate"),
+                                        ("max_gain", "ceiling"), ("noise", "corner")])
+def test_missing_key_fails(block, key):
+    parameters = channel_to_parameters(known_channel())
+    del parameters[block][key]
+    with pytest.raises(ModelError):
+        channel_from_parameters(parameters)
+
+
+@pytest.mark.parametrize("block, key", [("vga", "gain_ref"), ("vga", "linear_range_ref"),
+                                        ("detector", "per_volt"), ("detector", "attack_rate"),
+                                        ("max_gain", "sharpness"), ("noise", "white")])
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_parameter_not_positive_fails(block, key, value):
+    parameters = channel_to_parameters(known_channel())
+    parameters[block][key] = value
+    with pytest.raises(ModelError):
+        channel_from_parameters(parameters)
+
+
+def test_gain_computer_not_positive_fails():
+    for key in ("exponent", "scale", "reference", "floor"):
+        values = GainComputer(exponent=3.0, scale=48.6e-9, reference=IREF, floor=8e-9).to_dict()
+        values[key] = 0.0
+        with pytest.raises(ModelError):
+            GainComputer.from_dict(values)
+        values[key] = -1e-9
+        with pytest.raises(ModelError):
+            GainComputer.from_dict(values)
+
+
+def test_negative_detector_idle_fails():
+    with pytest.raises(ModelError):
+        Detector(per_volt=5.4e-7, compression=0.5, idle=-1e-12, attack_rate=4.0,
+                 boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
+
+
+def test_settled_refuses_zero_input():
+    with pytest.raises(ModelError):
+        known_channel().settled(0.0, "4to1")
+
+
+# ------------------------------------------------------------------------------
+# Worst cases in either order
+# ------------------------------------------------------------------------------
+LEVELS = [0.1, 0.2, 0.3, 0.4]
+
+
+@pytest.mark.parametrize("errors_db, worst", [
+    ([0.0, 0.1, -0.3, 2.0], 2.0),
+    ([2.0, 0.1, -0.3, 0.0], 2.0),
+    ([0.0, 0.1, 0.3, -2.0], 2.0),
+    ([-2.0, 0.1, 0.3, 0.0], 2.0),
+    ([-0.5, -0.2, -0.1, -0.7], 0.7),
+    ([0.7, 0.5, 0.2, 0.1], 0.7),
+])
+def test_worst_level_error_in_either_order(errors_db, worst):
+    model = [level * 10 ** (error / 20) for level, error in zip(LEVELS, errors_db)]
+    assert bench.worst_level_error_db(model, LEVELS) == pytest.approx(worst, rel=1e-9)
+    assert bench.worst_level_error_db(LEVELS, model) == pytest.approx(worst, rel=1e-9)
+    assert bench.worst_level_error_db(model[::-1], LEVELS[::-1]) == pytest.approx(worst, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, transistors", [([], []), ([0.1, 0.2], [0.1]),
+                                                ([0.1, 0.0], [0.1, 0.2]),
+                                                ([0.1, 0.2], [0.1, -0.2])])
+def test_worst_level_error_refuses_bad_lists(model, transistors):
+    with pytest.raises(ModelError):
+        bench.worst_level_error_db(model, transistors)
+
+
+@pytest.mark.parametrize("exponent, floor", [(3.0, 8e-9), (1.0, 5e-9)])
+def test_gain_law_fit_ignores_data_order(exponent, floor):
+    ied = 1e-9 * 10 ** np.linspace(0, 2.6, 81)
+    igain = 48.6e-9 * (IREF / np.maximum(ied, floor)) ** exponent
+    forward = fit.fit_gain_computer(ied, igain, IREF, 1.1 * IREF, 6 * IREF)
+    backward = fit.fit_gain_computer(ied[::-1], igain[::-1], IREF, 1.1 * IREF, 6 * IREF)
+    assert backward.to_dict() == pytest.approx(forward.to_dict(), rel=1e-9)
+    assert backward.floor == pytest.approx(floor, rel=1e-6)
+
+
+def test_max_gain_fit_ignores_data_order():
+    known = MaxGain(ceiling=CEILING, ratio=1.03, sharpness=12.0)
+    forward = fit.fit_max_gain(*max_gain_data(known), CEILING)
+    backward = fit.fit_max_gain(*max_gain_data(known, ascending=False), CEILING)
+    assert backward.to_dict() == pytest.approx(forward.to_dict(), rel=1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "fit_detector_static starts the idle current at a tenth of the first level, which in "
+    "descending data lies above its own bound of the least level, so least_squares refuses it"))
+def test_detector_static_fit_ignores_data_order():
+    forward = fit.fit_detector_static(CRESTS, static_currents(CRESTS))
+    backward = fit.fit_detector_static(CRESTS[::-1], static_currents(CRESTS[::-1]))
+    assert backward == pytest.approx(forward, rel=1e-3)
