@@ -1,0 +1,598 @@
+# ==============================================================================
+# records.py           speech records and level sweeps of the model
+# ==============================================================================
+"""Run as `python3 -m model.records PARAMS_DIR OUT_DIR`, with one
+PARAMS_DIR/CORNER/parameters.json per corner, or as
+`python3 -m model.records OUT_DIR --corner CORNER=PATH ...` with a file per
+corner named on the command line."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import textwrap
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+from scipy.ndimage import maximum_filter1d
+from scipy.optimize import brentq
+
+from .blocks import ModelError
+from .channel import MODES, channel_from_parameters
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+RATIOS  = {"4to1": "4:1", "2to1": "2:1"}
+COLORS  = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+RATE            = 32e3         # Hz, speech records
+DURATION        = 1.0          # s
+HARMONICS       = 20
+F0_RANGE        = (100.0, 250.0)
+SYLLABLE_RANGE  = (0.140, 0.220)
+PAUSE_RANGE     = (0.100, 0.300)
+LEAD_IN         = 0.020        # s of silence before the first syllable
+ENVELOPE_WINDOW = 10e-3        # s, one period of the lowest fundamental
+ENVELOPE_STEP   = 1e-3         # s
+OVERSHOOT_BAND  = 2.0          # dB above the settled level, as in the attack time
+RECOVERY_BAND   = 1.0          # dB below the maximum gain
+STEADY_LEVEL    = 30e-3        # V, steady voice for the reference offset
+
+SWEEP_LOW, SWEEP_HIGH = 0.3e-3, 300e-3
+THD_LEVELS  = (3e-3, 10e-3, 30e-3, 60e-3, 100e-3)
+SPEECH_PLOT = ("jump", "tt", "4to1")
+
+
+@dataclass
+class Record:
+    name: str
+    about: str
+    seed: int
+    peaks: tuple               # syllable peak levels, V, cycled in order
+    spread_db: float = 0.0     # syllables drawn this far below the peak
+
+
+RECORDS = (
+    Record("speech_3mv", "every syllable within 6 dB below 3 mVpk", 1103, (3e-3,), 6.0),
+    Record("speech_10mv", "every syllable within 6 dB below 10 mVpk", 1110, (10e-3,), 6.0),
+    Record("speech_30mv", "every syllable within 6 dB below 30 mVpk", 1130, (30e-3,), 6.0),
+    Record("speech_100mv", "every syllable within 6 dB below 100 mVpk", 1200, (100e-3,), 6.0),
+    Record("jump", "syllables alternate between 3 and 100 mVpk", 1303, (3e-3, 100e-3)),
+)
+
+
+def db(value):
+    return 20 * np.log10(value)
+
+
+# ------------------------------------------------------------------------------
+# Parameter files
+# ------------------------------------------------------------------------------
+class RecordsError(Exception):
+    """A parameter file that is missing, unreadable or not a parameter set."""
+
+
+def parameter_paths(arguments):
+    folders = arguments.folders
+    if len(folders) not in (1, 2):
+        raise RecordsError("give PARAMS_DIR OUT_DIR, or OUT_DIR with --corner CORNER=PATH")
+    paths = {}
+    if len(folders) == 2:
+        paths = {corner: Path(folders[0]) / corner / "parameters.json" for corner in CORNERS}
+    for entry in arguments.corner:
+        name, _, path = entry.partition("=")
+        if name not in CORNERS or not path:
+            raise RecordsError(f"--corner {entry!r}: expected CORNER=PATH, CORNER one of "
+                               f"{', '.join(CORNERS)}")
+        paths[name] = Path(path)
+    missing = [corner for corner in CORNERS if corner not in paths]
+    if missing:
+        raise RecordsError(f"no parameter file for {', '.join(missing)}")
+    return paths, Path(folders[-1])
+
+
+def run_folder(path, corner):
+    """Folder of the signoff run that wrote `path`, or the file's own folder."""
+    parts = path.parts
+    if parts[-4:-1] == ("spec", "model", corner):
+        return Path(*parts[:-4])
+    return path.parent
+
+
+def load_channel(path):
+    try:
+        parameters = json.loads(path.read_text())
+    except OSError as failure:
+        raise RecordsError(f"{path}: cannot be read ({failure.strerror or failure})") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as failure:
+        raise RecordsError(f"{path}: not valid JSON ({failure})") from None
+    if not isinstance(parameters, dict):
+        raise RecordsError(f"{path}: expected an object of block parameters")
+    try:
+        return channel_from_parameters(parameters)
+    except (ValueError, TypeError) as failure:
+        raise RecordsError(f"{path}: {failure}") from None
+
+
+# ------------------------------------------------------------------------------
+# Static figures
+# ------------------------------------------------------------------------------
+def sweep_levels():
+    steps = int(round(db(SWEEP_HIGH / SWEEP_LOW)))
+    return SWEEP_LOW * 10 ** (np.arange(steps + 1) / 20)
+
+
+def gain_db(channel, amplitude, mode):
+    return db(channel.settled(amplitude, mode)["gain"])
+
+
+def static_figures(channel, mode, amplitudes):
+    outputs = np.array([channel.settled(amplitude, mode)["output"] for amplitude in amplitudes])
+    gains = db(outputs / amplitudes)
+    figures = {"outputs": outputs}
+
+    def output(amplitude):
+        return channel.settled(amplitude, mode)["output"]
+
+    figures["span_db"] = db(output(100e-3) / output(3e-3))
+    figures["ratio"] = 20 / db(output(100e-3) / output(10e-3))
+    figures["gain_1mv_db"] = gain_db(channel, 1e-3, mode)
+
+    # knee, refined between the grid points around the 1 dB drop
+    maximum = gains.max()
+    below = np.nonzero(gains <= maximum - 1)[0]
+    below = below[below > np.argmax(gains)]
+    if below.size:
+        high = below[0]
+        figures["knee"] = math.exp(brentq(
+            lambda log_amplitude: gain_db(channel, math.exp(log_amplitude), mode) - maximum + 1,
+            math.log(amplitudes[high - 1]), math.log(amplitudes[high]), xtol=1e-6))
+    else:
+        figures["knee"] = None
+    figures["max_gain_db"] = maximum
+
+    falling = np.nonzero(np.diff(outputs) <= 0)[0]
+    figures["turn"] = amplitudes[falling[0]] if falling.size else None
+    return figures
+
+
+def thd_figures(channel):
+    return [channel.thd(amplitude, "4to1") for amplitude in THD_LEVELS]
+
+
+# ------------------------------------------------------------------------------
+# Synthetic speech
+# ------------------------------------------------------------------------------
+def raised_cosine(count):
+    return 0.5 - 0.5 * np.cos(np.pi * np.arange(count) / max(count, 1))
+
+
+def syllable_plan(generator):
+    """Start and stop times of each syllable, in groups of one or two with a
+    pause after each group."""
+    plan, now = [], LEAD_IN
+    while True:
+        for _ in range(generator.integers(1, 3)):
+            length = generator.uniform(*SYLLABLE_RANGE)
+            if now + length > DURATION - 0.01:
+                return plan
+            plan.append((now, now + length))
+            now += length
+        now += generator.uniform(*PAUSE_RANGE)
+
+
+def voice(generator, count):
+    """Harmonic complex falling 6 dB per octave, its fundamental gliding
+    through random knots every 100 to 200 ms."""
+    times = np.arange(count) / RATE
+    length = count / RATE
+    knots = np.cumsum(generator.uniform(0.1, 0.2, int(length / 0.1) + 2))
+    knots = np.concatenate([[0.0], knots[knots < length], [length]])
+    fundamental = np.interp(times, knots, generator.uniform(*F0_RANGE, knots.size))
+    phase = 2 * np.pi * np.cumsum(fundamental) / RATE
+    offsets = generator.uniform(0, 2 * np.pi, HARMONICS)
+    samples = np.zeros(count)
+    for order, offset in enumerate(offsets, start=1):
+        samples += np.sin(order * phase + offset) / order
+    return times, samples
+
+
+def synthesize(record):
+    """Input samples, syllable times and syllable peak levels of one record."""
+    generator = np.random.default_rng(record.seed)
+    count = int(round(DURATION * RATE))
+    times, carrier = voice(generator, count)
+
+    plan = syllable_plan(generator)
+    signal = np.zeros(count)
+    peaks = []
+    for index, (start, stop) in enumerate(plan):
+        first, last = int(round(start * RATE)), int(round(stop * RATE))
+        length = last - first
+        rise = int(generator.uniform(0.010, 0.030) * RATE)
+        fall = int(generator.uniform(0.030, 0.060) * RATE)
+        shape = 10 ** (-generator.uniform(3, 8) / 20 * np.arange(length) / length)
+        shape[:rise] *= raised_cosine(rise)
+        shape[length - fall:] *= raised_cosine(fall)[::-1]
+        segment = carrier[first:last] * shape
+        level = record.peaks[index % len(record.peaks)]
+        level *= 10 ** (-generator.uniform(0, record.spread_db) / 20)
+        signal[first:last] = segment * level / np.max(np.abs(segment))
+        peaks.append(level)
+
+    # loudest syllable exactly at the record's peak level
+    scale = max(record.peaks) / max(peaks)
+    return times, signal * scale, plan, [peak * scale for peak in peaks]
+
+
+def envelope(samples):
+    """Running peak over one window, taken every envelope step."""
+    window = int(round(ENVELOPE_WINDOW * RATE))
+    step = int(round(ENVELOPE_STEP * RATE))
+    peaks = maximum_filter1d(np.abs(samples), size=window, mode="nearest")
+    return peaks[::step]
+
+
+# ------------------------------------------------------------------------------
+# Speech figures
+# ------------------------------------------------------------------------------
+def crest_table(channel, mode):
+    """Settled output crest against input crest, both in dB re 1 V."""
+    levels = 10 ** (np.arange(-90, -4, 0.25) / 20)
+    crests = [channel.settled(level, mode)["crest"] for level in levels]
+    return db(levels), db(np.array(crests))
+
+
+def speech_figures(channel, mode, synthesis, table):
+    times, signal, plan, _ = synthesis
+    output, control = channel.simulate(signal, RATE, mode)
+    step = int(round(ENVELOPE_STEP * RATE))
+    stamps = times[::step]
+    envelope_in, envelope_out = envelope(signal), envelope(output)
+    speech = np.zeros(stamps.size, bool)
+    for start, stop in plan:
+        speech |= (stamps >= start) & (stamps < stop)
+
+    figures = {"stamps": stamps, "in_db": db(np.maximum(envelope_in, 1e-9)),
+               "out_db": db(np.maximum(envelope_out, 1e-9))}
+    for side, values in (("in", envelope_in), ("out", envelope_out)):
+        low, high = np.percentile(values[speech], [10, 90])
+        figures[f"{side}_p10"], figures[f"{side}_p90"] = low, high
+        figures[f"{side}_spread_db"] = db(high / low)
+    figures["out_peaks"] = []
+    for start, stop in plan:
+        inside = (times >= start) & (times < stop)
+        figures["out_peaks"].append(np.max(np.abs(output[inside])))
+
+    # output over the settled crest for the same input envelope, per onset
+    settled_db = np.interp(db(np.maximum(envelope_in, 1e-9)), *table)
+    excess = figures["out_db"] - settled_db
+    worst = (-np.inf, 0.0, 0.0)
+    for start, stop in plan:
+        inside = speech & (stamps >= start) & (stamps < stop)
+        peak = excess[inside].max()
+        if peak > worst[0]:
+            above = np.count_nonzero(excess[inside] > OVERSHOOT_BAND) * ENVELOPE_STEP
+            worst = (peak, above, start)
+    figures["overshoot_db"], figures["overshoot_s"], figures["overshoot_at"] = worst
+
+    # gain regained over the longest pause
+    gain = db(channel.vga.gain(control))
+    ceiling = db(float(channel.vga.gain(channel.control(channel.detector.idle, mode))))
+    pauses = [(stop, start) for (_, stop), (start, _) in zip(plan, plan[1:]) if start > stop]
+    figures["pause"] = None
+    if pauses:
+        begin, end = max(pauses, key=lambda pause: pause[1] - pause[0])
+        first, last = int(round(begin * RATE)) - 1, int(round(end * RATE)) - 1
+        near = np.nonzero(gain[first:last + 1] >= ceiling - RECOVERY_BAND)[0]
+        recovery = near[0] / RATE if near.size else None
+        figures["pause"] = (end - begin, gain[last] - gain[first], recovery)
+    return figures
+
+
+def steady_offset(channel, mode, table, length=0.3, seed=1000):
+    """Envelope of a steady voice over the settled sine crest, dB, once settled.
+
+    The narrow crests of the harmonic complex charge the holds less than a sine
+    does, so the loop settles slightly above the sine's crest."""
+    _, samples = voice(np.random.default_rng(seed), int(round(length * RATE)))
+    samples *= STEADY_LEVEL / np.max(np.abs(samples))
+    output, _ = channel.simulate(samples, RATE, mode, settled_at=STEADY_LEVEL)
+    late = slice(int(round(0.1 / ENVELOPE_STEP)), None)
+    excess = db(envelope(output)) - np.interp(db(envelope(samples)), *table)
+    return float(np.mean(excess[late]))
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+def new_figure():
+    return plt.subplots(figsize=(6, 3.5), dpi=100)
+
+
+def finish(figure, axes, path, footnote):
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    figure.text(0.01, 0.01, footnote, fontsize=6.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_sweep(path, amplitudes, static, footnote):
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        for mode, style in (("4to1", "-"), ("2to1", "--")):
+            axes.semilogx(amplitudes * 1e3, static[corner][mode]["outputs"] * 1e3, style,
+                          color=COLORS[corner], linewidth=1.2,
+                          label=f"{corner} {RATIOS[mode]}")
+    axes.set_yscale("log")
+    axes.set_xlabel("input level (mVpk, 1 kHz)")
+    axes.set_ylabel("output level (mVpk)")
+    axes.set_title("Settled level curve of the model", fontsize=10)
+    axes.legend(fontsize=7, ncol=3, loc="upper left")
+    finish(figure, axes, path, footnote + ", corners " + ", ".join(CORNERS))
+
+
+def plot_speech(path, synthesis, figures, footnote):
+    figure, axes = new_figure()
+    _, _, plan, _ = synthesis
+    stamps = figures["stamps"] * 1e3
+    for start, stop in plan:
+        axes.axvspan(start * 1e3, stop * 1e3, color="0.93", linewidth=0)
+    axes.plot(stamps, figures["in_db"], color="tab:gray", linewidth=1.0, label="input")
+    axes.plot(stamps, figures["out_db"], color="tab:blue", linewidth=1.2, label="output")
+    axes.set_ylim(-70, -5)
+    axes.set_xlim(0, DURATION * 1e3)
+    axes.set_xlabel("time (ms), syllables shaded")
+    axes.set_ylabel("envelope (dB re 1 Vpk)")
+    name, corner, mode = SPEECH_PLOT
+    axes.set_title(f"Record {name} through the model, {RATIOS[mode]}", fontsize=10)
+    axes.legend(fontsize=7, loc="lower right")
+    finish(figure, axes, path, footnote + f", corner {corner}")
+
+
+def plot_thd(path, thd, footnote):
+    figure, axes = new_figure()
+    levels = np.array(THD_LEVELS) * 1e3
+    for corner in CORNERS:
+        axes.loglog(levels, thd[corner], "o-", color=COLORS[corner], linewidth=1.2,
+                    markersize=4, label=corner)
+    axes.set_xticks(levels, [f"{level:g}" for level in levels])
+    axes.set_xticks([], minor=True)
+    values = [value for corner in CORNERS for value in thd[corner]]
+    ticks = [tick for tick in (0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50)
+             if min(values) / 2 <= tick <= max(values) * 2]
+    axes.set_yticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.yaxis.set_minor_formatter(FormatStrFormatter(""))
+    axes.set_xlabel("input level (mVpk, 1 kHz)")
+    axes.set_ylabel("THD (%)")
+    axes.set_title("THD of the model at 4:1", fontsize=10)
+    axes.legend(fontsize=7, loc="upper left")
+    finish(figure, axes, path, footnote + ", corners " + ", ".join(CORNERS))
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+def mv(value):
+    return f"{value * 1e3:.3g}"
+
+
+def level_range(values):
+    return f"{mv(min(values))} to {mv(max(values))}"
+
+
+def paragraph(text):
+    return textwrap.fill(" ".join(text.split()), width=80).splitlines() + [""]
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines + [""]
+
+
+def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
+    lines = ["# Model records of the AGC channel", ""]
+    lines += paragraph(
+        "This file is generated by `make model-records` from model/records.py. Every "
+        "figure in it comes from the behavioural model of the channel (model/), whose "
+        "parameters the model bench of signoff/agc.toml fitted at each corner, and none "
+        "comes from transistors. The parameter files and their run folders are listed "
+        "below.")
+    lines += table(["corner", "parameter file", "run folder"],
+                   [[corner, sources[corner], run_folder(sources[corner], corner)]
+                    for corner in CORNERS])
+
+    # level curve
+    lines += ["## 1. Level curve", ""]
+    lines += paragraph(
+        f"The settled output of a 1 kHz sine (Channel.settled()) is swept from "
+        f"{mv(SWEEP_LOW)} to {mv(SWEEP_HIGH)} mVpk in steps of 1 dB ({len(amplitudes)} "
+        "levels) at both settings. The span is taken from 3 to 100 mVpk, the compression "
+        "ratio from 10 to 100 mVpk, and the knee is the input at which the gain has "
+        "fallen 1 dB below its maximum. The last column gives the input above which the "
+        "output stops rising, if it does within the sweep. The figures of each corner "
+        "are listed below.")
+    rows = []
+    for corner in CORNERS:
+        for mode in MODES:
+            figures = static[corner][mode]
+            rows.append([
+                corner, RATIOS[mode], f"{figures['span_db']:.2f}", f"{figures['ratio']:.2f}",
+                f"{figures['gain_1mv_db']:.2f}", f"{figures['max_gain_db']:.2f}",
+                mv(figures["knee"]) if figures["knee"] else "none",
+                "rises throughout" if figures["turn"] is None else mv(figures["turn"])])
+    lines += table(["corner", "setting", "span 3 to 100 mVpk (dB)", "ratio 10 to 100 mVpk",
+                    "gain at 1 mVpk (dB)", "maximum gain (dB)", "knee (mVpk)",
+                    "output stops rising (mVpk)"], rows)
+    lines += ["![Level curve](model_level_sweep.png)", ""]
+
+    # speech inputs
+    lines += ["## 2. Speech records", ""]
+    lines += paragraph(
+        f"Each record is one second of synthetic voice sampled at {RATE / 1e3:g} kHz and "
+        f"drawn from a fixed seed. A harmonic complex of {HARMONICS} harmonics, falling "
+        f"6 dB per octave, has a fundamental that glides between {F0_RANGE[0]:g} and "
+        f"{F0_RANGE[1]:g} Hz. Syllables of {SYLLABLE_RANGE[0] * 1e3:g} to "
+        f"{SYLLABLE_RANGE[1] * 1e3:g} ms rise in 10 to 30 ms, decay by 3 to 8 dB and fall "
+        "in 30 to 60 ms. They come in groups of one or two, with pauses of "
+        f"{PAUSE_RANGE[0] * 1e3:g} to {PAUSE_RANGE[1] * 1e3:g} ms between groups, which "
+        "gives about four syllables per second. The peak of a syllable is its largest "
+        "sample. Each record runs through Channel.simulate() from silence at both "
+        "settings and every corner.")
+    lines += paragraph(
+        f"The envelope is the running peak over {ENVELOPE_WINDOW * 1e3:g} ms, taken every "
+        f"{ENVELOPE_STEP * 1e3:g} ms. Its 10th and 90th percentiles and the spread "
+        "between them cover the syllables, not the pauses. The inputs are listed below.")
+    rows = []
+    for record in RECORDS:
+        _, _, plan, peaks = synthesized[record.name]
+        figures = speech[record.name][CORNERS[0]][MODES[0]]
+        rows.append([record.name, record.seed, len(plan), level_range(peaks),
+                     f"{mv(figures['in_p10'])} to {mv(figures['in_p90'])}",
+                     f"{figures['in_spread_db']:.1f}", record.about])
+    lines += table(["record", "seed", "syllables", "syllable peaks (mVpk)",
+                    "envelope 10 % to 90 % (mVpk)", "spread (dB)", "content"], rows)
+
+    # speech output levels
+    lines += ["### 2.1 Output levels", ""]
+    lines += paragraph(
+        "The output levels are listed below. The last column is the input spread over "
+        "the output spread, which a loop that followed every syllable at once would "
+        "bring to the static compression ratio.")
+    rows = []
+    for record in RECORDS:
+        for mode in MODES:
+            for corner in CORNERS:
+                figures = speech[record.name][corner][mode]
+                rows.append([record.name, RATIOS[mode], corner,
+                             level_range(figures["out_peaks"]),
+                             f"{mv(figures['out_p10'])} to {mv(figures['out_p90'])}",
+                             f"{figures['out_spread_db']:.1f}",
+                             f"{figures['in_spread_db'] / figures['out_spread_db']:.2f}"])
+    lines += table(["record", "setting", "corner", "syllable peaks (mVpk)",
+                    "envelope 10 % to 90 % (mVpk)", "spread (dB)", "spread in over out"],
+                   rows)
+
+    # speech dynamics
+    lowest, highest = min(offsets), max(offsets)
+    lines += ["### 2.2 Overshoot and recovery", ""]
+    lines += paragraph(
+        "The overshoot is the largest excess of the output envelope over the settled "
+        "output crest of a sine with the same crest as the input envelope "
+        "(Channel.settled()), over all syllables. Its duration is the time for which "
+        f"that syllable stays more than {OVERSHOOT_BAND:g} dB above it, and the onset "
+        "is the start of that syllable. Note that a steady voice of "
+        f"{mv(STEADY_LEVEL)} mVpk settles {lowest:.1f} to {highest:.1f} dB above this "
+        "reference, because its narrow crests charge the holds less than a sine does.")
+    lines += paragraph(
+        "The recovery is taken over the longest pause of the record, from the end of "
+        "one syllable to the onset of the next. It gives the VGA gain regained in the "
+        f"pause and the time from the end of the syllable until the gain is within "
+        f"{RECOVERY_BAND:g} dB of its maximum, or \"not reached\" where the pause ends "
+        "first. The figures are listed below.")
+    rows = []
+    for record in RECORDS:
+        for mode in MODES:
+            for corner in CORNERS:
+                figures = speech[record.name][corner][mode]
+                pause = figures["pause"]
+                if pause is None:
+                    recovery = ["none", "", ""]
+                else:
+                    recovery = [f"{pause[0] * 1e3:.0f}", f"{pause[1]:.1f}",
+                                "not reached" if pause[2] is None else f"{pause[2] * 1e3:.0f}"]
+                rows.append([record.name, RATIOS[mode], corner,
+                             f"{figures['overshoot_db']:.1f}",
+                             f"{figures['overshoot_s'] * 1e3:.0f}",
+                             f"{figures['overshoot_at'] * 1e3:.0f}"] + recovery)
+    lines += table(["record", "setting", "corner", "overshoot (dB)",
+                    f"above {OVERSHOOT_BAND:g} dB (ms)", "onset (ms)", "pause (ms)",
+                    "regained (dB)", f"within {RECOVERY_BAND:g} dB of maximum (ms)"], rows)
+    name, corner, mode = SPEECH_PLOT
+    lines += paragraph(f"The envelopes of record {name} at {RATIOS[mode]} and {corner} "
+                       "are shown below.")
+    lines += ["![Speech record](model_speech.png)", ""]
+
+    # distortion
+    lines += ["## 3. Distortion", ""]
+    lines += paragraph(
+        "THD (Channel.thd(), harmonics 2 to 10 over 10 periods of the settled loop) is "
+        "taken at 1 kHz and 4:1 at each corner. The figures in percent are listed below.")
+    lines += table(["corner"] + [f"{mv(level)} mVpk" for level in THD_LEVELS],
+                   [[corner] + [f"{value:.3g}" for value in thd[corner]]
+                    for corner in CORNERS])
+    lines += ["![THD](model_thd.png)"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.records")
+    parser.add_argument("folders", nargs="+", metavar="PARAMS_DIR OUT_DIR")
+    parser.add_argument("--corner", action="append", default=[], metavar="CORNER=PATH")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+
+    try:
+        sources, out = parameter_paths(arguments)
+        channels = {corner: load_channel(sources[corner]) for corner in CORNERS}
+    except RecordsError as failure:
+        print(f"model.records: {failure}", file=sys.stderr)
+        return 2
+
+    try:
+        amplitudes = sweep_levels()
+        static = {corner: {mode: static_figures(channels[corner], mode, amplitudes)
+                           for mode in MODES} for corner in CORNERS}
+        thd = {corner: thd_figures(channels[corner]) for corner in CORNERS}
+        print(f"model.records: level sweep and THD in {time.monotonic() - started:.1f} s")
+
+        synthesized = {record.name: synthesize(record) for record in RECORDS}
+        tables = {corner: {mode: crest_table(channels[corner], mode) for mode in MODES}
+                  for corner in CORNERS}
+        speech = {}
+        for record in RECORDS:
+            speech[record.name] = {}
+            for corner in CORNERS:
+                speech[record.name][corner] = {}
+                for mode in MODES:
+                    speech[record.name][corner][mode] = speech_figures(
+                        channels[corner], mode, synthesized[record.name],
+                        tables[corner][mode])
+        offsets = [steady_offset(channels[corner], mode, tables[corner][mode])
+                   for corner in CORNERS for mode in MODES]
+        print(f"model.records: speech records in {time.monotonic() - started:.1f} s")
+    except (ModelError, ValueError) as failure:
+        print(f"model.records: the model failed: {failure}", file=sys.stderr)
+        return 1
+
+    # footnotes name the common folder of the parameter files
+    folders = [str(run_folder(sources[corner], corner)) for corner in CORNERS]
+    footnote = f"generated by model/records.py from {os.path.commonpath(folders)}"
+
+    out.mkdir(parents=True, exist_ok=True)
+    plot_sweep(out / "model_level_sweep.png", amplitudes, static, footnote)
+    name, corner, mode = SPEECH_PLOT
+    plot_speech(out / "model_speech.png", synthesized[name], speech[name][corner][mode],
+                footnote)
+    plot_thd(out / "model_thd.png", thd, footnote)
+    text = document(sources, amplitudes, static, thd, synthesized, speech, offsets)
+    (out / "model_records.md").write_text(text)
+    print(f"model.records: wrote {out / 'model_records.md'} and three plots "
+          f"in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
