@@ -92,13 +92,14 @@ def detector_block(header, netlist, folder):
     static = []
     for index, _ in enumerate(decks.ED_LEVELS):
         end = (index + 1) * decks.ED_HOLD
-        window = (times > end - 3e-3) & (times <= end)
+        window = (times > end - 2e-3) & (times <= end)
         if window.sum() < 10:
             raise SimulationError("detector: a staircase window holds too few points")
         static.append(float(np.mean(table["ied_static"][window])))
     return fit_detector(decks.ED_LEVELS, static, times, table["ied_step"],
                         decks.ED_STEP_LOW, decks.ED_STEP_HIGH,
-                        decks.ED_STEP_UP, decks.ED_STEP_DOWN)
+                        decks.ED_STEP_UP, decks.ED_STEP_DOWN,
+                        release_window=decks.ED_RELEASE_WINDOW)
 
 
 def transistor_levels(header, netlist, folder):

@@ -100,6 +100,8 @@ class Detector(Parameters):
             raise ModelError(f"Detector.idle = {self.idle!r} is negative")
 
     def current(self, crest):
+        if isinstance(crest, float):
+            return self.idle + self.per_volt * self.compression * math.tanh(abs(crest) / self.compression)
         crest = np.abs(np.asarray(crest, dtype=float))
         return self.idle + self.per_volt * self.compression * np.tanh(crest / self.compression)
 

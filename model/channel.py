@@ -40,7 +40,8 @@ class Channel:
         """Settled control current, crest and fundamental for a sine of `amplitude`.
 
         The loop closes where iCTL = f(iED(crest(iCTL))). The left side rises
-        and the right side falls with iCTL, so there is exactly one root."""
+        and the right side falls with iCTL, and the smooth minimum keeps the
+        right side below the ceiling, so there is exactly one root below it."""
         if not amplitude > 0:
             raise ModelError(f"input amplitude {amplitude!r} is not positive")
 
@@ -51,11 +52,11 @@ class Channel:
             ictl = math.exp(log_ictl)
             return log_ictl - math.log(float(self.control(self.detector.current(crest(ictl)), mode)))
 
-        top = self.max_gain.ceiling * 1.01
+        top = self.max_gain.ceiling
         low, high = math.log(top * 1e-6), math.log(top)
-        if mismatch(low) > 0:
-            raise ModelError(f"no loop solution at {amplitude:g} V: control below {top * 1e-6:g} A")
-        ictl = top if mismatch(high) <= 0 else math.exp(brentq(mismatch, low, high, xtol=1e-9))
+        if mismatch(low) > 0 or mismatch(high) < 0:
+            raise ModelError(f"no loop solution at {amplitude:g} V between {top * 1e-6:g} and {top:g} A")
+        ictl = math.exp(brentq(mismatch, low, high, xtol=1e-9))
         range_ = float(self.vga.linear_range(ictl))
         gain = float(self.vga.gain(ictl))
         fundamental = gain * amplitude * tanh_fundamental(amplitude / range_)
@@ -139,8 +140,12 @@ def channel_from_parameters(parameters):
                            for mode in MODES},
             max_gain=MaxGain.from_dict(parameters["max_gain"]),
             noise=Noise.from_dict(parameters["noise"]))
-    except (KeyError, TypeError) as missing:
+    except ModelError:
+        raise
+    except KeyError as missing:
         raise ModelError(f"parameter set lacks {missing}") from None
+    except (TypeError, ValueError) as garbled:
+        raise ModelError(f"parameter set holds a value that is not a number: {garbled}") from None
 
 
 def channel_to_parameters(channel):

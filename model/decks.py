@@ -12,22 +12,23 @@ DIODE_2X4 = f"{NFET} w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1"
 # Stimulus values shared with the fits
 # ------------------------------------------------------------------------------
 # Tail control currents of the gain points, the three DC transfer sweeps, and
-# the detector's staircase of crest levels (one every 12 ms).
+# the detector's staircase of crest levels (one every 10 ms). The detector
+# settles to within 0.2 % in 8 ms after each step of the staircase.
 VGA_CURRENTS = [1e-9, 1.5e-9, 2.2e-9, 3.3e-9, 4.7e-9, 6.8e-9, 10e-9, 15e-9,
                 22e-9, 33e-9, 47e-9, 68e-9]
 VGA_TRANSFER_CURRENTS = [4.7e-9, 15e-9, 47e-9]
 VGA_TRANSFER_SPAN = 0.3
-ED_LEVELS = [5e-3, 10e-3, 20e-3, 30e-3, 45e-3, 65e-3, 90e-3, 130e-3, 190e-3,
-             270e-3, 390e-3]
-ED_HOLD = 12e-3
+ED_LEVELS = [5e-3, 10e-3, 20e-3, 40e-3, 70e-3, 120e-3, 210e-3, 390e-3]
+ED_HOLD = 10e-3
 ED_STEP_LOW = 33.1e-3
 ED_STEP_HIGH = 331e-3
-ED_STEP_UP = 20e-3
-ED_STEP_DOWN = 40e-3
+ED_STEP_UP = 15e-3
+ED_STEP_DOWN = 35e-3
+ED_RELEASE_WINDOW = (10e-3, 40e-3)
 ED_STOP = ED_HOLD * len(ED_LEVELS)
 IED_LOW = 1e-9
 IED_DECADES = 2.6
-IED_STEPS = 80
+IED_STEPS = 60
 IREF = 20e-9
 FREQUENCY = 1e3
 
@@ -35,7 +36,7 @@ FREQUENCY = 1e3
 # ------------------------------------------------------------------------------
 # Gain computer and minimum
 # ------------------------------------------------------------------------------
-# iED is swept on a log scale, from 1 nA over 2.6 decades in 80 steps, because
+# iED is swept on a log scale, from 1 nA over 2.6 decades in 60 steps, because
 # each DC point takes gmin stepping and a linear sweep of equal resolution
 # would take ten times as long.
 # Chain A gets 1 uA at its iMAX pin, so the minimum passes iGain and the gain
@@ -70,7 +71,7 @@ XMGB    mgb    mgmaxb ctlb   vdd    0      max_gain
 Vctlb   ctlb   dctlb  0
 XLOADB  dctlb  dctlb  0      0      @DIODE_8X8@
 
-.options method=gear
+.options method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -160,6 +161,7 @@ XEDT    outpt  outnt  vmid   ibedt  iedt   vdd    0      envelope_detector
 Viedt   iedt   ldt    0
 XLDT    ldt    ldt    0      0      @DIODE_2X4@
 
+.options klu
 .save i(vieds) i(viedt)
 .control
 set wr_singlescale

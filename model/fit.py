@@ -5,7 +5,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize
 
 from .blocks import Detector, GainComputer, MaxGain, ModelError, Noise, Vga
 
@@ -78,6 +78,8 @@ def fit_detector_static(crests, currents):
     _finite("detector static curve", crests, currents)
     if crests.size < 4 or np.any(currents <= 0):
         raise FitError("detector: fewer than four levels, or a level with no current")
+    order = np.argsort(crests)
+    crests, currents = crests[order], currents[order]
 
     def residual(p):
         idle, per_volt, compression = p
@@ -85,7 +87,7 @@ def fit_detector_static(crests, currents):
         return np.log(model / currents)
 
     slope = np.polyfit(crests[:3], currents[:3], 1)[0]
-    result = least_squares(residual, [currents[0] * 0.1, slope, 1.0],
+    result = least_squares(residual, [currents.min() * 0.1, slope, 1.0],
                            bounds=([0, 0, 0.05], [currents.min(), 10 * slope, 100.0]))
     if not result.success:
         raise FitError(f"detector static curve: {result.message}")
@@ -107,7 +109,7 @@ def detector_open_loop(detector, crest_of_time, rate, duration, start):
 
 
 def fit_detector(crests, static_currents, step_times, step_currents, low, high,
-                 step_up, step_down, rate=64e3):
+                 step_up, step_down, rate=64e3, release_window=(10e-3, 40e-3)):
     """Static curve, then the attack, boost and release rates from a 20 dB step.
 
     The rates are those of the hold while it charges, so they are fitted by
@@ -120,7 +122,8 @@ def fit_detector(crests, static_currents, step_times, step_currents, low, high,
         raise FitError("detector step: a current that is not positive")
 
     # release from the slope in dB once the hold has left the crest
-    late = (step_times > step_down + 10e-3) & (step_times <= step_down + 50e-3)
+    late = ((step_times > step_down + release_window[0])
+            & (step_times <= step_down + release_window[1]))
     if late.sum() < 10:
         raise FitError("detector step: release window holds too few points")
     slope = np.polyfit(step_times[late] * 1e3, 20 * np.log10(step_currents[late]), 1)[0]
@@ -129,25 +132,33 @@ def fit_detector(crests, static_currents, step_times, step_currents, low, high,
         raise FitError("detector step: the hold does not fall after the step down")
 
     window = (step_times > step_up) & (step_times <= step_up + 10e-3)
-    target_times = step_times[window] - step_up
+    target_times = step_times[window]
     target_db = 20 * np.log10(step_currents[window])
 
-    def trial(p):
-        attack, boost, gap = p
+    def residual(p):
+        attack, boost, gap = np.exp(p[0]), np.exp(p[1]), p[2]
+        if not 0.1 < gap < 20:
+            return np.full(target_times.size, 100.0)
         detector = Detector(per_volt=per_volt, compression=compression, idle=idle,
                             attack_rate=attack, boost_rate=boost, boost_gap=gap,
                             release_rate=release)
-        times, currents = detector_open_loop(detector, lambda t: high, rate, 10e-3, low)
+        times, currents = detector_open_loop(detector, lambda t: high if t >= step_up else low,
+                                             rate, step_up + 10e-3, 0.0)
         return np.interp(target_times, times, 20 * np.log10(currents)) - target_db
 
-    result = least_squares(trial, [3.0, 12.0, 6.0], bounds=([0.1, 0.5, 0.5], [100, 300, 20]),
-                           diff_step=0.05, max_nfev=200)
-    if not result.success:
-        raise FitError(f"detector rates: {result.message}")
-    attack, boost, gap = result.x
+    # The residual jumps where a hold crosses the boost gap, so a simplex
+    # search is used, from a few gaps, rather than a gradient fit.
+    best = None
+    for gap in (3.0, 6.0, 10.0):
+        result = minimize(lambda p: float(np.sum(residual(p) ** 2)), [math.log(4.0), math.log(25.0), gap],
+                          method="Nelder-Mead", options={"xatol": 1e-3, "fatol": 1e-6, "maxiter": 400})
+        if best is None or result.fun < best.fun:
+            best = result
+    attack, boost, gap = math.exp(best.x[0]), math.exp(best.x[1]), float(best.x[2])
+    worst = float(np.max(np.abs(residual(best.x))))
     return Detector(per_volt=per_volt, compression=compression, idle=idle,
                     attack_rate=attack, boost_rate=boost, boost_gap=gap,
-                    release_rate=release), float(np.max(np.abs(result.fun)))
+                    release_rate=release), worst
 
 
 # ------------------------------------------------------------------------------

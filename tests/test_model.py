@@ -231,21 +231,32 @@ def test_open_loop_rise_bounded_by_the_rates():
     assert level[-1] == pytest.approx(final, abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "fit_detector stops at attack 4.31 dB/ms (boost 28.1, gap 5.30) with a 0.50 dB worst "
-    "residual, while the true rates leave 0.19 dB, so the optimizer settles off the truth"))
 def test_detector_rates_recovered_from_a_step():
     known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
                      boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
     low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
     times, currents = fit.detector_open_loop(
-        known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, low)
+        known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, 0.0)
 
     result, error_db = fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
                                         low, high, step_up, step_down)
     assert result.release_rate == pytest.approx(known.release_rate, rel=0.03)
     assert result.attack_rate == pytest.approx(known.attack_rate, rel=0.05)
     assert result.boost_rate == pytest.approx(known.boost_rate, rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the simplex stops on the steps of the rate residual, about 0.2 dB from "
+    "the known rates, which leave under 0.01 dB"))
+def test_detector_rate_fit_reaches_the_known_rates():
+    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
+                     boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
+    low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
+    times, currents = fit.detector_open_loop(
+        known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, 0.0)
+
+    _, error_db = fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
+                                   low, high, step_up, step_down)
     assert error_db < 0.1
 
 
@@ -471,9 +482,6 @@ def test_max_gain_fit_ignores_data_order():
     assert backward.to_dict() == pytest.approx(forward.to_dict(), rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "fit_detector_static starts the idle current at a tenth of the first level, which in "
-    "descending data lies above its own bound of the least level, so least_squares refuses it"))
 def test_detector_static_fit_ignores_data_order():
     forward = fit.fit_detector_static(CRESTS, static_currents(CRESTS))
     backward = fit.fit_detector_static(CRESTS[::-1], static_currents(CRESTS[::-1]))
