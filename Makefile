@@ -14,8 +14,11 @@ SEEDS_JOBS     ?= 3
 EXTREMES_JOBS  ?= 8
 EXTREMES_OUT   ?= build/extremes
 EXTREMES_ROWS  := span_4to1,gain_1mv_4to1,thd_30mv,attack_offset_step,attack_samples
+MODEL_FIT      ?= build/model_fit
+MODEL_CORNERS  := tt slow_cold fast_hot
+RUN            ?= build/signoff/agc
 
-.PHONY: all sweep test layout plot signoff check cases attack-seeds crossings mismatch-extremes mismatch-extremes-table clean
+.PHONY: all sweep test layout plot signoff check cases attack-seeds crossings mismatch-extremes mismatch-extremes-table model-records datasheet-plots clean
 
 all: check
 
@@ -100,6 +103,25 @@ mismatch-extremes-table:
 	  echo "8 fixed-seed samples are listed by corner, failures too."; echo; \
 	  $(PYTHON) doc/results_table.py $(CONFIG) --build $(EXTREMES_OUT) --rows $(EXTREMES_ROWS) --by-corner; \
 	} > doc/mismatch_extremes.md.new && mv doc/mismatch_extremes.md.new doc/mismatch_extremes.md
+
+# ------------------------------------------------------------------------------
+# Model records and datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+# One model fit per corner, each its own target so that `make -j2` runs two at
+# once. The fit targets are not phony, because make skips its pattern rules for
+# phony targets.
+model-fit-%: layout
+	signoff sim $(CONFIG) model --corner $* --out $(MODEL_FIT)/$*
+
+model-records: $(addprefix model-fit-,$(MODEL_CORNERS))
+	$(PYTHON) -m model.records doc \
+	  $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(MODEL_FIT)/$(corner)/spec/model/$(corner)/parameters.json)
+
+# Plots of the datasheet from the run folders of one full sign-off run (RUN).
+datasheet-plots:
+	$(PYTHON) doc/plots/plot_step.py $(RUN)/spec/step/tt doc/step_response.png
+	$(PYTHON) doc/plots/plot_startup.py $(RUN)/spec/startup/tt doc/bias_startup.png
+	$(PYTHON) doc/plots/plot_noise.py $(RUN)/spec/noise/tt doc/noise_density.png
 
 clean:
 	rm -rf build

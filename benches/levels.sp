@@ -32,6 +32,9 @@ Xdut  vdd 0 vmid inp inn outp outn iref mode agc_channel
 Clp   outp 0  2p
 Cln   outn 0  2p
 
+* KLU solves the extracted core about a fifth faster than the default solver.
+.options klu
+
 .control
 save v(outp) v(outn) i(viref)
 tran 10u 160m 0 10u

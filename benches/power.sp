@@ -32,6 +32,9 @@ Xdut  vdd 0 vmid inp inn outp outn iref mode agc_channel
 Clp   outp 0  2p
 Cln   outn 0  2p
 
+* KLU solves the extracted core about a fifth faster than the default solver.
+.options klu
+
 .control
 save v(vdd) v(vmid) i(vdd) i(vmid) i(viref)
 * silence, the last 100 ms of 0.5 s
