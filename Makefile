@@ -122,6 +122,8 @@ datasheet-plots:
 	$(PYTHON) doc/plots/plot_step.py $(RUN)/spec/step/tt doc/step_response.png
 	$(PYTHON) doc/plots/plot_startup.py $(RUN)/spec/startup/tt doc/bias_startup.png
 	$(PYTHON) doc/plots/plot_noise.py $(RUN)/spec/noise/tt doc/noise_density.png
+	$(PYTHON) doc/plots/plot_levels.py $(RUN) doc/level_curves.png
+	$(PYTHON) doc/plots/plot_thd.py $(RUN) doc/thd_levels.png
 
 clean:
 	rm -rf build

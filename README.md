@@ -121,7 +121,7 @@ bash .ci/run
 
 `make test` runs the measurement tests alone, and `make signoff` the sign-off
 alone. `make layout` draws the VGA core into build/gds/vga_core.gds, which every
-sign-off configurations read, and `make plot` redraws the picture of it in doc/.
+sign-off configuration reads, and `make plot` redraws the picture of it in doc/.
 
 `make attack-seeds` runs the step bench at slow_cold with 30 fixed-seed
 mismatch samples from sweeps/attack_seeds.toml, which lies outside signoff/ so
@@ -134,6 +134,13 @@ change) and writes doc/crossings.md,
 even when a crossing fails. A crossing that once failed and was repaired keeps
 its row in signoff/crossings.toml, which CI runs.
 
+`make model-records` fits the model at each corner (`make -j2` runs two fits at
+once) and runs it over one-second speech-like records and the full level sweep
+from 0.3 to 300 mVpk at both settings, into doc/model_records.md and its plots.
+`make datasheet-plots RUN=build/signoff/agc` redraws the datasheet's plots from
+the run folders of one `signoff run signoff/agc.toml`, and
+`python3 doc/datasheet_tables.py build/signoff/agc` rewrites its tables.
+
 `make mismatch-extremes` runs the levels, gain, thd and step benches with the
 sign-off's 8 fixed seeds at slow_cold and fast_hot in place of typical (about
 70 runs, `EXTREMES_JOBS=N` to change from 8) and writes
@@ -142,7 +149,8 @@ doc/mismatch_extremes.md, failures too.
 ## 4. Required tools
 
 - ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`).
-- Python 3 with numpy and scipy (requirements.txt), and pytest for the tests.
+- Python 3 with numpy, scipy and matplotlib (requirements.txt), and pytest for
+  the tests.
 - Magic 8.3 with the PDK's sky130A tech files, for the drawn core, and the
   klayout Python module (`$PYTHON_EXE`) for its picture.
 - `signoff`, the project's sign-off command. `signoff run signoff/agc.toml`
@@ -163,7 +171,8 @@ reset test and a routed flow with timing) do not apply.
 | layout/ | Magic script that draws vga_core from the PDK's device generators |
 | benches/ | ngspice decks, one per bench of signoff/agc.toml |
 | agcmeas/ | measurement code (THD, settled level, attack and release, noise) |
-| tests/ | tests of the measurement code, test inputs in tests/cases/ |
+| model/ | behavioural model of the channel, its block decks and fits, the model bench and the model's long records |
+| tests/ | tests of the measurement code and the model, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | long sweeps outside CI and the scripts that tabulate them |
-| doc/ | plan review record, design notes, crossed-corner and seed tables |
+| doc/ | datasheet and its plot scripts, plan review record, design notes, crossed-corner, seed and model tables |

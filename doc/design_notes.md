@@ -99,3 +99,35 @@ run at slow_cold took 157 s against 86 s on the schematic. The run is inside
 the 30 minutes on 8 cores but above 25; on a 2-core machine it would take
 about 108 minutes, inside CI's 120. The crossing sweep, the seed sweep and the
 mismatch runs at the extreme corners stay make targets.
+
+## 9. Behavioural model
+
+The model (model/) fits each block from its own decks at the corner under
+test and closes the loop in Python. Figures below come from `signoff sim
+signoff/agc.toml model` at the corner named, with the VGA core extracted in
+the transistor level sweep and the block decks.
+
+| failure | cause | fix |
+|---|---|---|
+| The gain-computer deck took about 2 minutes for one setting, and the second setting ran on past 4 minutes (tt) | Every point of the linear DC sweep of iED from 1 to 400 nA in 1 nA steps needed gmin stepping, at about 0.26 s a point | iED is swept on a log scale by a behavioural source driven from a swept voltage, 60 steps over 2.6 decades, both settings in 42 s |
+| The detector deck took 280 s at slow_cold on a loaded machine, as long as the channel's own level sweep | Eleven staircase levels of 12 ms and a step instance that ran to the end of the staircase | Eight levels of 10 ms (the detector settles within 0.2 % in 8 ms after each step) and the step instance's window trimmed to 80 ms; 66 s at tt |
+| The detector's rate fit, by gradient, stopped at attack 4.31 dB/ms against a known 4 dB/ms, with a 0.50 dB worst residual on the model's own step (model tests) | A hold switches from attack to boost where its lead crosses the boost gap, so the residual moves in steps and its finite-difference gradient is zero or wrong | A simplex search from three boost gaps, with the model's holds started from power-up as the deck's are. Known rates now come back within 5 %, but the residual stops at about 0.2 dB against under 0.01 dB at the known rates; that test is kept as a listed miss |
+| The VGA deck printed no noise spectrum | After twelve AC and three DC analyses, `setplot noise1` found no such plot (the name ngspice gave it was not looked into) | The noise analysis runs first in the deck |
+
+At tt, slow_cold and fast_hot the model's settled 4:1 levels agree with the
+transistor sweep within 0.16, 0.15 and 0.21 dB (model_agreement, at most 1 dB).
+The model's THD at 100 mVpk is about two thirds of the transistor figure
+(2.7 against 4.3 % at tt). The likely cause is the VGA's transfer, fitted as one
+tanh over plus and minus 0.3 V of DC input, but it was not examined further.
+THD is not a row of the model, so this stands as a known limit of the model.
+
+### KLU in the channel benches
+
+The channel's transient benches (levels, ratio, gain, thd, step, power) and the
+model's detector and gain-computer decks run with KLU. The channel deck at tt
+took 90.5 s with KLU against 110.0 s with the default solver, with the four
+settled levels equal to 0.001 mVpk. The step bench at tt moved from 1.089 to
+1.156 ms after 1 to 10 mVpk and from 0.877 to 0.908 ms after 10 to 100 mVpk,
+and its release from 84.08 to 84.23 ms; the attack is counted in whole crests of
+the hold, so a small change in the integration can move it by part of one.
+Decks with a noise analysis keep the default solver.
