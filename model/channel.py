@@ -40,8 +40,8 @@ class Channel:
         """Settled control current, crest and fundamental for a sine of `amplitude`.
 
         The loop closes where iCTL = f(iED(crest(iCTL))). The left side rises
-        and the right side falls with iCTL, and the smooth minimum keeps the
-        right side below the ceiling, so there is exactly one root below it."""
+        and the right side falls with iCTL, so there is exactly one root, at
+        or below the ceiling."""
         if not amplitude > 0:
             raise ModelError(f"input amplitude {amplitude!r} is not positive")
 
@@ -54,9 +54,13 @@ class Channel:
 
         top = self.max_gain.ceiling
         low, high = math.log(top * 1e-6), math.log(top)
-        if mismatch(low) > 0 or mismatch(high) < 0:
-            raise ModelError(f"no loop solution at {amplitude:g} V between {top * 1e-6:g} and {top:g} A")
-        ictl = math.exp(brentq(mismatch, low, high, xtol=1e-9))
+        if mismatch(low) > 0:
+            raise ModelError(f"no loop solution at {amplitude:g} V above {top * 1e-6:g} A")
+        # Far below the knee the minimum equals the ceiling to rounding.
+        if mismatch(high) <= 0:
+            ictl = top
+        else:
+            ictl = math.exp(brentq(mismatch, low, high, xtol=1e-9))
         range_ = float(self.vga.linear_range(ictl))
         gain = float(self.vga.gain(ictl))
         fundamental = gain * amplitude * tanh_fundamental(amplitude / range_)

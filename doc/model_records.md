@@ -23,12 +23,12 @@ figures of each corner are listed below.
 
 | corner | setting | span 3 to 100 mVpk (dB) | ratio 10 to 100 mVpk | gain at 1 mVpk (dB) | maximum gain (dB) | knee (mVpk) | output stops rising (mVpk) |
 |---|---|---|---|---|---|---|---|
-| tt | 4:1 | 7.98 | 3.82 | 25.96 | 25.96 | 2.22 | rises throughout |
-| tt | 2:1 | 15.74 | 1.96 | 25.96 | 25.96 | 3.66 | rises throughout |
-| slow_cold | 4:1 | 7.95 | 3.83 | 25.54 | 25.54 | 2.94 | rises throughout |
+| tt | 4:1 | 7.98 | 3.82 | 25.96 | 25.96 | 2.23 | rises throughout |
+| tt | 2:1 | 15.58 | 1.96 | 25.96 | 25.96 | 3.69 | rises throughout |
+| slow_cold | 4:1 | 7.95 | 3.82 | 25.54 | 25.54 | 2.94 | rises throughout |
 | slow_cold | 2:1 | 16.76 | 1.94 | 25.54 | 25.54 | 4.94 | rises throughout |
-| fast_hot | 4:1 | 8.20 | 3.73 | 26.13 | 26.13 | 1.74 | rises throughout |
-| fast_hot | 2:1 | 15.89 | 1.95 | 26.13 | 26.13 | 2.85 | rises throughout |
+| fast_hot | 4:1 | 8.21 | 3.73 | 26.13 | 26.13 | 1.74 | rises throughout |
+| fast_hot | 2:1 | 15.91 | 1.95 | 26.13 | 26.13 | 2.84 | rises throughout |
 
 ![Level curve](model_level_sweep.png)
 
@@ -63,36 +63,36 @@ the static compression ratio.
 
 | record | setting | corner | syllable peaks (mVpk) | envelope 10 % to 90 % (mVpk) | spread (dB) | spread in over out |
 |---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 43.5 to 59.5 | 15.3 to 48.5 | 10.0 | 1.01 |
+| speech_3mv | 4:1 | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
 | speech_3mv | 4:1 | slow_cold | 41.4 to 56.7 | 14.6 to 46.5 | 10.1 | 1.00 |
-| speech_3mv | 4:1 | fast_hot | 44.3 to 50.3 | 15.6 to 44.2 | 9.0 | 1.12 |
+| speech_3mv | 4:1 | fast_hot | 44.3 to 51.8 | 15.6 to 43.9 | 9.0 | 1.12 |
 | speech_3mv | 2:1 | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
 | speech_3mv | 2:1 | slow_cold | 41.4 to 56.7 | 14.6 to 46.5 | 10.1 | 1.00 |
-| speech_3mv | 2:1 | fast_hot | 44.4 to 60.4 | 15.6 to 49.6 | 10.0 | 1.00 |
-| speech_10mv | 4:1 | tt | 69.3 to 85.5 | 28.9 to 58.8 | 6.2 | 1.90 |
-| speech_10mv | 4:1 | slow_cold | 84.7 to 111 | 32.4 to 69.3 | 6.6 | 1.77 |
-| speech_10mv | 4:1 | fast_hot | 53 to 69 | 27.1 to 52.4 | 5.7 | 2.04 |
-| speech_10mv | 2:1 | tt | 102 to 130 | 38.4 to 105 | 8.7 | 1.34 |
-| speech_10mv | 2:1 | slow_cold | 112 to 141 | 39.4 to 115 | 9.3 | 1.26 |
-| speech_10mv | 2:1 | fast_hot | 93.3 to 114 | 36.6 to 96.5 | 8.4 | 1.39 |
-| speech_30mv | 4:1 | tt | 81.7 to 98 | 43.4 to 83.4 | 5.7 | 2.13 |
-| speech_30mv | 4:1 | slow_cold | 96.9 to 135 | 48.3 to 96.9 | 6.0 | 2.00 |
-| speech_30mv | 4:1 | fast_hot | 71.7 to 76.9 | 40.9 to 72.5 | 5.0 | 2.43 |
-| speech_30mv | 2:1 | tt | 190 to 219 | 64.5 to 190 | 9.4 | 1.29 |
-| speech_30mv | 2:1 | slow_cold | 207 to 240 | 65 to 207 | 10.0 | 1.21 |
-| speech_30mv | 2:1 | fast_hot | 182 to 202 | 65.5 to 180 | 8.8 | 1.37 |
-| speech_100mv | 4:1 | tt | 114 to 172 | 57.4 to 112 | 5.8 | 2.19 |
-| speech_100mv | 4:1 | slow_cold | 130 to 214 | 64.3 to 128 | 6.0 | 2.12 |
-| speech_100mv | 4:1 | fast_hot | 99.5 to 129 | 54.2 to 98.7 | 5.2 | 2.43 |
-| speech_100mv | 2:1 | tt | 322 to 395 | 143 to 333 | 7.3 | 1.72 |
-| speech_100mv | 2:1 | slow_cold | 352 to 433 | 156 to 366 | 7.4 | 1.71 |
-| speech_100mv | 2:1 | fast_hot | 308 to 376 | 138 to 316 | 7.2 | 1.75 |
-| jump | 4:1 | tt | 55.7 to 139 | 21.4 to 116 | 14.7 | 2.46 |
-| jump | 4:1 | slow_cold | 56.7 to 158 | 20.3 to 133 | 16.3 | 2.21 |
-| jump | 4:1 | fast_hot | 45.8 to 118 | 21.7 to 105 | 13.6 | 2.65 |
-| jump | 2:1 | tt | 58.8 to 375 | 25 to 338 | 22.6 | 1.60 |
-| jump | 2:1 | slow_cold | 55.2 to 407 | 22.6 to 370 | 24.3 | 1.49 |
-| jump | 2:1 | fast_hot | 57.9 to 360 | 26.4 to 324 | 21.8 | 1.66 |
+| speech_3mv | 2:1 | fast_hot | 44.3 to 60.4 | 15.6 to 49.5 | 10.0 | 1.01 |
+| speech_10mv | 4:1 | tt | 69.9 to 85.5 | 28.9 to 60.1 | 6.4 | 1.84 |
+| speech_10mv | 4:1 | slow_cold | 75.2 to 92.4 | 32.2 to 70 | 6.7 | 1.74 |
+| speech_10mv | 4:1 | fast_hot | 54.6 to 67.4 | 27.1 to 52.3 | 5.7 | 2.05 |
+| speech_10mv | 2:1 | tt | 103 to 129 | 38.4 to 105 | 8.7 | 1.35 |
+| speech_10mv | 2:1 | slow_cold | 113 to 136 | 39.4 to 115 | 9.3 | 1.26 |
+| speech_10mv | 2:1 | fast_hot | 94.6 to 120 | 36.6 to 97.8 | 8.5 | 1.37 |
+| speech_30mv | 4:1 | tt | 86 to 102 | 43.4 to 85.3 | 5.9 | 2.06 |
+| speech_30mv | 4:1 | slow_cold | 105 to 126 | 48.3 to 99.7 | 6.3 | 1.92 |
+| speech_30mv | 4:1 | fast_hot | 69.7 to 75.3 | 40.9 to 72.7 | 5.0 | 2.42 |
+| speech_30mv | 2:1 | tt | 193 to 224 | 64.5 to 192 | 9.5 | 1.28 |
+| speech_30mv | 2:1 | slow_cold | 211 to 242 | 65.1 to 210 | 10.2 | 1.19 |
+| speech_30mv | 2:1 | fast_hot | 179 to 202 | 65.5 to 179 | 8.7 | 1.38 |
+| speech_100mv | 4:1 | tt | 115 to 172 | 57.7 to 112 | 5.7 | 2.21 |
+| speech_100mv | 4:1 | slow_cold | 139 to 214 | 64.6 to 129 | 6.0 | 2.11 |
+| speech_100mv | 4:1 | fast_hot | 99.3 to 127 | 53.9 to 98.5 | 5.2 | 2.42 |
+| speech_100mv | 2:1 | tt | 327 to 405 | 143 to 335 | 7.4 | 1.71 |
+| speech_100mv | 2:1 | slow_cold | 360 to 443 | 156 to 366 | 7.4 | 1.71 |
+| speech_100mv | 2:1 | fast_hot | 306 to 373 | 138 to 317 | 7.2 | 1.75 |
+| jump | 4:1 | tt | 55.7 to 143 | 21.4 to 116 | 14.7 | 2.46 |
+| jump | 4:1 | slow_cold | 56.7 to 159 | 20.3 to 133 | 16.3 | 2.22 |
+| jump | 4:1 | fast_hot | 46.7 to 115 | 21.7 to 104 | 13.6 | 2.66 |
+| jump | 2:1 | tt | 59.5 to 383 | 25.7 to 338 | 22.4 | 1.61 |
+| jump | 2:1 | slow_cold | 55.1 to 416 | 22.6 to 370 | 24.3 | 1.49 |
+| jump | 2:1 | fast_hot | 57.7 to 356 | 26.4 to 322 | 21.7 | 1.66 |
 
 ### 2.2 Overshoot and recovery
 
@@ -100,7 +100,7 @@ The overshoot is the largest excess of the output envelope over the settled
 output crest of a sine with the same crest as the input envelope
 (Channel.settled()), over all syllables. Its duration is the time for which that
 syllable stays more than 2 dB above it, and the onset is the start of that
-syllable. Note that a steady voice of 30 mVpk settles 0.3 to 0.5 dB above this
+syllable. Note that a steady voice of 30 mVpk settles 0.3 to 0.6 dB above this
 reference, because its narrow crests charge the holds less than a sine does.
 
 The recovery is taken over the longest pause of the record, from the end of one
@@ -111,36 +111,36 @@ below.
 
 | record | setting | corner | overshoot (dB) | above 2 dB (ms) | onset (ms) | pause (ms) | regained (dB) | within 1 dB of maximum (ms) |
 |---|---|---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 2.9 | 21 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | tt | 2.9 | 27 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 4:1 | slow_cold | 1.1 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 4:1 | fast_hot | 3.1 | 19 | 571 | 213 | 0.0 | 0 |
-| speech_3mv | 2:1 | tt | 0.3 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 2:1 | tt | 0.2 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | fast_hot | 1.1 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_10mv | 4:1 | tt | 5.2 | 10 | 20 | 152 | 2.0 | 8 |
-| speech_10mv | 4:1 | slow_cold | 5.1 | 15 | 20 | 152 | 1.1 | 1 |
-| speech_10mv | 4:1 | fast_hot | 4.6 | 10 | 20 | 152 | 2.0 | 7 |
-| speech_10mv | 2:1 | tt | 2.4 | 5 | 20 | 152 | 1.2 | 5 |
+| speech_10mv | 4:1 | tt | 5.2 | 10 | 20 | 152 | 2.0 | 7 |
+| speech_10mv | 4:1 | slow_cold | 4.1 | 10 | 492 | 152 | 1.1 | 1 |
+| speech_10mv | 4:1 | fast_hot | 4.4 | 10 | 20 | 152 | 2.0 | 8 |
+| speech_10mv | 2:1 | tt | 2.4 | 3 | 20 | 152 | 1.2 | 4 |
 | speech_10mv | 2:1 | slow_cold | 2.3 | 3 | 20 | 152 | 0.3 | 0 |
-| speech_10mv | 2:1 | fast_hot | 2.2 | 2 | 20 | 152 | 1.6 | 13 |
-| speech_30mv | 4:1 | tt | 4.9 | 10 | 598 | 253 | 6.2 | 38 |
-| speech_30mv | 4:1 | slow_cold | 5.6 | 11 | 20 | 253 | 5.6 | 41 |
-| speech_30mv | 4:1 | fast_hot | 4.2 | 8 | 20 | 253 | 5.8 | 29 |
-| speech_30mv | 2:1 | tt | 3.8 | 13 | 598 | 253 | 4.3 | 72 |
-| speech_30mv | 2:1 | slow_cold | 4.1 | 8 | 20 | 253 | 3.5 | 66 |
-| speech_30mv | 2:1 | fast_hot | 2.8 | 10 | 598 | 253 | 4.4 | 62 |
-| speech_100mv | 4:1 | tt | 9.1 | 16 | 20 | 190 | 16.1 | 110 |
-| speech_100mv | 4:1 | slow_cold | 9.6 | 16 | 20 | 190 | 14.9 | 124 |
-| speech_100mv | 4:1 | fast_hot | 6.7 | 8 | 367 | 190 | 16.1 | 86 |
-| speech_100mv | 2:1 | tt | 4.9 | 9 | 20 | 190 | 8.9 | 188 |
-| speech_100mv | 2:1 | slow_cold | 6.6 | 10 | 20 | 190 | 7.3 | not reached |
-| speech_100mv | 2:1 | fast_hot | 3.7 | 6 | 20 | 190 | 10.0 | 156 |
+| speech_10mv | 2:1 | fast_hot | 2.3 | 2 | 492 | 152 | 1.6 | 14 |
+| speech_30mv | 4:1 | tt | 5.3 | 13 | 20 | 253 | 6.2 | 38 |
+| speech_30mv | 4:1 | slow_cold | 5.0 | 11 | 20 | 253 | 5.6 | 41 |
+| speech_30mv | 4:1 | fast_hot | 4.4 | 8 | 20 | 253 | 5.8 | 29 |
+| speech_30mv | 2:1 | tt | 3.7 | 13 | 598 | 253 | 4.3 | 71 |
+| speech_30mv | 2:1 | slow_cold | 3.5 | 8 | 20 | 253 | 3.5 | 66 |
+| speech_30mv | 2:1 | fast_hot | 3.0 | 3 | 598 | 253 | 4.4 | 63 |
+| speech_100mv | 4:1 | tt | 9.1 | 10 | 20 | 190 | 16.1 | 110 |
+| speech_100mv | 4:1 | slow_cold | 9.6 | 15 | 20 | 190 | 15.0 | 125 |
+| speech_100mv | 4:1 | fast_hot | 6.5 | 8 | 367 | 190 | 16.2 | 87 |
+| speech_100mv | 2:1 | tt | 5.0 | 9 | 20 | 190 | 8.9 | 187 |
+| speech_100mv | 2:1 | slow_cold | 6.3 | 10 | 20 | 190 | 7.3 | not reached |
+| speech_100mv | 2:1 | fast_hot | 3.9 | 6 | 20 | 190 | 10.0 | 157 |
 | jump | 4:1 | tt | 7.2 | 12 | 20 | 196 | 16.0 | 109 |
-| jump | 4:1 | slow_cold | 6.5 | 2 | 20 | 196 | 15.1 | 125 |
-| jump | 4:1 | fast_hot | 4.3 | 18 | 219 | 196 | 16.1 | 86 |
-| jump | 2:1 | tt | 3.8 | 2 | 20 | 196 | 9.1 | 191 |
-| jump | 2:1 | slow_cold | 3.4 | 13 | 219 | 196 | 7.5 | not reached |
-| jump | 2:1 | fast_hot | 3.5 | 2 | 20 | 196 | 10.1 | 157 |
+| jump | 4:1 | slow_cold | 5.4 | 2 | 20 | 196 | 15.0 | 125 |
+| jump | 4:1 | fast_hot | 4.9 | 13 | 20 | 196 | 16.0 | 86 |
+| jump | 2:1 | tt | 3.9 | 2 | 20 | 196 | 9.2 | 189 |
+| jump | 2:1 | slow_cold | 3.0 | 11 | 219 | 196 | 7.5 | not reached |
+| jump | 2:1 | fast_hot | 3.6 | 2 | 20 | 196 | 10.1 | 158 |
 
 The envelopes of record jump at 4:1 and tt are shown below.
 
@@ -153,8 +153,8 @@ taken at 1 kHz and 4:1 at each corner. The figures in percent are listed below.
 
 | corner | 3 mVpk | 10 mVpk | 30 mVpk | 60 mVpk | 100 mVpk |
 |---|---|---|---|---|---|
-| tt | 0.233 | 0.252 | 0.466 | 1.2 | 2.68 |
-| slow_cold | 0.193 | 0.217 | 0.495 | 1.35 | 2.99 |
-| fast_hot | 0.3 | 0.316 | 0.463 | 1.04 | 2.27 |
+| tt | 0.234 | 0.251 | 0.466 | 1.2 | 2.67 |
+| slow_cold | 0.191 | 0.216 | 0.494 | 1.35 | 2.99 |
+| fast_hot | 0.298 | 0.316 | 0.462 | 1.04 | 2.27 |
 
 ![THD](model_thd.png)
