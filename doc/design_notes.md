@@ -130,4 +130,10 @@ settled levels equal to 0.001 mVpk. The step bench at tt moved from 1.089 to
 1.156 ms after 1 to 10 mVpk and from 0.877 to 0.908 ms after 10 to 100 mVpk,
 and its release from 84.08 to 84.23 ms; the attack is counted in whole crests of
 the hold, so a small change in the integration can move it by part of one.
-Decks with a noise analysis keep the default solver.
+Over the step bench's samples the change is of the same kind. The sign-off of
+commit 46633b2 with KLU (the clean run of `signoff run signoff/agc.toml --only
+faults`, extracted core) gave 0.82 to 2.02 ms after 1 to 10 mVpk in the tt
+samples against 0.81 to 1.60 ms before, 1.22 to 2.02 ms in the slow_cold samples
+against 1.23 to 2.09 ms, and 0.84 to 1.55 ms at the corners against 0.84 to
+1.70 ms. Every other row moved by less than 0.5 % or not at all. Decks with a
+noise analysis keep the default solver.
