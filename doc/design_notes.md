@@ -135,5 +135,7 @@ commit 46633b2 with KLU (the clean run of `signoff run signoff/agc.toml --only
 faults`, extracted core) gave 0.82 to 2.02 ms after 1 to 10 mVpk in the tt
 samples against 0.81 to 1.60 ms before, 1.22 to 2.02 ms in the slow_cold samples
 against 1.23 to 2.09 ms, and 0.84 to 1.55 ms at the corners against 0.84 to
-1.70 ms. Every other row moved by less than 0.5 % or not at all. Decks with a
-noise analysis keep the default solver.
+1.70 ms. The step bench's other figures (attack, release ratio and the attack
+after 10 to 100 mVpk in the samples) moved by up to 3.5 %, and the rows of the
+other benches by less than 0.5 % or not at all. Decks with a noise analysis
+keep the default solver.
