@@ -44,12 +44,19 @@ plot: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when an earlier one fails.
+# Every configuration runs even when an earlier one fails. The crossings run
+# beside the channel's sign-off, whose last benches and fault reruns leave cores
+# idle, and their log is printed once both have ended.
 signoff: layout
+	@mkdir -p build/signoff
 	status=0; \
 	signoff run $(CORE) || status=1; \
+	{ signoff run signoff/crossings.toml > build/signoff/crossings.run.log 2>&1; \
+	  echo $$? > build/signoff/crossings.status; } & \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/crossings.toml || status=1; \
+	wait; \
+	cat build/signoff/crossings.run.log; \
+	[ "$$(cat build/signoff/crossings.status)" = 0 ] || status=1; \
 	exit $$status
 
 check: test signoff
