@@ -88,17 +88,25 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 ## 8. CI run time
 
-One whole `.ci/run` on a clean clone of commit 2376cf4, with an empty HOME,
-took 1,617 s of wall time on 8 cores (1,150 s for commit a7f7f7c; the channel's
-sign-off alone took 1,462 s). It draws the core, runs the 39 measurement tests
-and signs off signoff/vga_core.toml, signoff/agc.toml (every channel bench on
-the extracted core, 8 samples at tt and 8 step samples at slow_cold) and
-signoff/crossings.toml. The new rows on the attack after 10 to 100 mVpk add no
-runs, and the cause of the longer run was not looked into. One extracted step
-run at slow_cold took 157 s against 86 s on the schematic. The run is inside
-the 30 minutes on 8 cores but above 25; on a 2-core machine it would take
-about 108 minutes, inside CI's 120. The crossing sweep, the seed sweep and the
-mismatch runs at the extreme corners stay make targets.
+One whole `.ci/run` on a clean clone of commit 771330a, with an empty HOME,
+took 1,664 s of wall time on 8 cores (1,617 s for commit 2376cf4, 1,150 s for
+commit a7f7f7c). It draws the core, runs the tests (130 passed and one listed
+miss) and signs off signoff/vga_core.toml, signoff/agc.toml (every channel bench
+on the extracted core, 8 samples at tt and 8 step samples at slow_cold, the
+model bench at three corners and the two planted circuit faults) and
+signoff/crossings.toml. The channel's spec check took 1,433 s and its fault
+reruns 185 s. Three changes were made to hold the run time with the model bench
+and the faults added: KLU in the long transient benches (section 9), shorter
+detector and gain-computer decks in the model bench, and the crossing
+configuration run beside the channel's. How much each saved in the whole run
+was not measured. In the clean run of `signoff run signoff/agc.toml --only
+faults` on commit 46633b2 (4 jobs, KLU already in) the benches took about
+10,700 core-seconds, of which the step bench took 3,065, thd 1,813, stability
+1,485 (538 s for its single run at tt) and levels 1,417, and the model bench's
+three runs took 548 s of wall time, each on two processes. The run is above 25
+minutes on 8 cores. On a 2-core machine it would take about 111 minutes, inside
+CI's 120. The crossing sweep, the seed sweep, the mismatch runs at the extreme
+corners and the model records stay make targets.
 
 ## 9. Behavioural model
 
@@ -114,8 +122,9 @@ the transistor level sweep and the block decks.
 | The detector's rate fit, by gradient, stopped at attack 4.31 dB/ms against a known 4 dB/ms, with a 0.50 dB worst residual on the model's own step (model tests) | A hold switches from attack to boost where its lead crosses the boost gap, so the residual moves in steps and its finite-difference gradient is zero or wrong | A simplex search from three boost gaps, with the model's holds started from power-up as the deck's are. Known rates now come back within 5 %, but the residual stops at about 0.2 dB against under 0.01 dB at the known rates; that test is kept as a listed miss |
 | The VGA deck printed no noise spectrum | After twelve AC and three DC analyses, `setplot noise1` found no such plot (the name ngspice gave it was not looked into) | The noise analysis runs first in the deck |
 
-At tt, slow_cold and fast_hot the model's settled 4:1 levels agree with the
-transistor sweep within 0.16, 0.15 and 0.21 dB (model_agreement, at most 1 dB).
+In the clean-clone CI run of commit 771330a the model's settled 4:1 levels agree
+with the transistor sweep within 0.16 dB at tt and slow_cold and 0.21 dB at
+fast_hot (model_agreement, at most 1 dB).
 The model's THD at 100 mVpk is about two thirds of the transistor figure
 (2.7 against 4.3 % at tt). The likely cause is the VGA's transfer, fitted as one
 tanh over plus and minus 0.3 V of DC input, but it was not examined further.
