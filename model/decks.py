@@ -126,38 +126,31 @@ end
 # takes a 20 dB step up and, 20 ms later, one down for the hold rates. Each
 # drives the detector's inputs through the VGA's load resistance.
 DETECTOR = """
+.subckt detector_drive AMP IED VDD VMID
+XB      VDD    0      imax   iscl   ibed   ibgc   bias
+XDIMAX  imax   imax   0      0      @DIODE_8X8@
+XDISCL  iscl   iscl   0      0      @DIODE_8X8@
+XDIBGC  ibgc   ibgc   0      0      @DIODE_8X8@
+Bsig    sig    0      V = v(AMP)*sin(2*pi*@FREQUENCY@*time)
+Ep      srcp   VMID   sig    0      0.5
+En      srcn   VMID   sig    0      -0.5
+Rp      srcp   outp   1.5meg
+Rn      srcn   outn   1.5meg
+Cp      outp   0      2p
+Cn      outn   0      2p
+XED     outp   outn   VMID   ibed   IED    VDD    0      envelope_detector
+.ends detector_drive
+
 Vdd     vdd    0      {vdd}
 Vmid    vmid   0      {vdd/2}
 
-XBS     vdd    0      imaxs  iscls  ibeds  ibgcs  bias
-XDIMAXS imaxs  imaxs  0      0      @DIODE_8X8@
-XDISCLS iscls  iscls  0      0      @DIODE_8X8@
-XDIBGCS ibgcs  ibgcs  0      0      @DIODE_8X8@
 Vamps   amps   0      PWL(@STAIRCASE@)
-Bsigs   sigs   0      V = v(amps)*sin(2*pi*@FREQUENCY@*time)
-Eps     srcps  vmid   sigs   0      0.5
-Ens     srcns  vmid   sigs   0      -0.5
-Rps     srcps  outps  1.5meg
-Rns     srcns  outns  1.5meg
-Cps     outps  0      2p
-Cns     outns  0      2p
-XEDS    outps  outns  vmid   ibeds  ieds   vdd    0      envelope_detector
+XS      amps   ieds   vdd    vmid   detector_drive
 Vieds   ieds   lds    0
 XLDS    lds    lds    0      0      @DIODE_2X4@
 
-XBT     vdd    0      imaxt  isclt  ibedt  ibgct  bias
-XDIMAXT imaxt  imaxt  0      0      @DIODE_8X8@
-XDISCLT isclt  isclt  0      0      @DIODE_8X8@
-XDIBGCT ibgct  ibgct  0      0      @DIODE_8X8@
 Vampt   ampt   0      PWL(@STEPS@)
-Bsigt   sigt   0      V = v(ampt)*sin(2*pi*@FREQUENCY@*time)
-Ept     srcpt  vmid   sigt   0      0.5
-Ent     srcnt  vmid   sigt   0      -0.5
-Rpt     srcpt  outpt  1.5meg
-Rnt     srcnt  outnt  1.5meg
-Cpt     outpt  0      2p
-Cnt     outnt  0      2p
-XEDT    outpt  outnt  vmid   ibedt  iedt   vdd    0      envelope_detector
+XT      ampt   iedt   vdd    vmid   detector_drive
 Viedt   iedt   ldt    0
 XLDT    ldt    ldt    0      0      @DIODE_2X4@
 

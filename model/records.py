@@ -399,6 +399,14 @@ def table(header, rows):
     return lines + [""]
 
 
+def speech_results(speech):
+    """Record, setting, corner and figures of every speech run, in table order."""
+    for record in RECORDS:
+        for mode in MODES:
+            for corner in CORNERS:
+                yield record, mode, corner, speech[record.name][corner][mode]
+
+
 def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
     lines = ["# Model records of the AGC channel", ""]
     lines += paragraph(
@@ -469,15 +477,12 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
         "the output spread, which a loop that followed every syllable at once would "
         "bring to the static compression ratio.")
     rows = []
-    for record in RECORDS:
-        for mode in MODES:
-            for corner in CORNERS:
-                figures = speech[record.name][corner][mode]
-                rows.append([record.name, RATIOS[mode], corner,
-                             level_range(figures["out_peaks"]),
-                             f"{mv(figures['out_p10'])} to {mv(figures['out_p90'])}",
-                             f"{figures['out_spread_db']:.1f}",
-                             f"{figures['in_spread_db'] / figures['out_spread_db']:.2f}"])
+    for record, mode, corner, figures in speech_results(speech):
+        rows.append([record.name, RATIOS[mode], corner,
+                     level_range(figures["out_peaks"]),
+                     f"{mv(figures['out_p10'])} to {mv(figures['out_p90'])}",
+                     f"{figures['out_spread_db']:.1f}",
+                     f"{figures['in_spread_db'] / figures['out_spread_db']:.2f}"])
     lines += table(["record", "setting", "corner", "syllable peaks (mVpk)",
                     "envelope 10 % to 90 % (mVpk)", "spread (dB)", "spread in over out"],
                    rows)
@@ -500,20 +505,17 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
         f"{RECOVERY_BAND:g} dB of its maximum, or \"not reached\" where the pause ends "
         "first. The figures are listed below.")
     rows = []
-    for record in RECORDS:
-        for mode in MODES:
-            for corner in CORNERS:
-                figures = speech[record.name][corner][mode]
-                pause = figures["pause"]
-                if pause is None:
-                    recovery = ["none", "", ""]
-                else:
-                    recovery = [f"{pause[0] * 1e3:.0f}", f"{pause[1]:.1f}",
-                                "not reached" if pause[2] is None else f"{pause[2] * 1e3:.0f}"]
-                rows.append([record.name, RATIOS[mode], corner,
-                             f"{figures['overshoot_db']:.1f}",
-                             f"{figures['overshoot_s'] * 1e3:.0f}",
-                             f"{figures['overshoot_at'] * 1e3:.0f}"] + recovery)
+    for record, mode, corner, figures in speech_results(speech):
+        pause = figures["pause"]
+        if pause is None:
+            recovery = ["none", "", ""]
+        else:
+            recovery = [f"{pause[0] * 1e3:.0f}", f"{pause[1]:.1f}",
+                        "not reached" if pause[2] is None else f"{pause[2] * 1e3:.0f}"]
+        rows.append([record.name, RATIOS[mode], corner,
+                     f"{figures['overshoot_db']:.1f}",
+                     f"{figures['overshoot_s'] * 1e3:.0f}",
+                     f"{figures['overshoot_at'] * 1e3:.0f}"] + recovery)
     lines += table(["record", "setting", "corner", "overshoot (dB)",
                     f"above {OVERSHOOT_BAND:g} dB (ms)", "onset (ms)", "pause (ms)",
                     "regained (dB)", f"within {RECOVERY_BAND:g} dB of maximum (ms)"], rows)

@@ -231,7 +231,8 @@ def test_open_loop_rise_bounded_by_the_rates():
     assert level[-1] == pytest.approx(final, abs=0.5)
 
 
-def test_detector_rates_recovered_from_a_step():
+@pytest.fixture(scope="module")
+def known_step_fit():
     known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
                      boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
     low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
@@ -240,6 +241,11 @@ def test_detector_rates_recovered_from_a_step():
 
     result, error_db = fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
                                         low, high, step_up, step_down)
+    return known, result, error_db
+
+
+def test_detector_rates_recovered_from_a_step(known_step_fit):
+    known, result, _ = known_step_fit
     assert result.release_rate == pytest.approx(known.release_rate, rel=0.03)
     assert result.attack_rate == pytest.approx(known.attack_rate, rel=0.05)
     assert result.boost_rate == pytest.approx(known.boost_rate, rel=0.05)
@@ -248,15 +254,8 @@ def test_detector_rates_recovered_from_a_step():
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss: the simplex stops on the steps of the rate residual, about 0.2 dB from "
     "the known rates, which leave under 0.01 dB"))
-def test_detector_rate_fit_reaches_the_known_rates():
-    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
-                     boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
-    low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
-    times, currents = fit.detector_open_loop(
-        known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, 0.0)
-
-    _, error_db = fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
-                                   low, high, step_up, step_down)
+def test_detector_rate_fit_reaches_the_known_rates(known_step_fit):
+    _, _, error_db = known_step_fit
     assert error_db < 0.1
 
 

@@ -129,7 +129,7 @@ python3 -m pip install -r requirements.txt && make sweep
 bash .ci/run
 ```
 
-`make test` runs the measurement tests alone, and `make signoff` the sign-off
+`make test` runs the tests of the measurement code and the model alone, and `make signoff` the sign-off
 alone. `make layout` draws the VGA core into build/gds/vga_core.gds, which every
 sign-off configuration reads, and `make plot` redraws the picture of it in doc/.
 
