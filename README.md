@@ -46,7 +46,7 @@ The channel pins are listed below.
 
 Every figure in the table below comes from one `signoff run` of each
 configuration on 8 cores (build/signoff/NAME/spec/values.csv, the clean-clone
-`.ci/run` of commit 771330a, 1,664 s on 8 cores), the same run as the datasheet
+`.ci/run` of commit 92eda34, 1,563 s on 8 cores), the same run as the datasheet
 (doc/datasheet.md). In signoff/agc.toml and signoff/crossings.toml the VGA core
 is simulated from its extracted layout and the other blocks from their
 schematics, that is transistors with junction areas and estimated wire loads.
@@ -129,9 +129,10 @@ python3 -m pip install -r requirements.txt && make sweep
 bash .ci/run
 ```
 
-`make test` runs the tests of the measurement code and the model alone, and `make signoff` the sign-off
-alone. `make layout` draws the VGA core into build/gds/vga_core.gds, which every
-sign-off configuration reads, and `make plot` redraws the picture of it in doc/.
+`make test` runs the tests of the measurement code and the model alone, and
+`make signoff` the sign-off alone. `make layout` draws the VGA core into
+build/gds/vga_core.gds, which every sign-off configuration reads, and `make
+plot` redraws the picture of it in doc/.
 
 `make attack-seeds` runs the step bench at slow_cold with 30 fixed-seed
 mismatch samples from sweeps/attack_seeds.toml, which lies outside signoff/ so
