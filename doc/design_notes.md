@@ -88,25 +88,25 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 ## 8. CI run time
 
-One whole `.ci/run` on a clean clone of commit 92eda34, with an empty HOME,
-took 1,563 s of wall time on 8 cores (1,664 s for commit 771330a with the same
-figures, 1,617 s for commit 2376cf4, 1,150 s for commit a7f7f7c). It draws the core, runs the tests (130 passed and one listed
-miss) and signs off signoff/vga_core.toml, signoff/agc.toml (every channel bench
-on the extracted core, 8 samples at tt and 8 step samples at slow_cold, the
-model bench at three corners and the two planted circuit faults) and
-signoff/crossings.toml. The channel's spec check took 1,371 s and its fault
-reruns 154 s. Three changes were made to hold the run time with the model bench
-and the faults added: KLU in the long transient benches (section 9), shorter
-detector and gain-computer decks in the model bench, and the crossing
-configuration run beside the channel's. How much each saved in the whole run
-was not measured. In the clean run of `signoff run signoff/agc.toml --only
-faults` on commit 46633b2 (4 jobs, KLU already in) the benches took about
-10,700 core-seconds, of which the step bench took 3,065, thd 1,813, stability
-1,485 (538 s for its single run at tt) and levels 1,417, and the model bench's
-three runs took 548 s of wall time, each on two processes. The run is above 25
-minutes on 8 cores. On a 2-core machine it would take about 104 minutes, inside
-CI's 120. The crossing sweep, the seed sweep, the mismatch runs at the extreme
-corners and the model records stay make targets.
+One whole `.ci/run` on a clean clone of commit 92eda34, with an empty HOME, took
+1,563 s of wall time on 8 cores (1,664 s for commit 771330a with the same
+figures, 1,617 s for commit 2376cf4, 1,150 s for commit a7f7f7c). It draws the
+core, runs the tests (130 passed and one listed miss) and signs off
+signoff/vga_core.toml, signoff/agc.toml (every channel bench on the extracted
+core, 8 samples at tt and 8 step samples at slow_cold, the model bench at three
+corners and the two planted circuit faults) and signoff/crossings.toml. The
+channel's spec check took 1,371 s and its fault reruns 154 s. Three changes were
+made to hold the run time with the model bench and the faults added: KLU in the
+long transient benches (section 9), shorter detector and gain-computer decks in
+the model bench, and the crossing configuration run beside the channel's. How
+much each saved in the whole run was not measured. In the clean run of `signoff
+run signoff/agc.toml --only faults` on commit 46633b2 (4 jobs, KLU already in)
+the benches took about 10,700 core-seconds, of which the step bench took 3,065,
+thd 1,813, stability 1,485 (538 s for its single run at tt) and levels 1,417,
+and the model bench's three runs took 548 s of wall time, each on two processes.
+The run is above 25 minutes on 8 cores. On a 2-core machine it would take about
+104 minutes, inside CI's 120. The crossing sweep, the seed sweep, the mismatch
+runs at the extreme corners and the model records stay make targets.
 
 ## 9. Behavioural model
 
