@@ -14,6 +14,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from agcmeas.figures import printed_figures  # noqa: E402
 from results_table import limit_text, load_rows, load_values, read_pending, within  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -54,20 +56,6 @@ POWER_FIGURES = [
 ]
 
 
-def printed(folder):
-    """Every `name = number` line of a run folder's logs, the last one kept."""
-    values = {}
-    for log in ("run.log", "post.log", "command.log"):
-        path = folder / log
-        if path.is_file():
-            for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", path.read_text(), re.MULTILINE):
-                try:
-                    values[name] = float(value)
-                except ValueError:
-                    pass
-    return values
-
-
 def figure(number):
     return f"{number:.4g}"
 
@@ -104,7 +92,7 @@ def characteristics(config, run, pending):
 
 
 def model_parameters(run):
-    found = {corner: printed(run / "spec" / "model" / corner) for corner in CORNERS}
+    found = {corner: printed_figures(run / "spec" / "model" / corner) for corner in CORNERS}
     lines = ["| parameter | unit | tt | slow_cold | fast_hot |", "|---|---|---|---|---|"]
     for name, meaning, unit in MODEL_FIGURES:
         cells = [figure(found[corner][name]) if name in found[corner] else "missing"
@@ -116,7 +104,7 @@ def model_parameters(run):
 def block_power(run):
     lines = ["| block | power at tt (uW) | budget (uW) | condition |", "|---|---|---|---|"]
     for block, bench, name, budget, condition in POWER_FIGURES:
-        value = printed(run / "spec" / bench / "tt").get(name)
+        value = printed_figures(run / "spec" / bench / "tt").get(name)
         shown = figure(value) if value is not None else "missing"
         lines.append(f"| {block} | {shown} | {budget:g} | {condition} |")
     return "\n".join(lines)

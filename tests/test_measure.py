@@ -10,7 +10,7 @@ import pytest
 
 from agcmeas import (MeasurementError, NotSettled, Waveform, fundamental, period_amplitudes,
                      integrate_density, read_wrdata, settled_level, thd, time_to_stay_within)
-from agcmeas import post
+from agcmeas import post, printed_figures
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 1e3
@@ -232,3 +232,15 @@ def test_core_reads_the_drain_current(tmp_path, monkeypatch, capsys):
     assert post.main(["core"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["thd_30mv_pct"]) == pytest.approx(1.0, rel=0.02)
+
+
+def test_printed_figures_of_a_run_folder(tmp_path):
+    (tmp_path / "run.log").write_text("gain_db = 25.9\nnote: gain_db = 3\nthd_pct = 0.5 %\n"
+                                      "stale = 1\nstale = nan?\n")
+    (tmp_path / "post.log").write_text("gain_db = 26.1\n")
+    figures = printed_figures(tmp_path)
+    assert figures == {"gain_db": 26.1}
+
+
+def test_printed_figures_of_an_empty_folder(tmp_path):
+    assert printed_figures(tmp_path) == {}

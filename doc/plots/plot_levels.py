@@ -4,15 +4,14 @@
 # ==============================================================================
 
 import json
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 from matplotlib.ticker import FormatStrFormatter
 
 # runfolder puts the project root on sys.path, so it is imported before model.
 import runfolder
+from agcmeas import printed_figures
 from model.blocks import ModelError
 from model.channel import channel_from_parameters
 
@@ -20,19 +19,6 @@ SCRIPT = "plot_levels.py"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 SWEEP = np.logspace(np.log10(0.3e-3), np.log10(300e-3), 61)
-
-
-def figures(path):
-    """Every `name = number` line of a bench's logs."""
-    values = {}
-    for log in ("run.log", "post.log", "command.log"):
-        if (path / log).is_file():
-            for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", (path / log).read_text(), re.MULTILINE):
-                try:
-                    values[name] = float(value)
-                except ValueError:
-                    pass
-    return values
 
 
 def model(run, corner):
@@ -46,14 +32,14 @@ def model(run, corner):
 def transistor_points(run, corner, mode):
     """Input and output amplitudes in V that the channel benches printed."""
     points = []
-    gain = figures(run / "spec" / "gain" / corner).get(f"gain_1mv_{mode}_db")
+    gain = printed_figures(run / "spec" / "gain" / corner).get(f"gain_1mv_{mode}_db")
     if gain is not None:
         points.append((1e-3, 1e-3 * 10 ** (gain / 20)))
     if mode == "4to1":
-        levels = figures(run / "spec" / "levels" / corner)
+        levels = printed_figures(run / "spec" / "levels" / corner)
         points += [(amplitude * 1e-3, levels[f"out_{amplitude}mv_mvpk"] * 1e-3)
                    for amplitude in (3, 10, 30, 100) if f"out_{amplitude}mv_mvpk" in levels]
-    ratio = figures(run / "spec" / "ratio" / corner)
+    ratio = printed_figures(run / "spec" / "ratio" / corner)
     points += [(amplitude * 1e-3, ratio[f"out_{amplitude}mv_{mode}_mvpk"] * 1e-3)
                for amplitude in (10, 100) if f"out_{amplitude}mv_{mode}_mvpk" in ratio]
     return sorted(set(points))

@@ -10,7 +10,8 @@ from matplotlib.ticker import FormatStrFormatter
 
 # runfolder puts the project root on sys.path, so it is imported before model.
 import runfolder
-from plot_levels import COLOURS, CORNERS, figures, model
+from agcmeas import printed_figures
+from plot_levels import COLOURS, CORNERS, model
 
 SCRIPT = "plot_thd.py"
 LEVELS = np.array([3e-3, 5e-3, 10e-3, 20e-3, 30e-3, 50e-3, 70e-3, 100e-3])
@@ -22,7 +23,7 @@ def plot(run, out):
         channel = model(run, corner)
         curve = [channel.thd(level, "4to1") for level in LEVELS]
         axis.plot(LEVELS * 1e3, curve, color=COLOURS[corner], lw=1.2, label=f"{corner}, model")
-        printed = figures(run / "spec" / "thd" / corner)
+        printed = printed_figures(run / "spec" / "thd" / corner)
         points = [(level, printed[f"thd_{level}mv_pct"]) for level in (30, 100)
                   if f"thd_{level}mv_pct" in printed]
         if not points:

@@ -55,17 +55,10 @@ def corner(folder):
 
 
 def printed(folder, name):
-    """Last value that the deck printed as `name = number`, or None."""
-    log = folder / "run.log"
-    if not log.is_file():
-        return None
-    value = None
-    for match in re.finditer(rf"^{re.escape(name)}\s*=\s*(\S+)", log.read_text(), re.MULTILINE):
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            value = None
-    return value
+    """Last value that the run printed as `name = number`, or None."""
+    from agcmeas import printed_figures
+
+    return printed_figures(folder).get(name)
 
 
 def figure(columns=1):
