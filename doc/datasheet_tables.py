@@ -46,13 +46,13 @@ MODEL_FIGURES = [
     ("noise_uvrms", "model input noise, 100 Hz to 8 kHz", "uVrms"),
 ]
 
-# block power, each from its block bench at typical
-POWER_FIGURES = [
-    ("vga", "blk_vga", "vga_power_uw", 10.0, "at maximum gain, inputs at VMID"),
-    ("envelope detector", "blk_ed", "ed_power_uw", 3.0, "worst of 20 and 331 mVpk crests"),
-    ("gain computer", "blk_gc", "gc_power_uw", 2.0, "worst over its iED sweep and silence"),
-    ("maximum gain", "blk_maxgain", "mg_power_uw", 1.0, "worst of three iGain cases up to 8 times iMAX"),
-    ("bias", "blk_bias", "bias_power_uw", 2.0, "start-up included"),
+# block power rows of signoff/agc.toml, each on its block bench at typical
+POWER_ROWS = [
+    ("vga", "vga_power_budget", "at maximum gain, inputs at VMID"),
+    ("envelope detector", "ed_power_budget", "worst of 20 and 331 mVpk crests"),
+    ("gain computer", "gc_power_budget", "worst over its iED sweep and silence"),
+    ("maximum gain", "mg_power_budget", "worst of three iGain cases up to 8 times iMAX"),
+    ("bias", "bias_power_budget", "start-up included"),
 ]
 
 
@@ -101,12 +101,16 @@ def model_parameters(run):
     return "\n".join(lines)
 
 
-def block_power(run):
+def block_power(config, run):
+    rows = {row["name"]: row for row in load_rows(config)}
     lines = ["| block | power at tt (uW) | budget (uW) | condition |", "|---|---|---|---|"]
-    for block, bench, name, budget, condition in POWER_FIGURES:
-        value = printed_figures(run / "spec" / bench / "tt").get(name)
+    for block, name, condition in POWER_ROWS:
+        if name not in rows:
+            raise SystemExit(f"datasheet_tables: {config} has no row {name}")
+        bench, figure_name = rows[name]["figure"].split(".")
+        value = printed_figures(run / "spec" / bench / "tt").get(figure_name)
         shown = figure(value) if value is not None else "missing"
-        lines.append(f"| {block} | {shown} | {budget:g} | {condition} |")
+        lines.append(f"| {block} | {shown} | {rows[name]['max']:g} | {condition} |")
     return "\n".join(lines)
 
 
@@ -131,7 +135,7 @@ def main():
     text = arguments.datasheet.read_text()
     text = replace(text, "characteristics", characteristics(arguments.config, arguments.run, pending))
     text = replace(text, "model parameters", model_parameters(arguments.run))
-    text = replace(text, "block power", block_power(arguments.run))
+    text = replace(text, "block power", block_power(arguments.config, arguments.run))
     arguments.datasheet.write_text(text)
     if "| missing |" in text or "not in the run" in text:
         print("datasheet_tables: a figure is missing from the run", file=sys.stderr)
