@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from agcmeas import post
 from agcmeas.post import SCHEDULES, settled_outputs
 from agcmeas.waveform import MeasurementError, read_wrdata
 
@@ -29,7 +30,7 @@ GC_RANGES = {"4to1": (1.1, 6.0), "2to1": (1.1, 20.0)}
 def emit(name, value):
     if not math.isfinite(value):
         raise ModelError(f"figure {name} is {value}")
-    print(f"{name} = {value:.6g}")
+    post.emit(name, value)
 
 
 def worst_level_error_db(model_levels, transistor_levels):
