@@ -5,7 +5,6 @@
 PYTHON         ?= python3
 PDK_ROOT       ?= /opt/pdk
 CONFIG         := signoff/agc.toml
-CORE           := signoff/vga_core.toml
 MAGIC          := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS      := sweeps/crossings.toml
 CROSSINGS_JOBS ?= 3
@@ -44,19 +43,25 @@ plot: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when an earlier one fails. The crossings run
-# beside the channel's sign-off, whose last benches and fault reruns leave cores
-# idle, and their log is printed once both have ended.
+# Every configuration runs even when another fails. The core's and the
+# crossings' sign-offs run beside the channel's, whose last benches and fault
+# reruns leave cores idle, and their logs are printed once all have ended. A
+# missing status file counts as a failure.
+BESIDE := vga_core crossings
+
 signoff: layout
-	@mkdir -p build/signoff
+	@mkdir -p build/signoff && rm -f build/signoff/*.status
 	status=0; \
-	signoff run $(CORE) || status=1; \
-	{ signoff run signoff/crossings.toml > build/signoff/crossings.run.log 2>&1; \
-	  echo $$? > build/signoff/crossings.status; } & \
+	for name in $(BESIDE); do \
+	  { signoff run signoff/$$name.toml > build/signoff/$$name.run.log 2>&1; \
+	    echo $$? > build/signoff/$$name.status; } & \
+	done; \
 	signoff run $(CONFIG) || status=1; \
 	wait; \
-	cat build/signoff/crossings.run.log; \
-	[ "$$(cat build/signoff/crossings.status)" = 0 ] || status=1; \
+	for name in $(BESIDE); do \
+	  cat build/signoff/$$name.run.log; \
+	  [ "$$(cat build/signoff/$$name.status)" = 0 ] || status=1; \
+	done; \
 	exit $$status
 
 check: test signoff
