@@ -75,6 +75,8 @@ def describe(row, mine, drawn=()):
     netlists = ", ".join(sorted({v["netlist"] for v in mine}))
     if drawn and netlists == "schematic":
         netlists = f"{', '.join(drawn)} extracted, other blocks schematic"
+    if row["figure"].startswith("model."):
+        netlists = f"model, from block and channel runs with {netlists}"
     missed = sum(1 for v in mine if not within(row, float(v["value"])))
     result = "met" if missed == 0 else ("unmet" if len(mine) == 1 else f"unmet in {missed} of {len(mine)}")
     result += " (stretch)" if row.get("stretch") else ""

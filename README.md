@@ -46,7 +46,7 @@ The channel pins are listed below.
 
 Every figure in the table below comes from one `signoff run` of each
 configuration on 8 cores (build/signoff/NAME/spec/values.csv, the clean-clone
-`.ci/run` of commit 92eda34, 1,563 s on 8 cores), the same run as the datasheet
+`.ci/run` of commit 0ed09ea, 1,497 s on 8 cores), the same run as the datasheet
 (doc/datasheet.md). In signoff/agc.toml and signoff/crossings.toml the VGA core
 is simulated from its extracted layout and the other blocks from their
 schematics, that is transistors with junction areas and estimated wire loads.
@@ -78,7 +78,7 @@ doc/results_table.py.
 | power | ≤ 28 uW | 7.299 (tt) | tt | vga_core extracted, other blocks schematic | met |
 | bias_startup | ≤ 1000 us | 24.54 (tt) to 32.2 (slow_cold) | tt, slow_cold, fast_hot | vga_core extracted, other blocks schematic | met |
 | stability | ≥ 45 deg | 61.82 (fast_hot) to 70.25 (slow_cold) | tt, slow_cold, fast_hot | vga_core extracted, other blocks schematic | met |
-| model_agreement | ≤ 1 dB | 0.1609 (tt) to 0.2092 (fast_hot) | tt, slow_cold, fast_hot | vga_core extracted, other blocks schematic | met |
+| model_agreement | ≤ 1 dB | 0.1609 (tt) to 0.2092 (fast_hot) | tt, slow_cold, fast_hot | model, from block and channel runs with vga_core extracted, other blocks schematic | met |
 | vga_tail_headroom | ≥ 0.1 V | 0.1827 (slow_cold) to 0.5677 (fast_hot) | tt, slow_cold, fast_hot | vga_core extracted, other blocks schematic | met |
 | iref_delivered | ≥ 19.5, ≤ 20.5 nA | 20.1 (slow_cold) to 20.15 (fast_hot) | tt, slow_cold, fast_hot | vga_core extracted, other blocks schematic | met |
 | gc_silence_current | ≤ 1.1 uA | 0.4717 (fast_hot) to 0.5881 (tt) | tt, slow_cold, fast_hot | vga_core extracted, other blocks schematic | met |
@@ -98,7 +98,7 @@ doc/results_table.py.
 | gc_power_budget | ≤ 2 uW | 1.058 (tt) | tt | vga_core extracted, other blocks schematic | met |
 | mg_power_budget | ≤ 1 uW | 0.262 (tt) | tt | vga_core extracted, other blocks schematic | met |
 | bias_power_budget | ≤ 2 uW | 0.7116 (tt) | tt | vga_core extracted, other blocks schematic | met |
-| gc_exponent_4to1 | ≥ 2.85, ≤ 3.15 | 2.985 (fast_hot) to 3.099 (slow_cold) | tt, slow_cold, fast_hot | vga_core extracted, other blocks schematic | met |
+| gc_exponent_4to1 | ≥ 2.85, ≤ 3.15 | 2.985 (fast_hot) to 3.099 (slow_cold) | tt, slow_cold, fast_hot | model, from block and channel runs with vga_core extracted, other blocks schematic | met |
 | span_4to1_fs_hot | ≤ 9.5 dB | 8.856 (fs_1v98_70c) | fs_1v98_70c | vga_core extracted, other blocks schematic | met |
 | thd_30mv_core | ≤ 1 % | 0.336 (fast_hot) to 0.5196 (slow_cold) | tt, slow_cold, fast_hot | layout | met |
 <!-- end of results table -->

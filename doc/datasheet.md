@@ -119,10 +119,10 @@ sampled figures at every corner without mismatch, and `model_agreement` and
 | gc_exponent_4to1 | ≥ 2.85, ≤ 3.15 | 3.054 | 3.099 | 2.985 |  | met |
 <!-- end of characteristics -->
 
-The figures above come from the clean-clone `.ci/run` of commit 92eda34
-(`signoff run signoff/agc.toml`, build/signoff/agc, SIGNOFF PASS, 1,563 s of
-wall time for the whole CI on 8 cores). The run of commit 771330a before it gave
-the same figures to the last printed digit. The channel benches are transistor
+The figures above come from the clean-clone `.ci/run` of commit 0ed09ea
+(`signoff run signoff/agc.toml`, build/signoff/agc, SIGNOFF PASS, 1,497 s of
+wall time for the whole CI on 8 cores). The runs of commits 771330a and 92eda34
+before it gave the same figures to the last printed digit. The channel benches are transistor
 simulations with the VGA core extracted, and `model_agreement` compares the
 model with a transistor sweep of the same run.
 

@@ -88,25 +88,28 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 ## 8. CI run time
 
-One whole `.ci/run` on a clean clone of commit 92eda34, with an empty HOME, took
-1,563 s of wall time on 8 cores (1,664 s for commit 771330a with the same
-figures, 1,617 s for commit 2376cf4, 1,150 s for commit a7f7f7c). It draws the
-core, runs the tests (130 passed and one listed miss) and signs off
-signoff/vga_core.toml, signoff/agc.toml (every channel bench on the extracted
-core, 8 samples at tt and 8 step samples at slow_cold, the model bench at three
-corners and the two planted circuit faults) and signoff/crossings.toml. The
-channel's spec check took 1,371 s and its fault reruns 154 s. Three changes were
-made to hold the run time with the model bench and the faults added: KLU in the
-long transient benches (section 9), shorter detector and gain-computer decks in
-the model bench, and the crossing configuration run beside the channel's. How
-much each saved in the whole run was not measured. In the clean run of `signoff
-run signoff/agc.toml --only faults` on commit 46633b2 (4 jobs, KLU already in)
-the benches took about 10,700 core-seconds, of which the step bench took 3,065,
-thd 1,813, stability 1,485 (538 s for its single run at tt) and levels 1,417,
-and the model bench's three runs took 548 s of wall time, each on two processes.
-The run is above 25 minutes on 8 cores. On a 2-core machine it would take about
-104 minutes, inside CI's 120. The crossing sweep, the seed sweep, the mismatch
-runs at the extreme corners and the model records stay make targets.
+One whole `.ci/run` on a clean clone of commit 0ed09ea, with an empty HOME, took
+1,497 s of wall time on 8 cores, 3 s inside 25 minutes (1,563 s for commit
+92eda34 and 1,664 s for commit 771330a, both with the same figures; 1,617 s for
+commit 2376cf4 and 1,150 s for commit a7f7f7c). It draws the core, runs the
+tests (132 passed and one listed miss) and signs off signoff/vga_core.toml,
+signoff/agc.toml (every channel bench on the extracted core, 8 samples at tt and
+8 step samples at slow_cold, the model bench at three corners and the two
+planted circuit faults) and signoff/crossings.toml. The channel's spec check
+took 1,317 s and its fault reruns 166 s, and the core's and the crossings'
+sign-offs ran beside it. Four changes were made to hold the run time with the
+model bench and the faults added: KLU in the long transient benches (section 9),
+shorter detector and gain-computer decks in the model bench, the crossing
+configuration run beside the channel's (1,563 s), and then the core's too
+(1,497 s). How much the first two saved in the whole run was not measured. In
+the clean run of `signoff run signoff/agc.toml --only faults` on commit 46633b2
+(4 jobs, KLU already in) the benches took about 10,700 core-seconds, of which
+the step bench took 3,065, thd 1,813, stability 1,485 (538 s for its single run
+at tt) and levels 1,417, and the model bench's three runs took 548 s of wall
+time, each on two processes. The margin to 25 minutes is small, so a slower
+machine or a busier one can pass it. On a 2-core machine the run would take
+about 100 minutes, inside CI's 120. The crossing sweep, the seed sweep, the
+mismatch runs at the extreme corners and the model records stay make targets.
 
 ## 9. Behavioural model
 
@@ -120,9 +123,11 @@ the transistor level sweep and the block decks.
 | The gain-computer deck took about 2 minutes for one setting, and the second setting ran on past 4 minutes (tt) | Every point of the linear DC sweep of iED from 1 to 400 nA in 1 nA steps needed gmin stepping, at about 0.26 s a point | iED is swept on a log scale by a behavioural source driven from a swept voltage, 60 steps over 2.6 decades, both settings in 42 s |
 | The detector deck took 280 s at slow_cold on a loaded machine, as long as the channel's own level sweep | Eleven staircase levels of 12 ms and a step instance that ran to the end of the staircase | Eight levels of 10 ms (the detector settles within 0.2 % in 8 ms after each step) and the step instance's window trimmed to 80 ms; 66 s at tt |
 | The detector's rate fit, by gradient, stopped at attack 4.31 dB/ms against a known 4 dB/ms, with a 0.50 dB worst residual on the model's own step (model tests) | A hold switches from attack to boost where its lead crosses the boost gap, so the residual moves in steps and its finite-difference gradient is zero or wrong | A simplex search from three boost gaps, with the model's holds started from power-up as the deck's are. Known rates now come back within 5 %, but the residual stops at about 0.2 dB against under 0.01 dB at the known rates; that test is kept as a listed miss |
+| `make model-records` stopped with "no loop solution" at 1.94 mVpk at slow_cold | Far below the knee the smooth minimum equals the iCTL ceiling to rounding, and a check added to settled() took that for a loop with no root | settled() pins iCTL at the ceiling there, as it did before the check; the model tests' knee and pinned-loop cases pass |
+| The detector's static fit refused the same data in descending order with a bare ValueError, and a parameter file holding a string raised a bare ValueError (model tests) | The idle current's first guess was taken from the first level, above its own bound in descending data; the loader caught only missing keys and types | The levels are sorted before the fit and the first guess taken from the least level; the loader turns any unreadable value into ModelError |
 | The VGA deck printed no noise spectrum | After twelve AC and three DC analyses, `setplot noise1` found no such plot (the name ngspice gave it was not looked into) | The noise analysis runs first in the deck |
 
-In the clean-clone CI run of commit 92eda34 the model's settled 4:1 levels agree
+In the clean-clone CI run of commit 0ed09ea the model's settled 4:1 levels agree
 with the transistor sweep within 0.16 dB at tt and slow_cold and 0.21 dB at
 fast_hot (model_agreement, at most 1 dB).
 The model's THD at 100 mVpk is about two thirds of the transistor figure
