@@ -27,7 +27,6 @@ Vinn    INN   0     dc {vdd/2} sin({vdd/2} -15m 1k)
 * than 0.001 %.
 
 Ictl    VDD   TAILGATE 4.95n
-XMREF   TAILGATE TAILGATE 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1  $ 1:20 against the tail, as in the VGA
 Vdp     VDRAIN DRAINP 0
 Vdn     VDRAIN DRAINN 0
 Vdrain  VDRAIN 0 {vdd - 0.43}

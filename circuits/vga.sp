@@ -6,9 +6,8 @@
 
 .subckt vga INP INN OUTP OUTN VMID ICTL VDD VSS
 
-* core and tail reference
+* core, with the ICTL diode of its tail
 XCORE   INP INN DRAINP DRAINN ICTL VDD VSS vga_core
-XMREF   ICTL    ICTL    VSS     VSS     sky130_fd_pr__nfet_01v8     w=8  l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1  $ 1:20 tail mirror, L=8 for matching
 
 * ------------------------------------------------------------------------------
 * PMOS mirrors

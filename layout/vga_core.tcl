@@ -158,9 +158,14 @@ set row_edge [expr {$dummy_x + [dict get [geometry $W $L 1] well_x]}]
 set degeneration_y 0.0
 set input_y [expr {2 * [dict get $pair well_y] + 6.0}]
 
-set tail [geometry 20 8 4]
-set tail_x [dict get $tail well_x]
-set tail_dummy_x [expr {2 * $tail_x + [dict get [geometry 20 8 1] well_x]}]
+# Tail row with dummies between A, XMREF and B, the reference on the axis
+set tail      [geometry 20 8 4]
+set reference [geometry 8 8 1]
+set tail_dummy_half [dict get [geometry 20 8 1] well_x]
+set inner_dummy_x [expr {[dict get $reference well_x] + $tail_dummy_half}]
+set tail_x        [expr {$inner_dummy_x + $tail_dummy_half + [dict get $tail well_x]}]
+set tail_dummy_x  [expr {$tail_x + [dict get $tail well_x] + $tail_dummy_half}]
+set tail_edge     [expr {$tail_dummy_x + $tail_dummy_half}]
 
 # ------------------------------------------------------------------------------
 # Wells
@@ -189,7 +194,7 @@ rect pwell [expr {-$row_edge}] $well_bottom $row_edge [expr {$degeneration_y + [
 tap_ring nsubdiff nsubdiffcont [expr {$deep_x1 + 1.0}] [expr {$deep_y1 + 1.0}] \
     [expr {$deep_x2 - 1.0}] [expr {$deep_y2 - 1.0}]
 
-set ring_x [expr {$deep_x2 + 3.0}]
+set ring_x [expr {max($deep_x2, $tail_edge) + 3.0}]
 set ring_y1 [expr {$tail_y - [dict get $tail well_y] - 4.0}]
 set ring_y2 [expr {$deep_y2 + 3.0}]
 tap_ring psubdiff psubdiffcont [expr {-$ring_x}] $ring_y1 $ring_x $ring_y2
@@ -259,8 +264,9 @@ foreach sign {-1 1} {
 # ------------------------------------------------------------------------------
 
 set tail_drain_y  [expr {$tail_y + 5.0}]
-set tail_source_y [expr {$tail_y - 5.0}]
+set tail_source_y [expr {$tail_y - 7.0}]
 set tailgate_y    [expr {$tail_y - [dict get $tail well_y] - 1.8}]
+set tail_span     [expr {$tail_x + [dict get $tail well_x]}]
 
 foreach name {XMTAILA XMTAILB} x [list [expr {-$tail_x}] $tail_x] {
     device $name sky130_fd_pr__nfet_01v8 20 8 4 $x $tail_y
@@ -270,14 +276,33 @@ foreach name {XMTAILA XMTAILB} x [list [expr {-$tail_x}] $tail_x] {
     set landing [gate_bars $tail $x $tail_y -1]
     rect metal2 [expr {$x - 0.4}] [expr {$tailgate_y - 0.4}] [expr {$x + 0.4}] $landing
 }
-foreach name {XDUMMYTAILL XDUMMYTAILR} x [list [expr {-$tail_dummy_x}] $tail_dummy_x] {
+foreach name {XDUMMYTAILL XDUMMYTAILML XDUMMYTAILMR XDUMMYTAILR} \
+        x [list [expr {-$tail_dummy_x}] [expr {-$inner_dummy_x}] $inner_dummy_x $tail_dummy_x] {
     dummy $name sky130_fd_pr__nfet_01v8 20 8 $x $tail_y $tail_source_y
 }
 
-track $tail_drain_y [expr {-2 * $tail_x}] [expr {2 * $tail_x}]
+track $tail_drain_y [expr {-$tail_span}] $tail_span
 track $tailgate_y [expr {-$tail_x - 0.4}] [expr {$tail_x + 0.4}]
 track $tail_source_y [expr {-$ring_x + 0.1}] [expr {$ring_x - 0.1}]
 foreach sign {-1 1} { via1 [expr {$sign * ($ring_x - 0.3)}] $tail_source_y }
+
+# Tail reference
+# The diode's stripes end inside the tail tracks, so its drain and source drop
+# on metal 2 from vias of their own. The drain joins the gate landing, which
+# reaches TAILGATE on metal 3 across the source track. That track sits 7 um
+# under the row, to clear the landing by more than the metal-2 spacing.
+set reference_via_y [expr {$tail_y - 3.0}]
+device XMREF sky130_fd_pr__nfet_01v8 8 8 1 0 $tail_y
+stripes $reference 0 1 $reference_via_y
+stripes $reference 0 0 $reference_via_y
+set stripe_x [dict get $reference half]
+set landing  [gate_bars $reference 0 $tail_y -1]
+rect metal2 [expr {$stripe_x - 0.4}] [expr {$landing - 0.4}] [expr {$stripe_x + 0.4}] [expr {$reference_via_y + 0.4}]
+track $landing 0 [expr {$stripe_x + 0.4}]
+rect metal2 [expr {-$stripe_x - 0.4}] $tail_source_y [expr {-$stripe_x + 0.4}] [expr {$reference_via_y + 0.4}]
+via2 0 $landing
+column 0 [expr {$tailgate_y - 0.4}] [expr {$landing + 0.4}]
+via2 0 $tailgate_y
 
 # TAIL runs down the axis from the degeneration sources to the tail drains
 column 0 [expr {$tail_drain_y - 0.4}] [expr {$tail_net_y + 0.4}]
