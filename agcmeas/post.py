@@ -11,31 +11,10 @@ from pathlib import Path
 
 from .envelope import period_amplitudes, time_to_stay_within
 from .noise import integrate_density
+# The model bench and the step plot import SCHEDULES and STEPS from here.
+from .schedules import CORE_STOP, FREQUENCY, SCHEDULES, STEPS, STIMULI  # noqa: F401
 from .tone import NotSettled, fundamental, settled_level, thd
 from .waveform import MeasurementError, read_wrdata
-
-FREQUENCY = 1e3
-
-# ------------------------------------------------------------------------------
-# Stimulus schedules, as written in the decks' amplitude sources
-# ------------------------------------------------------------------------------
-# Each entry is (input amplitude in V, end of its settled hold in s).
-SCHEDULES = {
-    "levels": [(3e-3, 40e-3), (10e-3, 80e-3), (30e-3, 120e-3), (100e-3, 160e-3)],
-    "ratio": [(10e-3, 40e-3), (100e-3, 80e-3)],
-    "gain": [(1e-3, 35e-3)],
-    "thd": [(30e-3, 50e-3), (100e-3, 100e-3)],
-}
-# The core bench has no loop, so it is settled after 2 ms; its window is the
-# ten periods that end its 12 ms run.
-CORE_STOP = 12e-3
-
-# Each step is (figure, time of the step, end of the hold that follows it).
-STEPS = [
-    ("attack_1to10_ms", 30e-3, 80e-3),
-    ("attack_ms", 80e-3, 120e-3),
-    ("release_ms", 120e-3, 280e-3),
-]
 
 # A failing figure stands in when no settled window exists.
 UNSETTLED = 999.0
@@ -69,35 +48,41 @@ def compression_ratio(input_low, output_low, input_high, output_high):
     return change_in / change_out
 
 
-def settled_outputs(wave, schedule):
+def settled_outputs(wave, holds, frequency=FREQUENCY, periods=5, gap=5e-3):
     """Settled fundamental at the end of each hold, or None where it never settles."""
     outputs = []
-    for amplitude, end in schedule:
+    for amplitude, end in holds:
         try:
-            outputs.append(settled_level(wave, FREQUENCY, end))
+            outputs.append(settled_level(wave, frequency, end, periods, gap))
         except NotSettled as reason:
             note(f"{amplitude * 1e3:g} mVpk input: {reason}")
             outputs.append(None)
     return outputs
 
 
+def settled(wave, stimulus):
+    return settled_outputs(wave, stimulus.holds, stimulus.frequency, stimulus.periods, stimulus.gap)
+
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-def levels(folder):
+def levels(folder, bench):
+    stimulus = STIMULI[bench]
     wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
-    outputs = settled_outputs(wave, SCHEDULES["levels"])
-    for (amplitude, _), output in zip(SCHEDULES["levels"], outputs):
+    outputs = settled(wave, stimulus)
+    for (amplitude, _), output in zip(stimulus.holds, outputs):
         if output is not None:
             emit(f"out_{amplitude * 1e3:g}mv_mvpk", output * 1e3)
     emit("span_4to1_db", UNSETTLED if None in outputs else span_db(outputs))
 
 
-def ratio(folder):
-    (low, _), (high, _) = SCHEDULES["ratio"]
+def ratio(folder, bench):
+    stimulus = STIMULI[bench]
+    (low, _), (high, _) = stimulus.holds
     for mode in ("4to1", "2to1"):
         wave = read_wrdata(folder / f"out_{mode}.dat", ["vout"])["vout"]
-        outputs = settled_outputs(wave, SCHEDULES["ratio"])
+        outputs = settled(wave, stimulus)
         if None in outputs:
             emit(f"cr_{mode}", UNSETTLED)
             continue
@@ -106,43 +91,50 @@ def ratio(folder):
         emit(f"cr_{mode}", compression_ratio(low, outputs[0], high, outputs[1]))
 
 
-def gain(folder):
-    (amplitude, _), = SCHEDULES["gain"]
+def gain(folder, bench):
+    stimulus = STIMULI[bench]
+    (amplitude, _), = stimulus.holds
     for mode in ("4to1", "2to1"):
         wave = read_wrdata(folder / f"out_{mode}.dat", ["vout"])["vout"]
-        output, = settled_outputs(wave, SCHEDULES["gain"])
+        output, = settled(wave, stimulus)
         emit(f"gain_1mv_{mode}_db", -UNSETTLED if output is None else db(output / amplitude))
 
 
-def distortion(folder):
+def distortion(folder, bench):
+    stimulus = STIMULI[bench]
+    span = stimulus.thd_periods / stimulus.frequency
     waves = read_wrdata(folder / "out.dat", ["vout", "vctl"])
-    outputs = settled_outputs(waves["vout"], SCHEDULES["thd"])
-    for (amplitude, end), output in zip(SCHEDULES["thd"], outputs):
+    outputs = settled(waves["vout"], stimulus)
+    for (amplitude, end), output in zip(stimulus.holds, outputs):
         name = f"thd_{amplitude * 1e3:g}mv_pct"
         if output is None:
             emit(name, UNSETTLED)
             continue
-        emit(name, thd(waves["vout"], FREQUENCY, end, periods=10))
+        emit(name, thd(waves["vout"], stimulus.frequency, end, periods=stimulus.thd_periods))
         window = waves["vctl"]
-        inside = (window.time >= end - 10e-3) & (window.time <= end)
+        window.require_span(end - span, end)
+        inside = (window.time >= end - span) & (window.time <= end)
         ripple = window.value[inside].max() - window.value[inside].min()
         emit(f"ictl_ripple_{amplitude * 1e3:g}mv_mv", ripple * 1e3)
 
 
-def step(folder):
+def step(folder, bench):
+    stimulus = STIMULI[bench]
     wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
     times = {}
-    for name, event, end in STEPS:
+    for name, event, end in stimulus.steps:
         try:
-            final = settled_level(wave, FREQUENCY, end)
+            final = settled_level(wave, stimulus.frequency, end, stimulus.periods, stimulus.gap)
         except NotSettled as reason:
             note(f"{name}: {reason}")
             times[name] = None
             emit(name, UNSETTLED)
             continue
-        stamps, amplitudes = period_amplitudes(wave, FREQUENCY, event, end)
+        stamps, amplitudes = period_amplitudes(wave, stimulus.frequency, event, end)
         times[name] = time_to_stay_within(stamps, amplitudes, event, final)
         emit(name, times[name] * 1e3)
+    if "release_ms" not in times:
+        return
 
     attack, release = times["attack_ms"], times["release_ms"]
     if attack is None or release is None:
@@ -153,21 +145,22 @@ def step(folder):
         emit("release_ratio", release / attack)
 
 
-def core(folder):
+def core(folder, bench):
     wave = read_wrdata(folder / "core.dat", ["idiff"])["idiff"]
     emit("thd_30mv_pct", thd(wave, FREQUENCY, CORE_STOP, periods=10))
     emit("idiff_na", fundamental(wave, FREQUENCY, CORE_STOP, periods=10) * 1e9)
 
 
-def noise(folder):
+def noise(folder, bench):
     spectrum = read_wrdata(folder / "noise.dat", ["inoise_spectrum"])["inoise_spectrum"]
     total = integrate_density(spectrum.time, spectrum.value, 100.0, 8e3)
     emit("noise_uvrms", total * 1e6)
 
 
 BENCHES = {
-    "levels": levels, "ratio": ratio, "gain": gain, "thd": distortion,
-    "step": step, "noise": noise, "core": core,
+    "levels": levels, "levels_100hz": levels, "levels_8khz": levels,
+    "ratio": ratio, "gain": gain, "thd": distortion, "thd_100hz": distortion,
+    "step": step, "attack": step, "noise": noise, "core": core,
 }
 
 
@@ -178,7 +171,7 @@ def main(argv=None):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        BENCHES[argv[0]](folder)
+        BENCHES[argv[0]](folder, argv[0])
     except MeasurementError as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1

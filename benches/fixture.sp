@@ -13,8 +13,10 @@ Cp  INP  VSS      20p
 Cn  INN  VSS      20p
 .ends mic_source
 
-* Reference current, 20 nA with 10 Gohm output resistance
+* Reference current, 20 nA unless a row sets iref, with 10 Gohm output resistance
+.param iref = 20n
+
 .subckt iref_source VDD OUT
-Iref   VDD  OUT   DC 20n
+Iref   VDD  OUT   DC {iref}
 Rout   VDD  OUT   10G
 .ends iref_source

@@ -1,12 +1,5 @@
 * gain: settled gain at 1 mVpk, both settings
-.include benches/fixture.sp
-.include circuits/vga_core.sp
-.include circuits/vga.sp
-.include circuits/envelope_detector.sp
-.include circuits/gain_computer.sp
-.include circuits/max_gain.sp
-.include circuits/bias.sp
-.include circuits/agc_channel.sp
+.include benches/channel.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and stimulus
@@ -15,7 +8,7 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* 1 mVpk after a 10 ms ramp from below, held 25 ms (agcmeas.post.SCHEDULES)
+* 1 mVpk after a 10 ms ramp from below, held 25 ms (agcmeas.schedules)
 * Each ramp is geometric (equal dB per step), so the level approaches from below
 * at a bounded rate in dB, and the detector approaches its final hold from below.
 Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  35m 1m)

@@ -1,12 +1,5 @@
 * levels: settled output at 3, 10, 30 and 100 mVpk, 4:1
-.include benches/fixture.sp
-.include circuits/vga_core.sp
-.include circuits/vga.sp
-.include circuits/envelope_detector.sp
-.include circuits/gain_computer.sp
-.include circuits/max_gain.sp
-.include circuits/bias.sp
-.include circuits/agc_channel.sp
+.include benches/channel.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and stimulus
@@ -16,7 +9,7 @@ Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
 * 3, 10, 30 and 100 mVpk, each after a 10 ms ramp from below and held 30 ms
-* (agcmeas.post.SCHEDULES)
+* (agcmeas.schedules)
 * Each ramp is geometric (equal dB per step), so the level approaches from below
 * at a bounded rate in dB, and the detector approaches its final hold from below.
 Vamp  amp  0  PWL(0m 0.3m  1.66667m 0.44034m  3.33333m 0.64633m  5m 0.948683m  6.66667m 1.39248m  8.33333m 2.04388m  10m 3m  40m 3m  41.6667m 3.66664m  43.3333m 4.4814m  45m 5.47723m  46.6667m 6.69433m  48.3333m 8.18189m  50m 10m  80m 10m  81.6667m 12.0094m  83.3333m 14.4225m  85m 17.3205m  86.6667m 20.8008m  88.3333m 24.9805m  90m 30m  120m 30m  121.667m 36.6664m  123.333m 44.814m  125m 54.7723m  126.667m 66.9433m  128.333m 81.8189m  130m 100m  160m 100m)

@@ -1,12 +1,5 @@
 * ratio: compression ratio between 10 and 100 mVpk, both settings
-.include benches/fixture.sp
-.include circuits/vga_core.sp
-.include circuits/vga.sp
-.include circuits/envelope_detector.sp
-.include circuits/gain_computer.sp
-.include circuits/max_gain.sp
-.include circuits/bias.sp
-.include circuits/agc_channel.sp
+.include benches/channel.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and stimulus
@@ -16,7 +9,7 @@ Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
 * 10 then 100 mVpk, each after a 10 ms ramp from below and held 30 ms
-* (agcmeas.post.SCHEDULES)
+* (agcmeas.schedules)
 * Each ramp is geometric (equal dB per step), so the level approaches from below
 * at a bounded rate in dB, and the detector approaches its final hold from below.
 Vamp  amp  0  PWL(0m 0.3m  1.66667m 0.538188m  3.33333m 0.965489m  5m 1.73205m  6.66667m 3.10723m  8.33333m 5.57426m  10m 10m  40m 10m  41.6667m 14.678m  43.3333m 21.5443m  45m 31.6228m  46.6667m 46.4159m  48.3333m 68.1292m  50m 100m  80m 100m)

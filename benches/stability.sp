@@ -3,13 +3,7 @@ stability: loop-gain phase margins of the channel's feedback amplifiers
 * stability.sp    loop gains by Blackman's impedance ratio
 * ==============================================================================
 
-.include benches/fixture.sp
-.include circuits/vga.sp
-.include circuits/envelope_detector.sp
-.include circuits/gain_computer.sp
-.include circuits/max_gain.sp
-.include circuits/bias.sp
-.include circuits/agc_channel.sp
+.include benches/channel.sp
 
 * ------------------------------------------------------------------------------
 * Supplies

@@ -1,12 +1,5 @@
 * step: attack and release after 20 dB steps, 4:1
-.include benches/fixture.sp
-.include circuits/vga_core.sp
-.include circuits/vga.sp
-.include circuits/envelope_detector.sp
-.include circuits/gain_computer.sp
-.include circuits/max_gain.sp
-.include circuits/bias.sp
-.include circuits/agc_channel.sp
+.include benches/channel.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and stimulus
@@ -16,8 +9,11 @@ Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
 * 1 mVpk after a geometric ramp, then 20 dB steps up at 30 and 80 ms and down
-* at 120 ms, 1 us edges at zero crossings (agcmeas.post.STEPS)
-Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  30m 1m  30.001m 10m  80m 10m  80.001m 100m  120m 100m  120.001m 10m  280m 10m)
+* at 120 ms, 1 us edges at zero crossings (agcmeas.schedules)
+* The last hold runs to 500 ms. Within about 1.4 dB of its crest each hold
+* releases at a tenth of the full rate, and at slow_cold the output creeps up
+* its last 1.5 dB until about 450 ms.
+Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  30m 1m  30.001m 10m  80m 10m  80.001m 100m  120m 100m  120.001m 10m  500m 10m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source
@@ -35,7 +31,7 @@ Cln   outn 0  2p
 
 .control
 save v(outp) v(outn) i(viref)
-tran 10u 280m 0 10u
+tran 10u 500m 0 10u
 let iref_na = 1e9*mean(i(viref))
 echo "iref_na = $&iref_na"
 let vout = v(outp) - v(outn)

@@ -1,12 +1,5 @@
 * thd: distortion at 30 and 100 mVpk, 4:1, settled
-.include benches/fixture.sp
-.include circuits/vga_core.sp
-.include circuits/vga.sp
-.include circuits/envelope_detector.sp
-.include circuits/gain_computer.sp
-.include circuits/max_gain.sp
-.include circuits/bias.sp
-.include circuits/agc_channel.sp
+.include benches/channel.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and stimulus
@@ -16,7 +9,7 @@ Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
 * 30 then 100 mVpk, each after a 10 ms ramp from below and held 40 ms
-* (agcmeas.post.SCHEDULES)
+* (agcmeas.schedules)
 * Each ramp is geometric (equal dB per step), so the level approaches from below
 * at a bounded rate in dB, and the detector approaches its final hold from below.
 Vamp  amp  0  PWL(0m 0.3m  1.66667m 0.64633m  3.33333m 1.39248m  5m 3m  6.66667m 6.4633m  8.33333m 13.9248m  10m 30m  50m 30m  51.6667m 36.6664m  53.3333m 44.814m  55m 54.7723m  56.6667m 66.9433m  58.3333m 81.8189m  60m 100m  100m 100m)

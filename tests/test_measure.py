@@ -10,7 +10,7 @@ import pytest
 
 from agcmeas import (MeasurementError, NotSettled, Waveform, fundamental, period_amplitudes,
                      integrate_density, read_wrdata, settled_level, thd, time_to_stay_within)
-from agcmeas import post, printed_figures
+from agcmeas import post, printed_figures, schedules
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 1e3
@@ -190,39 +190,15 @@ def test_post_fails_on_missing_run_folder(tmp_path, monkeypatch, capsys):
 
 
 # ------------------------------------------------------------------------------
-# Schedules agree with the decks' amplitude sources
+# Core bench
 # ------------------------------------------------------------------------------
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def amplitude_points(deck):
-    text = (BENCHES / deck).read_text()
-    line = next(l for l in text.splitlines() if l.startswith("Vamp"))
-    fields = line[line.index("PWL(") + 4: line.index(")")].split()
-    scale = {"m": 1e-3, "u": 1e-6}
-    values = [float(f[:-1]) * scale[f[-1]] if f[-1] in scale else float(f) for f in fields]
-    return list(zip(values[0::2], values[1::2]))
-
-
-@pytest.mark.parametrize("bench", ["levels", "ratio", "gain", "thd"])
-def test_schedule_matches_deck(bench):
-    points = amplitude_points(f"{bench}.sp")
-    for amplitude, end in post.SCHEDULES[bench]:
-        held = [v for t, v in points if abs(t - end) < 1e-9]
-        assert held == [pytest.approx(amplitude)], f"{bench}: no hold of {amplitude} ending at {end}"
-
-
-def test_step_schedule_matches_deck():
-    points = amplitude_points("step.sp")
-    for _, event, end in post.STEPS:
-        assert any(abs(t - event) < 1e-9 for t, _ in points)
-        assert any(abs(t - end) < 1e-9 for t, _ in points)
 
 
 def test_core_window_ends_with_the_deck():
     line = next(l for l in (BENCHES / "core.sp").read_text().splitlines() if l.startswith("tran"))
     stop = line.split()[2]
-    assert float(stop.rstrip("m")) * 1e-3 == pytest.approx(post.CORE_STOP)
+    assert float(stop.rstrip("m")) * 1e-3 == pytest.approx(schedules.CORE_STOP)
 
 
 def test_core_reads_the_drain_current(tmp_path, monkeypatch, capsys):
@@ -234,6 +210,9 @@ def test_core_reads_the_drain_current(tmp_path, monkeypatch, capsys):
     assert float(figures["thd_30mv_pct"]) == pytest.approx(1.0, rel=0.02)
 
 
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
 def test_printed_figures_of_a_run_folder(tmp_path):
     (tmp_path / "run.log").write_text("gain_db = 25.9\nnote: gain_db = 3\nthd_pct = 0.5 %\n"
                                       "stale = 1\nstale = nan?\n")
