@@ -15,13 +15,13 @@ Iba   0 ibeda 100n
 Ibb   0 ibedb 100n
 
 * ------------------------------------------------------------------------------
-* Instance A: 10x step up at 25 ms, 10x step down at 50 ms
+* Instance A: 10x step up at 25 ms, 10x step down at 50 ms, AC at its input
 * ------------------------------------------------------------------------------
 
-Vpa0  spa1 vmid SIN(0  16.55m 1k 0)
+Vpa0  spa1 vmid DC 0 AC 0.5 SIN(0  16.55m 1k 0)
 Vpa1  spa2 spa1 SIN(0 148.95m 1k 25m)
 Vpa2  spa  spa2 SIN(0 -148.95m 1k 50m)
-Vna0  sna1 vmid SIN(0 -16.55m 1k 0)
+Vna0  sna1 vmid DC 0 AC -0.5 SIN(0 -16.55m 1k 0)
 Vna1  sna2 sna1 SIN(0 -148.95m 1k 25m)
 Vna2  sna  sna2 SIN(0 148.95m 1k 50m)
 Rpa   spa outpa 1.5meg
@@ -59,7 +59,7 @@ XMDB  idb idb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * supply current of instance B alone
 Vddb  vdd vddb 0
 
-.save i(vsa) i(vsb) i(vddb) v(vdd) v(xeda.hp) v(xeda.hn) v(outpa) v(outna)
+.save i(vsa) i(vsb) i(vddb) v(vdd) v(xeda.hp) v(xeda.hn) v(outpa) v(outna) v(xeda.ap) v(xeda.an)
 .save @m.xeda.xmrp1.msky130_fd_pr__nfet_01v8[id] @m.xeda.xmrn1.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -200,5 +200,27 @@ meas tran ivdd20  avg i(vddb) from=18m to=20m
 meas tran ivdd331 avg i(vddb) from=93m to=95m
 let ed_power_uw = 1e6*mean(v(vdd))*max(abs(ivdd20), abs(ivdd331))
 echo "ed_power_uw = $&ed_power_uw"
+* ------------------------------------------------------------------------------
+* Coupling corner
+* ------------------------------------------------------------------------------
+* The -3 dB point of AP - AN against its passband, which the attenuator sets
+* near 1 kHz.
+ac dec 40 0.5 100k
+let coupling = abs(v(xeda.ap) - v(xeda.an))
+let passband = vecmax(coupling)
+let edge = passband/sqrt(2)
+let ed_coupling_corner_hz = 1e9
+let ed_coupling_100hz_db = -1e9
+meas ac corner when coupling=edge rise=1
+meas ac at100 find coupling at=100
+meas ac at1k find coupling at=1000
+if corner > 0
+  let ed_coupling_corner_hz = corner
+end
+if at1k > 0
+  let ed_coupling_100hz_db = 20*log10(at100/at1k)
+end
+echo "ed_coupling_corner_hz = $&ed_coupling_corner_hz"
+echo "ed_coupling_100hz_db = $&ed_coupling_100hz_db"
 .endc
 .end

@@ -71,16 +71,24 @@ XMINVN   modeb  MODE   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1 nf=1
 * followers run at 20 nA so that their pole stays well above every crossover.
 *
 * The scale current enters at ISCL, which the tail loop holds at a low
-* impedance. One of the three input units is switched out at 2:1, so the cell
-* multiplies iSCALE by 1.5 there. The output switches are regular-Vt PMOS
-* because an lvt switch held off at VDD leaks nanoamperes at fast_hot, as much
-* as the smallest iGain.
+* impedance. Three of the five input units are switched out at 2:1, so the cell
+* multiplies iSCALE by 2.5 there, and a 1 mVpk input still asks for about four
+* times iMAX, 2.5 times with IREF 10 % low. XMSEL1A is a regular-Vt PMOS,
+* because an lvt switch held off with its source near VDD leaks nanoamperes at
+* fast_hot, which swamps the few nanoamperes of cell 2's input at 4:1. XMSEL1B
+* carries up to four times iMAX at 2:1 from IGAIN, about 1 V below VDD, where
+* a PMOS switch has only 1 V of gate drive and clipped iGain at 1.5 times iMAX
+* at sf, 1.62 V, 0 C. It is an lvt NMOS instead, driven from modeb, with its
+* source at out1 a few hundred millivolts above VSS. At 4:1 its gate sits more
+* than 1 V below both ends.
 
-XMIN1A   cas1   IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ three units for the 1.5 step
-XMIN1B   cas1   IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ unit 2
-XMIN1C   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1   $ unit 3, switched
+XMIN1A   cas1   IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1   $ five units for the 2.5 step
+XMIN1B   cas1   IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1   $ unit 2
+XMIN1C   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1   $ units 3 to 5, switched
+XMIN1D   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
+XMIN1E   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
 XMPART1  cas1   MODE   part1  VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ on at 4:1
-XMOUT1   drain1 IREF   src1   src1   sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1   $ equals the three input units
+XMOUT1   drain1 IREF   src1   src1   sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1   $ equals the five input units
 XMCAS1A  ISCL   ISCL   cas1   cas1   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ wide lvt, small drop
 XMCAS1B  out1   ISCL   drain1 drain1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ twin of XMCAS1A
 XMTAIL1  src1   gate1  VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  m=1   $ small gate load on the follower
@@ -88,7 +96,7 @@ XMFOL1   VDD    ISCL   gate1  VSS    sky130_fd_pr__nfet_01v8     w=4  l=4 nf=1 a
 XRZ1     ISCL   zero1  VSS    sky130_fd_pr__res_high_po w=0.35 l=355 m=1   $ 330 kohm, zero near 170 kHz
 XCCMP1   zero1  VSS    sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ dominant pole, sized for the clipped state at 2:1
 XMSEL1A  next1  modeb  out1   VDD    sky130_fd_pr__pfet_01v8     w=20 l=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ regular Vt, wide for 1 V of drive at slow_cold
-XMSEL1B  IGAIN  MODE   out1   VDD    sky130_fd_pr__pfet_01v8     w=20 l=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ twin of XMSEL1A
+XMSEL1B  IGAIN  modeb  out1   VSS    sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ lvt NMOS, 1 V of drive above out1 at 2:1
 XMMIR1D  next1  next1  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ L=8 for matching
 XMMIR1O  in2    next1  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4  l=8 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  m=1   $ twin of XMMIR1D
 

@@ -10,10 +10,10 @@
 * The cascodes sit in isolated p-wells with their bodies tied to their sources.
 
 XMMAXK   IMAX   IMAX   foot   foot   sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1   $ lvt cascode keeps the pin below 1 V
-XMMAXD   foot   foot   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2  l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ L=8 for matching
-XMMAXO   sink   foot   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2  l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ iMAX into the Wilson input
+XMMAXD   foot   foot   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2  l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16  $ 256 um2, iMAX error under 2 %
+XMMAXO   sink   foot   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2  l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16  $ iMAX into the Wilson input
 XMMAXOK  sense  IMAX   sink   sink   sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1   $ holds XMMAXO at the drain voltage of XMMAXD
-XMMAXC   stack  foot   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ quarter copy for the cascode bias
+XMMAXC   stack  foot   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2  l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ quarter copy for the cascode bias
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -32,9 +32,9 @@ XMSTK2   stack  stack  mid    VDD    sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 
 * of the two. No pole is placed on the output, to avoid delaying iControl in
 * attack.
 
-XMSENSE  drop   diode  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ matches XMDIODE
+XMSENSE  drop   diode  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=8  l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1   $ matches XMDIODE
 XMSCAS   sense  stack  drop   VDD    sky130_fd_pr__pfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ holds XMSENSE at a diode drop
-XMDIODE  diode  diode  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ small gate area keeps this pole fast
+XMDIODE  diode  diode  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=8  l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1   $ 128 um2 for matching at the old W/L, whose VSG stays above 4UT
 XMPASS   IGAIN  sense  diode  VDD    sky130_fd_pr__pfet_01v8_lvt w=8  l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1   $ low drop keeps the sink cascode saturated
 XCSENSE  sense  VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ dominant pole, well below the diode node
 
@@ -42,7 +42,7 @@ XCSENSE  sense  VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ dominant pole, w
 * Output copy
 * ------------------------------------------------------------------------------
 
-XMOUT    tap    diode  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ matches XMDIODE
+XMOUT    tap    diode  VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=8  l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1   $ matches XMDIODE
 XMOCAS   ICTL   stack  tap    VDD    sky130_fd_pr__pfet_01v8_lvt w=2  l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ holds XMOUT at a diode drop
 
 * ------------------------------------------------------------------------------
