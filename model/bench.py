@@ -20,7 +20,8 @@ from agcmeas.waveform import MeasurementError, read_wrdata
 from . import decks
 from .blocks import ModelError
 from .channel import Channel, channel_to_parameters
-from .fit import fit_detector, fit_gain_computer, fit_max_gain, fit_noise, fit_vga
+from .fit import (fit_coupling, fit_detector, fit_gain_computer, fit_max_gain, fit_noise,
+                  fit_vga)
 from .spice import SimulationError, read_table, run
 
 # gain-law fit ranges in iED, as multiples of iREF
@@ -86,7 +87,13 @@ def vga_block(header, netlist, folder, noise_current):
     return vga, noise
 
 
-def detector_block(header, netlist, folder):
+def coupling_block(header, netlist, folder):
+    result = run("coupling", decks.coupling_deck(header, netlist), folder)
+    table = read_table(result / "coupling.dat", ["gain"])
+    return fit_coupling(table["scale"], table["gain"], top=decks.COUPLING_FIT_TOP)
+
+
+def detector_block(header, netlist, folder, coupling_corner):
     result = run("detector", decks.detector_deck(header, netlist), folder)
     table = read_table(result / "detector.dat", ["ied_static", "ied_step"])
     times = table["scale"]
@@ -99,8 +106,8 @@ def detector_block(header, netlist, folder):
         static.append(float(np.mean(table["ied_static"][window])))
     return fit_detector(decks.ED_LEVELS, static, times, table["ied_step"],
                         decks.ED_STEP_LOW, decks.ED_STEP_HIGH,
-                        decks.ED_STEP_UP, decks.ED_STEP_DOWN,
-                        release_window=decks.ED_RELEASE_WINDOW)
+                        decks.ED_STEP_UP, decks.ED_STEP_DOWN, coupling_corner,
+                        frequency=decks.FREQUENCY, release_window=decks.ED_RELEASE_WINDOW)
 
 
 def transistor_levels(header, netlist, folder):
@@ -129,7 +136,9 @@ def main():
             sweep = pool.submit(transistor_levels, header, netlist, folder)
             gain_computer, max_gain, imax = control_path(header, netlist, folder)
             vga, noise = vga_block(header, netlist, folder, max_gain.ceiling)
-            detector, rate_error = detector_block(header, netlist, folder)
+            coupling_corner, coupling_passband, coupling_error = coupling_block(
+                header, netlist, folder)
+            detector, rate_error = detector_block(header, netlist, folder, coupling_corner)
             measured = sweep.result()
         channel = Channel(vga=vga, detector=detector, gain_computer=gain_computer,
                           max_gain=max_gain, noise=noise)
@@ -158,7 +167,12 @@ def main():
     emit("ed_boost_db_per_ms", detector.boost_rate)
     emit("ed_boost_gap_db", detector.boost_gap)
     emit("ed_release_db_per_ms", detector.release_rate)
+    emit("ed_droop_db_per_ms", detector.droop_rate)
+    emit("ed_hang_ms", detector.hang)
     emit("ed_rate_fit_error_db", rate_error)
+    emit("coupling_corner_hz", coupling_corner)
+    emit("coupling_passband_db", 20 * math.log10(coupling_passband))
+    emit("coupling_fit_error_db", coupling_error)
     for mode in ("4to1", "2to1"):
         emit(f"gc_exponent_{mode}", gain_computer[mode].exponent)
         emit(f"gc_scale_{mode}_na", gain_computer[mode].scale * 1e9)

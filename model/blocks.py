@@ -82,8 +82,14 @@ def tanh_fundamental(x):
 class Detector(Parameters):
     """Sum of the two peak holds: iED = i0 + k Vc tanh(A/Vc) for a crest A.
 
-    Each hold climbs at a bounded rate in dB, faster while the crest leads it
-    by more than the boost gap, and falls at the release rate otherwise."""
+    The input passes a first-order high-pass, H = (jf/fc) / (1 + jf/fc),
+    normalised to its passband, since k already holds the passband
+    attenuation. Each hold climbs at a bounded rate in dB, faster while the
+    crest leads it by more than the boost gap. Both holds fall at the droop
+    rate while crests keep reaching either of them, and at the release rate
+    once none has for the hang time. Note that the circuit's comparators also
+    count a crest that stops slightly short of its hold, so there a small
+    downward step keeps the droop rate."""
 
     per_volt: float            # A/V, small-signal slope k
     compression: float         # V, crest Vc where the slope has fallen to 0.42 k
@@ -91,11 +97,15 @@ class Detector(Parameters):
     attack_rate: float         # dB/ms while charging near equilibrium
     boost_rate: float          # dB/ms while the crest leads by the gap
     boost_gap: float           # dB
-    release_rate: float        # dB/ms
+    release_rate: float        # dB/ms after the hang
+    droop_rate: float          # dB/ms while crests reach the holds
+    hang: float                # ms without a crest before the release rate
+    coupling_corner: float     # Hz, fc of the input high-pass
 
     def __post_init__(self):
         _check_positive(self, ["per_volt", "compression", "attack_rate",
-                               "boost_rate", "boost_gap", "release_rate"])
+                               "boost_rate", "boost_gap", "release_rate",
+                               "droop_rate", "hang", "coupling_corner"])
         if not (math.isfinite(self.idle) and self.idle >= 0):
             raise ModelError(f"Detector.idle = {self.idle!r} is negative")
 
@@ -105,13 +115,40 @@ class Detector(Parameters):
         crest = np.abs(np.asarray(crest, dtype=float))
         return self.idle + self.per_volt * self.compression * np.tanh(crest / self.compression)
 
-    def hold_step(self, hold, target, step):
+    def coupling(self, frequency):
+        """|H| = (f/fc) / sqrt(1 + (f/fc)^2)."""
+        ratio = np.asarray(frequency, dtype=float) / self.coupling_corner
+        return ratio / np.sqrt(1 + ratio ** 2)
+
+    def coupling_step(self, sample, last_sample, last_output, step):
+        """One sample of the high-pass, y[n] = a (y[n-1] + x[n] - x[n-1]), a = tau / (tau + T)."""
+        tau = 1 / (2 * math.pi * self.coupling_corner)
+        return tau / (tau + step) * (last_output + sample - last_sample)
+
+    def coupling_charged(self, amplitude, frequency, step):
+        """Last input and output of the high-pass for a sine at phase zero next sample."""
+        phase = -2 * math.pi * frequency * step
+        lead = math.atan(self.coupling_corner / frequency)
+        return (amplitude * math.sin(phase),
+                amplitude * float(self.coupling(frequency)) * math.sin(phase + lead))
+
+    def hold_step(self, hold, target, step, hanging=False):
         """One time step of one hold, in A, for a half-wave target in A."""
         if target > hold:
             lead_db = 20 * math.log10(target / hold)
             rate = self.boost_rate if lead_db > self.boost_gap else self.attack_rate
             return min(target, hold * 10 ** (rate * step * 1e3 / 20))
-        return max(target, hold * 10 ** (-self.release_rate * step * 1e3 / 20))
+        rate = self.droop_rate if hanging else self.release_rate
+        return max(target, hold * 10 ** (-rate * step * 1e3 / 20))
+
+    def holds_step(self, hold_pos, hold_neg, quiet, sample, step):
+        """Both holds and the time since a crest last reached either, after one sample."""
+        target_pos = float(self.current(max(sample, 0.0))) / 2
+        target_neg = float(self.current(max(-sample, 0.0))) / 2
+        quiet = 0.0 if (target_pos >= hold_pos or target_neg >= hold_neg) else quiet + step
+        hanging = quiet < self.hang * 1e-3
+        return (self.hold_step(hold_pos, target_pos, step, hanging),
+                self.hold_step(hold_neg, target_neg, step, hanging), quiet)
 
 
 # ------------------------------------------------------------------------------

@@ -11,9 +11,9 @@ DIODE_2X4 = f"{NFET} w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1"
 # ------------------------------------------------------------------------------
 # Stimulus values shared with the fits
 # ------------------------------------------------------------------------------
-# Tail control currents of the gain points, the three DC transfer sweeps, and
-# the detector's staircase of crest levels (one every 10 ms). The detector
-# settles to within 0.2 % in 8 ms after each step of the staircase.
+# Tail control currents of the gain points, the three DC transfer sweeps, the
+# detector's staircase of crest levels (one every 10 ms) and its AC sweep. The
+# detector settles to within 0.2 % in 8 ms after each step of the staircase.
 VGA_CURRENTS = [1e-9, 1.5e-9, 2.2e-9, 3.3e-9, 4.7e-9, 6.8e-9, 10e-9, 15e-9,
                 22e-9, 33e-9, 47e-9, 68e-9]
 VGA_TRANSFER_CURRENTS = [4.7e-9, 15e-9, 47e-9]
@@ -24,8 +24,10 @@ ED_STEP_LOW = 33.1e-3
 ED_STEP_HIGH = 331e-3
 ED_STEP_UP = 15e-3
 ED_STEP_DOWN = 35e-3
-ED_RELEASE_WINDOW = (10e-3, 40e-3)
+ED_RELEASE_WINDOW = (1e-3, 45e-3)
 ED_STOP = ED_HOLD * len(ED_LEVELS)
+COUPLING_POINTS = 10           # per decade, 1 Hz to 100 kHz
+COUPLING_FIT_TOP = 2e3         # Hz, well below the source's own pole
 IED_LOW = 1e-9
 IED_DECADES = 2.6
 IED_STEPS = 60
@@ -167,6 +169,37 @@ wrdata detector.dat ied_static ied_step
 """
 
 
+# The coupling capacitors and the bias elements alone form a high-pass into AP
+# and AN. The source is that of the deck above, so its own pole sits near
+# 40 kHz, and the fit stops well below it.
+COUPLING = """
+Vdd     vdd    0      {vdd}
+Vmid    vmid   0      {vdd/2}
+XB      vdd    0      imax   iscl   ibed   ibgc   bias
+XDIMAX  imax   imax   0      0      @DIODE_8X8@
+XDISCL  iscl   iscl   0      0      @DIODE_8X8@
+XDIBGC  ibgc   ibgc   0      0      @DIODE_8X8@
+Vsig    sig    0      dc 0 ac 1m
+Ep      srcp   vmid   sig    0      0.5
+En      srcn   vmid   sig    0      -0.5
+Rp      srcp   outp   1.5meg
+Rn      srcn   outn   1.5meg
+Cp      outp   0      2p
+Cn      outn   0      2p
+XED     outp   outn   vmid   ibed   ied    vdd    0      envelope_detector
+Vied    ied    ld     0
+XLD     ld     ld     0      0      @DIODE_2X4@
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec @POINTS@ 1 100k
+let gain = mag(v(xed.ap) - v(xed.an)) / mag(v(sig))
+wrdata coupling.dat gain
+.endc
+"""
+
+
 def staircase():
     points = []
     for index, level in enumerate(ED_LEVELS):
@@ -226,6 +259,11 @@ def detector_deck(header, netlist):
                 staircase=staircase(), steps=steps(),
                 frequency=f"{FREQUENCY:g}", stop=f"{ED_STOP:.6g}")
     return assemble("model detector: static curve and hold rates", body, header, netlist)
+
+
+def coupling_deck(header, netlist):
+    body = fill(COUPLING, diode_8x8=DIODE_8X8, diode_2x4=DIODE_2X4, points=COUPLING_POINTS)
+    return assemble("model coupling: input high-pass of the detector", body, header, netlist)
 
 
 def channel_deck(header, netlist):

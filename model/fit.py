@@ -94,42 +94,127 @@ def fit_detector_static(crests, currents):
     return result.x
 
 
-def detector_open_loop(detector, crest_of_time, rate, duration, start):
+def fit_coupling(frequency, gain, top=2e3, roll_off_db=10.0):
+    """fc and passband a of |H| = a (f/fc) / sqrt(1 + (f/fc)^2), up to `top`.
+
+    Returns the corner, the passband gain and the worst misfit in dB."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
+    _finite("coupling", frequency, gain)
+    if frequency.shape != gain.shape:
+        raise FitError("coupling: frequency and gain differ in length")
+    band = (frequency > 0) & (frequency <= top)
+    if band.sum() < 8:
+        raise FitError(f"coupling: fewer than eight points up to {top:g} Hz")
+    if np.any(gain[band] <= 0):
+        raise FitError("coupling: a gain that is not positive")
+    order = np.argsort(frequency[band])
+    frequency, gain = frequency[band][order], gain[band][order]
+
+    # The corner must lie well inside the sweep, or it is not measured.
+    passband = float(gain.max())
+    if 20 * math.log10(passband / gain[0]) < roll_off_db:
+        raise FitError(f"coupling: less than {roll_off_db:g} dB of roll-off at "
+                       f"{frequency[0]:g} Hz, no corner in the sweep")
+    guess = float(np.interp(-3.0, 20 * np.log10(gain / passband), frequency))
+
+    def residual(p):
+        ratio = frequency / math.exp(p[0])
+        return 20 * np.log10(math.exp(p[1]) * ratio / np.sqrt(1 + ratio ** 2) / gain)
+
+    result = least_squares(residual, [math.log(guess), math.log(passband)])
+    if not result.success:
+        raise FitError(f"coupling: {result.message}")
+    corner, passband = math.exp(result.x[0]), math.exp(result.x[1])
+    worst = float(np.max(np.abs(residual(result.x))))
+    if not frequency[0] < corner < top:
+        raise FitError(f"coupling: corner {corner:g} Hz lies outside the fitted band")
+    return corner, passband, worst
+
+
+def refer_to_passband(idle, per_volt, compression, coupling):
+    """k and Vc of a static curve read at a tone that the high-pass passes by `coupling`.
+
+    k' Vc' tanh(A/Vc') with k = k'/h and Vc = h Vc' gives the same current for
+    the crest h A behind the high-pass."""
+    return idle, per_volt / coupling, compression * coupling
+
+
+def detector_open_loop(detector, crest_of_time, rate, duration, start, frequency=1e3):
     """iED of the holds alone for a sine whose crest follows crest_of_time."""
     step = 1.0 / rate
     times = np.arange(int(duration * rate)) * step
-    hold_pos = hold_neg = float(detector.current(start)) / 2
+    hold_pos = hold_neg = float(detector.current(start * detector.coupling(frequency))) / 2
+    last_sample, coupled = detector.coupling_charged(crest_of_time(0.0), frequency, step)
+    quiet = 0.0
     currents = np.empty_like(times)
     for index, time in enumerate(times):
-        sample = crest_of_time(time) * math.sin(2 * math.pi * 1e3 * time)
-        hold_pos = detector.hold_step(hold_pos, float(detector.current(max(sample, 0.0))) / 2, step)
-        hold_neg = detector.hold_step(hold_neg, float(detector.current(max(-sample, 0.0))) / 2, step)
+        sample = crest_of_time(time) * math.sin(2 * math.pi * frequency * time)
+        coupled = detector.coupling_step(sample, last_sample, coupled, step)
+        last_sample = sample
+        hold_pos, hold_neg, quiet = detector.holds_step(hold_pos, hold_neg, quiet, coupled, step)
         currents[index] = hold_pos + hold_neg
     return times, currents
 
 
+def fit_release(times, levels, least_fast=5e-3):
+    """Droop rate, hang and release rate in dB/ms and ms from a falling hold in dB.
+
+    The fall is two lines that meet at the hang, fitted as a + b t + c max(t - th, 0)
+    for every th on the sample grid. A fall at one rate gives two equal rates and
+    a hang anywhere in the window."""
+    times = np.asarray(times, float) * 1e3
+    levels = np.asarray(levels, float)
+    best = None
+    for hang in times[(times > times[0] + 1.0) & (times < times[-1] - least_fast * 1e3)]:
+        basis = np.column_stack([np.ones_like(times), times, np.maximum(times - hang, 0.0)])
+        coefficients, *_ = np.linalg.lstsq(basis, levels, rcond=None)
+        error = float(np.sum((basis @ coefficients - levels) ** 2))
+        if best is None or error < best[0]:
+            best = (error, hang, coefficients)
+    if best is None:
+        raise FitError("detector step: release window too short for a hang")
+    _, hang, (_, slope, bend) = best
+    if hang > times[-1] - least_fast * 1e3 - 0.5:
+        raise FitError("detector step: the hang outlasts the release window")
+    droop, release = -slope, -(slope + bend)
+    if droop <= 0 or release <= 0:
+        raise FitError("detector step: the hold does not fall after the step down")
+    return droop, hang - times[0], release
+
+
 def fit_detector(crests, static_currents, step_times, step_currents, low, high,
-                 step_up, step_down, rate=64e3, release_window=(10e-3, 40e-3)):
+                 step_up, step_down, coupling_corner, frequency=1e3, rate=64e3,
+                 release_window=(1e-3, 45e-3)):
     """Static curve, then the attack, boost and release rates from a 20 dB step.
 
-    The rates are those of the hold while it charges, so they are fitted by
-    running the model's own holds on the same stimulus and matching the rise
-    in dB from the step to 10 ms after it."""
-    idle, per_volt, compression = fit_detector_static(crests, static_currents)
+    The static curve is read at `frequency` and referred to the passband of
+    the coupling high-pass. The rates are those of the hold while it charges,
+    so they are fitted by running the model's own holds on the same stimulus
+    and matching the rise in dB from the step to 10 ms after it."""
+    if not (math.isfinite(coupling_corner) and 0 < coupling_corner < frequency):
+        raise FitError(f"detector: coupling corner {coupling_corner!r} Hz is not below the tone")
+    ratio = frequency / coupling_corner
+    passed = ratio / math.sqrt(1 + ratio ** 2)
+    idle, per_volt, compression = refer_to_passband(
+        *fit_detector_static(crests, static_currents), passed)
     step_times, step_currents = np.asarray(step_times, float), np.asarray(step_currents, float)
     _finite("detector step", step_times, step_currents)
     if np.any(step_currents <= 0):
         raise FitError("detector step: a current that is not positive")
 
-    # release from the slope in dB once the hold has left the crest
+    # droop, hang and release from the fall in dB after the step down
     late = ((step_times > step_down + release_window[0])
             & (step_times <= step_down + release_window[1]))
     if late.sum() < 10:
         raise FitError("detector step: release window holds too few points")
-    slope = np.polyfit(step_times[late] * 1e3, 20 * np.log10(step_currents[late]), 1)[0]
-    release = -slope
-    if release <= 0:
-        raise FitError("detector step: the hold does not fall after the step down")
+    droop, hang, release = fit_release(step_times[late], 20 * np.log10(step_currents[late]))
+    hang += release_window[0] * 1e3
+
+    # A hold that reaches the low crest inside the window flattens the slope.
+    low_level = idle + per_volt * compression * math.tanh(passed * low / compression)
+    if step_currents[late][-1] < low_level * 10 ** (1 / 20):
+        raise FitError("detector step: the hold comes within 1 dB of the low level before "
+                       "the release window ends")
 
     window = (step_times > step_up) & (step_times <= step_up + 10e-3)
     target_times = step_times[window]
@@ -141,9 +226,10 @@ def fit_detector(crests, static_currents, step_times, step_currents, low, high,
             return np.full(target_times.size, 100.0)
         detector = Detector(per_volt=per_volt, compression=compression, idle=idle,
                             attack_rate=attack, boost_rate=boost, boost_gap=gap,
-                            release_rate=release)
+                            release_rate=release, droop_rate=droop, hang=hang,
+                            coupling_corner=coupling_corner)
         times, currents = detector_open_loop(detector, lambda t: high if t >= step_up else low,
-                                             rate, step_up + 10e-3, 0.0)
+                                             rate, step_up + 10e-3, 0.0, frequency)
         return np.interp(target_times, times, 20 * np.log10(currents)) - target_db
 
     # The residual jumps where a hold crosses the boost gap, so a simplex
@@ -158,7 +244,8 @@ def fit_detector(crests, static_currents, step_times, step_currents, low, high,
     worst = float(np.max(np.abs(residual(best.x))))
     return Detector(per_volt=per_volt, compression=compression, idle=idle,
                     attack_rate=attack, boost_rate=boost, boost_gap=gap,
-                    release_rate=release), worst
+                    release_rate=release, droop_rate=droop, hang=hang,
+                    coupling_corner=coupling_corner), worst
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 """Run as `python3 -m model.records PARAMS_DIR OUT_DIR`, with one
 PARAMS_DIR/CORNER/parameters.json per corner, or as
 `python3 -m model.records OUT_DIR --corner CORNER=PATH ...` with a file per
-corner named on the command line."""
+corner named on the command line. The records cover the corners given."""
 
 import argparse
 import json
@@ -49,6 +49,10 @@ SWEEP_LOW, SWEEP_HIGH = 0.3e-3, 300e-3
 THD_LEVELS  = (3e-3, 10e-3, 30e-3, 60e-3, 100e-3)
 SPEECH_PLOT = ("jump", "tt", "4to1")
 
+BAND_FREQUENCIES = (100.0, 250.0, 1e3, 4e3, 8e3)
+BAND_THD_LEVEL   = 30e-3       # V
+BAND_SPAN        = (3e-3, 100e-3)
+
 
 @dataclass
 class Record:
@@ -92,10 +96,9 @@ def parameter_paths(arguments):
             raise RecordsError(f"--corner {entry!r}: expected CORNER=PATH, CORNER one of "
                                f"{', '.join(CORNERS)}")
         paths[name] = Path(path)
-    missing = [corner for corner in CORNERS if corner not in paths]
-    if missing:
-        raise RecordsError(f"no parameter file for {', '.join(missing)}")
-    return paths, Path(folders[-1])
+    if not paths:
+        raise RecordsError("no parameter file given")
+    return {corner: paths[corner] for corner in CORNERS if corner in paths}, Path(folders[-1])
 
 
 def run_folder(path, corner):
@@ -165,6 +168,19 @@ def static_figures(channel, mode, amplitudes):
 
 def thd_figures(channel):
     return [channel.thd(amplitude, "4to1") for amplitude in THD_LEVELS]
+
+
+def band_figures(channel):
+    """Coupling, settled span and THD at 4:1 at each frequency of the speech band."""
+    rows = []
+    low, high = BAND_SPAN
+    for frequency in BAND_FREQUENCIES:
+        outputs = channel.level_curve([low, high], "4to1", frequency)
+        rows.append({"frequency": frequency,
+                     "coupling_db": float(db(channel.detector.coupling(frequency))),
+                     "span_db": float(db(outputs[1] / outputs[0])),
+                     "thd": float(channel.thd(BAND_THD_LEVEL, "4to1", frequency=frequency))})
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -327,7 +343,7 @@ def finish(figure, axes, path, footnote):
 
 def plot_sweep(path, amplitudes, static, footnote):
     figure, axes = new_figure()
-    for corner in CORNERS:
+    for corner in static:
         for mode, style in (("4to1", "-"), ("2to1", "--")):
             axes.semilogx(amplitudes * 1e3, static[corner][mode]["outputs"] * 1e3, style,
                           color=COLORS[corner], linewidth=1.2,
@@ -337,10 +353,10 @@ def plot_sweep(path, amplitudes, static, footnote):
     axes.set_ylabel("output level (mVpk)")
     axes.set_title("Settled level curve of the model", fontsize=10)
     axes.legend(fontsize=7, ncol=3, loc="upper left")
-    finish(figure, axes, path, footnote + ", corners " + ", ".join(CORNERS))
+    finish(figure, axes, path, footnote + ", corners " + ", ".join(static))
 
 
-def plot_speech(path, synthesis, figures, footnote):
+def plot_speech(path, synthesis, figures, footnote, plotted):
     figure, axes = new_figure()
     _, _, plan, _ = synthesis
     stamps = figures["stamps"] * 1e3
@@ -352,7 +368,7 @@ def plot_speech(path, synthesis, figures, footnote):
     axes.set_xlim(0, DURATION * 1e3)
     axes.set_xlabel("time (ms), syllables shaded")
     axes.set_ylabel("envelope (dB re 1 Vpk)")
-    name, corner, mode = SPEECH_PLOT
+    name, corner, mode = plotted
     axes.set_title(f"Record {name} through the model, {RATIOS[mode]}", fontsize=10)
     axes.legend(fontsize=7, loc="lower right")
     finish(figure, axes, path, footnote + f", corner {corner}")
@@ -361,12 +377,12 @@ def plot_speech(path, synthesis, figures, footnote):
 def plot_thd(path, thd, footnote):
     figure, axes = new_figure()
     levels = np.array(THD_LEVELS) * 1e3
-    for corner in CORNERS:
+    for corner in thd:
         axes.loglog(levels, thd[corner], "o-", color=COLORS[corner], linewidth=1.2,
                     markersize=4, label=corner)
     axes.set_xticks(levels, [f"{level:g}" for level in levels])
     axes.set_xticks([], minor=True)
-    values = [value for corner in CORNERS for value in thd[corner]]
+    values = [value for corner in thd for value in thd[corner]]
     ticks = [tick for tick in (0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50)
              if min(values) / 2 <= tick <= max(values) * 2]
     axes.set_yticks(ticks, [f"{tick:g}" for tick in ticks])
@@ -375,7 +391,27 @@ def plot_thd(path, thd, footnote):
     axes.set_ylabel("THD (%)")
     axes.set_title("THD of the model at 4:1", fontsize=10)
     axes.legend(fontsize=7, loc="upper left")
-    finish(figure, axes, path, footnote + ", corners " + ", ".join(CORNERS))
+    finish(figure, axes, path, footnote + ", corners " + ", ".join(thd))
+
+
+def plot_band(path, band, footnote):
+    figure, axes = new_figure()
+    frequencies = np.array(BAND_FREQUENCIES)
+    for corner in band:
+        axes.loglog(frequencies, [figures["thd"] for figures in band[corner]], "o-",
+                    color=COLORS[corner], linewidth=1.2, markersize=4, label=corner)
+    axes.set_xticks(frequencies, [f"{frequency:g}" for frequency in frequencies])
+    axes.set_xticks([], minor=True)
+    values = [figures["thd"] for corner in band for figures in band[corner]]
+    ticks = [tick for tick in (0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50)
+             if min(values) / 2 <= tick <= max(values) * 2]
+    axes.set_yticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.yaxis.set_minor_formatter(FormatStrFormatter(""))
+    axes.set_xlabel(f"frequency (Hz), {mv(BAND_THD_LEVEL)} mVpk input")
+    axes.set_ylabel("THD (%)")
+    axes.set_title("THD of the model at 4:1 across the speech band", fontsize=10)
+    axes.legend(fontsize=7, loc="upper right")
+    finish(figure, axes, path, footnote + ", corners " + ", ".join(band))
 
 
 # ------------------------------------------------------------------------------
@@ -399,15 +435,22 @@ def table(header, rows):
     return lines + [""]
 
 
+def speech_plot(corners):
+    """Record, corner and setting of the speech plot, at the first corner if tt is absent."""
+    name, corner, mode = SPEECH_PLOT
+    return name, corner if corner in corners else corners[0], mode
+
+
 def speech_results(speech):
     """Record, setting, corner and figures of every speech run, in table order."""
     for record in RECORDS:
         for mode in MODES:
-            for corner in CORNERS:
+            for corner in speech[record.name]:
                 yield record, mode, corner, speech[record.name][corner][mode]
 
 
-def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
+def document(sources, amplitudes, static, thd, band, channels, synthesized, speech, offsets):
+    corners = list(sources)
     lines = ["# Model records of the AGC channel", ""]
     lines += paragraph(
         "This file is generated by `make model-records` from model/records.py. Every "
@@ -417,7 +460,7 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
         "below.")
     lines += table(["corner", "parameter file", "run folder"],
                    [[corner, sources[corner], run_folder(sources[corner], corner)]
-                    for corner in CORNERS])
+                    for corner in corners])
 
     # level curve
     lines += ["## 1. Level curve", ""]
@@ -430,7 +473,7 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
         "output stops rising, if it does within the sweep. The figures of each corner "
         "are listed below.")
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         for mode in MODES:
             figures = static[corner][mode]
             rows.append([
@@ -455,7 +498,7 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
         f"{PAUSE_RANGE[0] * 1e3:g} to {PAUSE_RANGE[1] * 1e3:g} ms between groups, which "
         "gives about four syllables per second. The peak of a syllable is its largest "
         "sample. Each record runs through Channel.simulate() from silence at both "
-        "settings and every corner.")
+        "settings and every corner, with the detector behind its coupling high-pass.")
     lines += paragraph(
         f"The envelope is the running peak over {ENVELOPE_WINDOW * 1e3:g} ms, taken every "
         f"{ENVELOPE_STEP * 1e3:g} ms. Its 10th and 90th percentiles and the spread "
@@ -463,7 +506,7 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
     rows = []
     for record in RECORDS:
         _, _, plan, peaks = synthesized[record.name]
-        figures = speech[record.name][CORNERS[0]][MODES[0]]
+        figures = speech[record.name][corners[0]][MODES[0]]
         rows.append([record.name, record.seed, len(plan), level_range(peaks),
                      f"{mv(figures['in_p10'])} to {mv(figures['in_p90'])}",
                      f"{figures['in_spread_db']:.1f}", record.about])
@@ -519,7 +562,7 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
     lines += table(["record", "setting", "corner", "overshoot (dB)",
                     f"above {OVERSHOOT_BAND:g} dB (ms)", "onset (ms)", "pause (ms)",
                     "regained (dB)", f"within {RECOVERY_BAND:g} dB of maximum (ms)"], rows)
-    name, corner, mode = SPEECH_PLOT
+    name, corner, mode = speech_plot(corners)
     lines += paragraph(f"The envelopes of record {name} at {RATIOS[mode]} and {corner} "
                        "are shown below.")
     lines += ["![Speech record](model_speech.png)", ""]
@@ -531,8 +574,44 @@ def document(sources, amplitudes, static, thd, synthesized, speech, offsets):
         "taken at 1 kHz and 4:1 at each corner. The figures in percent are listed below.")
     lines += table(["corner"] + [f"{mv(level)} mVpk" for level in THD_LEVELS],
                    [[corner] + [f"{value:.3g}" for value in thd[corner]]
-                    for corner in CORNERS])
-    lines += ["![THD](model_thd.png)"]
+                    for corner in corners])
+    lines += ["![THD](model_thd.png)", ""]
+
+    # speech band
+    lines += ["## 4. Speech band", ""]
+    lines += paragraph(
+        "The detector senses the output through a first-order high-pass, formed by its "
+        "coupling capacitors and bias elements, whose corner the model bench fits from "
+        "an AC deck of the detector alone. Between crests each hold droops at the "
+        "droop rate for a whole period, and the gain computer raises that droop to "
+        "the power n, so the ripple on the control current grows as the frequency "
+        "falls. The holds fall at the faster release rate only once no crest has "
+        "reached either of them for the hang time. The fitted corners and rates are "
+        "listed below, with the droop over one period at 100 Hz.")
+    rows = []
+    for corner in corners:
+        detector = channels[corner].detector
+        rows.append([corner, f"{detector.coupling_corner:.1f}", f"{detector.droop_rate:.4f}",
+                     f"{detector.hang:.1f}", f"{detector.release_rate:.4f}",
+                     f"{detector.droop_rate * 10:.3f}"])
+    lines += table(["corner", "coupling corner (Hz)", "droop (dB/ms)", "hang (ms)",
+                    "release (dB/ms)", "droop in 10 ms (dB)"], rows)
+    low, high = BAND_SPAN
+    lines += paragraph(
+        f"The span from {mv(low)} to {mv(high)} mVpk is taken from the settled level "
+        "(Channel.settled()), in which the high-pass scales the crest that the detector "
+        f"sees. The THD at {mv(BAND_THD_LEVEL)} mVpk comes from Channel.thd(), whose "
+        "holds droop between crests. Both are at 4:1, and the figures are listed below.")
+    rows = []
+    for corner in corners:
+        for figures in band[corner]:
+            rows.append([corner, f"{figures['frequency']:g}",
+                         f"{round(figures['coupling_db'], 2) + 0.0:.2f}",
+                         f"{figures['span_db']:.2f}", f"{figures['thd']:.3g}"])
+    lines += table(["corner", "frequency (Hz)", "high-pass (dB)",
+                    f"span {mv(low)} to {mv(high)} mVpk (dB)",
+                    f"THD at {mv(BAND_THD_LEVEL)} mVpk (%)"], rows)
+    lines += ["![THD across the speech band](model_band.png)"]
     return "\n".join(lines) + "\n"
 
 
@@ -548,7 +627,7 @@ def main(argv=None):
 
     try:
         sources, out = parameter_paths(arguments)
-        channels = {corner: load_channel(sources[corner]) for corner in CORNERS}
+        channels = {corner: load_channel(sources[corner]) for corner in sources}
     except RecordsError as failure:
         print(f"model.records: {failure}", file=sys.stderr)
         return 2
@@ -556,42 +635,46 @@ def main(argv=None):
     try:
         amplitudes = sweep_levels()
         static = {corner: {mode: static_figures(channels[corner], mode, amplitudes)
-                           for mode in MODES} for corner in CORNERS}
-        thd = {corner: thd_figures(channels[corner]) for corner in CORNERS}
+                           for mode in MODES} for corner in channels}
+        thd = {corner: thd_figures(channels[corner]) for corner in channels}
+        band = {corner: band_figures(channels[corner]) for corner in channels}
         print(f"model.records: level sweep and THD in {time.monotonic() - started:.1f} s")
 
         synthesized = {record.name: synthesize(record) for record in RECORDS}
         tables = {corner: {mode: crest_table(channels[corner], mode) for mode in MODES}
-                  for corner in CORNERS}
+                  for corner in channels}
         speech = {}
         for record in RECORDS:
             speech[record.name] = {}
-            for corner in CORNERS:
+            for corner in channels:
                 speech[record.name][corner] = {}
                 for mode in MODES:
                     speech[record.name][corner][mode] = speech_figures(
                         channels[corner], mode, synthesized[record.name],
                         tables[corner][mode])
         offsets = [steady_offset(channels[corner], mode, tables[corner][mode])
-                   for corner in CORNERS for mode in MODES]
+                   for corner in channels for mode in MODES]
         print(f"model.records: speech records in {time.monotonic() - started:.1f} s")
     except (ModelError, ValueError) as failure:
         print(f"model.records: the model failed: {failure}", file=sys.stderr)
         return 1
 
     # footnotes name the common folder of the parameter files
-    folders = [str(run_folder(sources[corner], corner)) for corner in CORNERS]
+    folders = [str(run_folder(sources[corner], corner)) for corner in sources]
     footnote = f"generated by model/records.py from {os.path.commonpath(folders)}"
 
     out.mkdir(parents=True, exist_ok=True)
     plot_sweep(out / "model_level_sweep.png", amplitudes, static, footnote)
-    name, corner, mode = SPEECH_PLOT
+    plotted = speech_plot(list(sources))
+    name, corner, mode = plotted
     plot_speech(out / "model_speech.png", synthesized[name], speech[name][corner][mode],
-                footnote)
+                footnote, plotted)
     plot_thd(out / "model_thd.png", thd, footnote)
-    text = document(sources, amplitudes, static, thd, synthesized, speech, offsets)
+    plot_band(out / "model_band.png", band, footnote)
+    text = document(sources, amplitudes, static, thd, band, channels, synthesized, speech,
+                    offsets)
     (out / "model_records.md").write_text(text)
-    print(f"model.records: wrote {out / 'model_records.md'} and three plots "
+    print(f"model.records: wrote {out / 'model_records.md'} and four plots "
           f"in {time.monotonic() - started:.1f} s")
     return 0
 

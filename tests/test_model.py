@@ -16,6 +16,8 @@ from model.channel import Channel, channel_from_parameters, channel_to_parameter
 
 IREF = 20e-9
 CEILING = 44e-9
+CORNER = 18.0
+HANG = 20.0
 SEED = 20240611
 
 
@@ -31,9 +33,10 @@ def ideal_vga(linear_range=100.0):
                linear_range_ref=linear_range, linear_range_slope=0.0)
 
 
-def linear_detector(attack=4.0, boost=28.0, gap=5.0, release=0.5):
+def linear_detector(attack=4.0, boost=28.0, gap=5.0, release=0.5, corner=CORNER):
     return Detector(per_volt=5.4e-7, compression=1e3, idle=0.0, attack_rate=attack,
-                    boost_rate=boost, boost_gap=gap, release_rate=release)
+                    boost_rate=boost, boost_gap=gap, release_rate=release,
+                    droop_rate=release, hang=HANG, coupling_corner=corner)
 
 
 def known_channel(vga=None, detector=None, sharpness=16.0):
@@ -111,6 +114,31 @@ def test_knee_where_the_analysis_puts_it(mode):
     assert channel.settled(1e-5, mode)["gain"] == pytest.approx(maximum_gain, rel=1e-3)
 
 
+@pytest.mark.parametrize("mode", ["4to1", "2to1"])
+def test_coupling_scales_the_detector_crest(mode):
+    channel = known_channel(detector=linear_detector(corner=100.0))
+    near, far = 120.0, 1e3
+    share = float(channel.detector.coupling(near) / channel.detector.coupling(far))
+
+    # The linear VGA at a given iCTL, so a crest |H| lower is a lower input.
+    at_near = channel.settled(0.1, mode, frequency=near)
+    as_far = channel.settled(0.1 * share, mode, frequency=far)
+    assert at_near["ictl"] == pytest.approx(as_far["ictl"], rel=1e-6)
+    assert at_near["output"] == pytest.approx(as_far["output"] / share, rel=1e-6)
+
+    # Well above the knee the detector settles lower by |H|^(1/(n+1)).
+    at_far = channel.settled(0.1, mode, frequency=far)
+    n = channel.gain_computer[mode].exponent
+    drop = db(at_near["coupling"] * at_near["crest"] / (at_far["coupling"] * at_far["crest"]))
+    assert drop == pytest.approx(db(share) / (n + 1), abs=0.02)
+    assert drop < -0.5
+
+
+def test_settled_refuses_zero_frequency():
+    with pytest.raises(ModelError):
+        known_channel().settled(0.03, "4to1", frequency=0.0)
+
+
 # ------------------------------------------------------------------------------
 # Block fits on synthetic data
 # ------------------------------------------------------------------------------
@@ -172,6 +200,43 @@ def test_noise_fit_recovered():
     assert result.rms() == pytest.approx(known.rms(), rel=1e-6)
 
 
+def coupling_data(corner, passband=0.218, source_pole=38e3):
+    """|V(AP) - V(AN)| over the source, with the source's own pole above the band."""
+    frequency = 10 ** np.linspace(0, 5, 51)
+    ratio = frequency / corner
+    gain = passband * ratio / np.sqrt(1 + ratio ** 2) / np.sqrt(1 + (frequency / source_pole) ** 2)
+    return frequency, gain
+
+
+@pytest.mark.parametrize("corner", [10.0, 18.0, 30.0, 250.0])
+def test_coupling_fit_recovered(corner):
+    result, passband, error_db = fit.fit_coupling(*coupling_data(corner))
+    assert result == pytest.approx(corner, rel=0.02)
+    assert passband == pytest.approx(0.218, rel=0.01)
+    assert error_db < 0.1
+
+
+def test_coupling_fit_ignores_data_order():
+    frequency, gain = coupling_data(18.0)
+    assert fit.fit_coupling(frequency[::-1], gain[::-1]) == pytest.approx(
+        fit.fit_coupling(frequency, gain), rel=1e-9)
+
+
+@pytest.mark.parametrize("corner", [18.0, 150.0])
+def test_coupling_step_passes_its_own_corner(corner):
+    detector = linear_detector(corner=corner)
+    rate = 64e3
+    times = np.arange(int(20 / corner * rate)) / rate
+    output, last_sample, last_output = [], 0.0, 0.0
+    for sample in np.sin(2 * np.pi * corner * times):
+        last_output = detector.coupling_step(sample, last_sample, last_output, 1 / rate)
+        last_sample = sample
+        output.append(last_output)
+    late = times > 10 / corner
+    assert np.max(np.abs(np.array(output)[late])) == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert detector.coupling(corner) == pytest.approx(1 / math.sqrt(2), rel=1e-12)
+
+
 def test_parameters_round_trip():
     channel = known_channel()
     again = channel_from_parameters(channel_to_parameters(channel))
@@ -203,7 +268,8 @@ def test_hold_climbs_at_boost_then_attack_rate():
 
 def test_open_loop_falls_at_release_rate():
     detector = Detector(per_volt=5.4e-7, compression=0.5, idle=0.5e-9, attack_rate=4.0,
-                        boost_rate=28.0, boost_gap=5.0, release_rate=0.25)
+                        boost_rate=28.0, boost_gap=5.0, release_rate=0.25,
+                        droop_rate=0.25, hang=HANG, coupling_corner=CORNER)
     step_down = 30e-3
     times, currents = fit.detector_open_loop(
         detector, lambda time: 0.3 if time < step_down else 0.03, 64e3, 60e-3, 0.3)
@@ -215,7 +281,8 @@ def test_open_loop_falls_at_release_rate():
 
 def test_open_loop_rise_bounded_by_the_rates():
     detector = Detector(per_volt=5.4e-7, compression=0.5, idle=0.5e-9, attack_rate=4.0,
-                        boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
+                        boost_rate=28.0, boost_gap=5.0, release_rate=0.05,
+                        droop_rate=0.05, hang=HANG, coupling_corner=CORNER)
     step_up = 5e-3
     times, currents = fit.detector_open_loop(
         detector, lambda time: 0.3 if time >= step_up else 0.03, 64e3, 40e-3, 0.03)
@@ -234,13 +301,14 @@ def test_open_loop_rise_bounded_by_the_rates():
 @pytest.fixture(scope="module")
 def known_step_fit():
     known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
-                     boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
+                     boost_rate=28.0, boost_gap=5.0, release_rate=0.05, droop_rate=0.05,
+                     hang=HANG, coupling_corner=CORNER)
     low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
     times, currents = fit.detector_open_loop(
         known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, 0.0)
 
     result, error_db = fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
-                                        low, high, step_up, step_down)
+                                        low, high, step_up, step_down, CORNER)
     return known, result, error_db
 
 
@@ -257,6 +325,31 @@ def test_detector_rates_recovered_from_a_step(known_step_fit):
 def test_detector_rate_fit_reaches_the_known_rates(known_step_fit):
     _, _, error_db = known_step_fit
     assert error_db < 0.1
+
+
+def test_droop_hang_and_release_recovered_from_a_step():
+    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
+                     boost_rate=28.0, boost_gap=5.0, release_rate=0.04, droop_rate=0.004,
+                     hang=HANG, coupling_corner=CORNER)
+    low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
+    times, currents = fit.detector_open_loop(
+        known, lambda time: high if step_up <= time < step_down else low, 64e3, 90e-3, 0.0)
+    level = 20 * np.log10(currents)
+    hanging = (times > step_down + 2e-3) & (times < step_down + 15e-3)
+    assert -np.polyfit(times[hanging] * 1e3, level[hanging], 1)[0] == pytest.approx(0.004, rel=0.02)
+
+    droop, hang, release = fit.fit_release(times[times > step_down + 1e-3],
+                                           level[times > step_down + 1e-3])
+    assert droop == pytest.approx(0.004, rel=0.05)
+    assert release == pytest.approx(0.04, rel=0.03)
+    assert hang + 1.0 == pytest.approx(HANG, abs=1.5)
+
+
+def test_hang_past_the_window_fails():
+    times = np.arange(2800) / 64e3
+    levels = -140 - 0.004 * times * 1e3 - 0.04 * np.maximum(times * 1e3 - 41.0, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_release(times, levels)
 
 
 def test_step_response_releases_slower_than_it_attacks():
@@ -276,6 +369,28 @@ def test_thd_of_tanh_vga_with_pinned_loop(share):
     assert channel.settled(amplitude, "4to1")["ictl"] == pytest.approx(CEILING, rel=1e-6)
     expected = 100 * share ** 2 / 12
     assert channel.thd(amplitude, "4to1") == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("frequency", [100.0, 250.0, 1e3, 4e3, 8e3])
+def test_thd_across_the_speech_band(frequency):
+    channel = known_channel(detector=linear_detector(release=0.15))
+    value = channel.thd(30e-3, "4to1", frequency=frequency)
+    assert math.isfinite(value) and 0 < value < 50
+
+
+def test_droop_between_crests_raises_thd_at_100hz():
+    fast = known_channel(detector=linear_detector(release=0.5))
+    slow = known_channel(detector=linear_detector(release=0.5 / 3.5))
+    at_100hz = fast.thd(30e-3, "4to1", frequency=100.0)
+    assert at_100hz > 3 * fast.thd(30e-3, "4to1", frequency=1e3)
+    assert slow.thd(30e-3, "4to1", frequency=100.0) < at_100hz / 2
+
+
+def test_steady_tone_droops_at_the_droop_rate():
+    slow = linear_detector(release=0.5 / 3.5)
+    hanging = Detector(**dict(slow.to_dict(), release_rate=0.5))
+    assert known_channel(detector=hanging).thd(30e-3, "4to1", frequency=100.0) == pytest.approx(
+        known_channel(detector=slow).thd(30e-3, "4to1", frequency=100.0), rel=1e-6)
 
 
 @pytest.mark.parametrize("x", [0.05, 0.3, 1.0, 2.0, 5.0])
@@ -345,7 +460,15 @@ def bad_fits():
     vin = np.linspace(-0.3, 0.3, 61)
     transfer = [(15e-9, vin, 0.8 * np.tanh(vin / 0.1)), (47e-9, vin, 0.8 * np.tanh(vin / 0.07))]
     low, high = 1.1 * IREF, 6 * IREF
+    ac_frequency, ac_gain = coupling_data(18.0)
     return {
+        "coupling nan": lambda: fit.fit_coupling(ac_frequency, with_nan(ac_gain)),
+        "coupling empty": lambda: fit.fit_coupling([], []),
+        "coupling flat": lambda: fit.fit_coupling(ac_frequency, np.full(ac_frequency.size, 0.218)),
+        "coupling corner below the sweep": lambda: fit.fit_coupling(*coupling_data(0.2)),
+        "coupling sparse": lambda: fit.fit_coupling(ac_frequency[::10], ac_gain[::10]),
+        "coupling unequal": lambda: fit.fit_coupling(ac_frequency, ac_gain[:-1]),
+        "coupling negative": lambda: fit.fit_coupling(ac_frequency, -ac_gain),
         "gain computer nan": lambda: fit.fit_gain_computer(with_nan(ied), igain, IREF, low, high),
         "gain computer sparse": lambda: fit.fit_gain_computer(sparse_ied, sparse_igain, IREF,
                                                               low, high),
@@ -376,7 +499,27 @@ def test_detector_step_with_nan_fails():
     currents = with_nan(np.full(times.size, 20e-9))
     with pytest.raises(fit.FitError):
         fit.fit_detector(CRESTS, static_currents(CRESTS), times, currents,
-                         33.1e-3, 331e-3, 20e-3, 40e-3)
+                         33.1e-3, 331e-3, 20e-3, 40e-3, CORNER)
+
+
+@pytest.mark.parametrize("corner", [0.0, 1e3, 5e3, float("nan")])
+def test_detector_fit_refuses_a_corner_at_or_above_the_tone(corner):
+    times = np.arange(6400) / 64e3
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(CRESTS, static_currents(CRESTS), times, np.full(times.size, 20e-9),
+                         33.1e-3, 331e-3, 20e-3, 40e-3, corner)
+
+
+def test_release_window_past_the_low_level_fails():
+    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
+                     boost_rate=28.0, boost_gap=5.0, release_rate=1.0, droop_rate=1.0,
+                     hang=HANG, coupling_corner=CORNER)
+    low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
+    times, currents = fit.detector_open_loop(
+        known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
+                         low, high, step_up, step_down, CORNER)
 
 
 def test_missing_block_fails():
@@ -394,6 +537,7 @@ def test_missing_mode_fails():
 
 
 @pytest.mark.parametrize("block, key", [("vga", "exponent"), ("detector", "release_rate"),
+                                        ("detector", "coupling_corner"),
                                         ("max_gain", "ceiling"), ("noise", "corner")])
 def test_missing_key_fails(block, key):
     parameters = channel_to_parameters(known_channel())
@@ -404,6 +548,7 @@ def test_missing_key_fails(block, key):
 
 @pytest.mark.parametrize("block, key", [("vga", "gain_ref"), ("vga", "linear_range_ref"),
                                         ("detector", "per_volt"), ("detector", "attack_rate"),
+                                        ("detector", "coupling_corner"),
                                         ("max_gain", "sharpness"), ("noise", "white")])
 @pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
 def test_parameter_not_positive_fails(block, key, value):
@@ -427,7 +572,8 @@ def test_gain_computer_not_positive_fails():
 def test_negative_detector_idle_fails():
     with pytest.raises(ModelError):
         Detector(per_volt=5.4e-7, compression=0.5, idle=-1e-12, attack_rate=4.0,
-                 boost_rate=28.0, boost_gap=5.0, release_rate=0.05)
+                 boost_rate=28.0, boost_gap=5.0, release_rate=0.05,
+                 droop_rate=0.05, hang=HANG, coupling_corner=CORNER)
 
 
 def test_settled_refuses_zero_input():

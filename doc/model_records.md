@@ -8,9 +8,9 @@ below.
 
 | corner | parameter file | run folder |
 |---|---|---|
-| tt | build/model_fit/tt/spec/model/tt/parameters.json | build/model_fit/tt |
-| slow_cold | build/model_fit/slow_cold/spec/model/slow_cold/parameters.json | build/model_fit/slow_cold |
-| fast_hot | build/model_fit/fast_hot/spec/model/fast_hot/parameters.json | build/model_fit/fast_hot |
+| tt | /tmp/runs/model/tt/spec/model/tt/parameters.json | /tmp/runs/model/tt |
+| slow_cold | /tmp/runs/model/slow_cold/spec/model/slow_cold/parameters.json | /tmp/runs/model/slow_cold |
+| fast_hot | /tmp/runs/model/fast_hot/spec/model/fast_hot/parameters.json | /tmp/runs/model/fast_hot |
 
 ## 1. Level curve
 
@@ -23,12 +23,12 @@ figures of each corner are listed below.
 
 | corner | setting | span 3 to 100 mVpk (dB) | ratio 10 to 100 mVpk | gain at 1 mVpk (dB) | maximum gain (dB) | knee (mVpk) | output stops rising (mVpk) |
 |---|---|---|---|---|---|---|---|
-| tt | 4:1 | 7.98 | 3.82 | 25.96 | 25.96 | 2.23 | rises throughout |
-| tt | 2:1 | 15.58 | 1.96 | 25.96 | 25.96 | 3.69 | rises throughout |
-| slow_cold | 4:1 | 7.95 | 3.82 | 25.54 | 25.54 | 2.94 | rises throughout |
-| slow_cold | 2:1 | 16.76 | 1.94 | 25.54 | 25.54 | 4.94 | rises throughout |
-| fast_hot | 4:1 | 8.21 | 3.73 | 26.13 | 26.13 | 1.74 | rises throughout |
-| fast_hot | 2:1 | 15.91 | 1.95 | 26.13 | 26.13 | 2.84 | rises throughout |
+| tt | 4:1 | 7.95 | 3.83 | 25.97 | 25.97 | 2.16 | rises throughout |
+| tt | 2:1 | 17.76 | 1.90 | 25.97 | 25.97 | 5.86 | rises throughout |
+| slow_cold | 4:1 | 7.92 | 3.83 | 25.58 | 25.58 | 2.88 | rises throughout |
+| slow_cold | 2:1 | 19.23 | 1.86 | 25.58 | 25.58 | 7.91 | rises throughout |
+| fast_hot | 4:1 | 9.55 | 3.20 | 26.14 | 26.14 | 1.48 | rises throughout |
+| fast_hot | 2:1 | 16.72 | 1.91 | 26.14 | 26.14 | 4.58 | rises throughout |
 
 ![Level curve](model_level_sweep.png)
 
@@ -41,7 +41,7 @@ in 10 to 30 ms, decay by 3 to 8 dB and fall in 30 to 60 ms. They come in groups
 of one or two, with pauses of 100 to 300 ms between groups, which gives about
 four syllables per second. The peak of a syllable is its largest sample. Each
 record runs through Channel.simulate() from silence at both settings and every
-corner.
+corner, with the detector behind its coupling high-pass.
 
 The envelope is the running peak over 10 ms, taken every 1 ms. Its 10th and 90th
 percentiles and the spread between them cover the syllables, not the pauses. The
@@ -63,36 +63,36 @@ the static compression ratio.
 
 | record | setting | corner | syllable peaks (mVpk) | envelope 10 % to 90 % (mVpk) | spread (dB) | spread in over out |
 |---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
-| speech_3mv | 4:1 | slow_cold | 41.4 to 56.7 | 14.6 to 46.5 | 10.1 | 1.00 |
-| speech_3mv | 4:1 | fast_hot | 44.3 to 51.8 | 15.6 to 43.9 | 9.0 | 1.12 |
-| speech_3mv | 2:1 | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
-| speech_3mv | 2:1 | slow_cold | 41.4 to 56.7 | 14.6 to 46.5 | 10.1 | 1.00 |
-| speech_3mv | 2:1 | fast_hot | 44.3 to 60.4 | 15.6 to 49.5 | 10.0 | 1.01 |
-| speech_10mv | 4:1 | tt | 69.9 to 85.5 | 28.9 to 60.1 | 6.4 | 1.84 |
-| speech_10mv | 4:1 | slow_cold | 75.2 to 92.4 | 32.2 to 70 | 6.7 | 1.74 |
-| speech_10mv | 4:1 | fast_hot | 54.6 to 67.4 | 27.1 to 52.3 | 5.7 | 2.05 |
-| speech_10mv | 2:1 | tt | 103 to 129 | 38.4 to 105 | 8.7 | 1.35 |
-| speech_10mv | 2:1 | slow_cold | 113 to 136 | 39.4 to 115 | 9.3 | 1.26 |
-| speech_10mv | 2:1 | fast_hot | 94.6 to 120 | 36.6 to 97.8 | 8.5 | 1.37 |
-| speech_30mv | 4:1 | tt | 86 to 102 | 43.4 to 85.3 | 5.9 | 2.06 |
-| speech_30mv | 4:1 | slow_cold | 105 to 126 | 48.3 to 99.7 | 6.3 | 1.92 |
-| speech_30mv | 4:1 | fast_hot | 69.7 to 75.3 | 40.9 to 72.7 | 5.0 | 2.42 |
-| speech_30mv | 2:1 | tt | 193 to 224 | 64.5 to 192 | 9.5 | 1.28 |
-| speech_30mv | 2:1 | slow_cold | 211 to 242 | 65.1 to 210 | 10.2 | 1.19 |
-| speech_30mv | 2:1 | fast_hot | 179 to 202 | 65.5 to 179 | 8.7 | 1.38 |
-| speech_100mv | 4:1 | tt | 115 to 172 | 57.7 to 112 | 5.7 | 2.21 |
-| speech_100mv | 4:1 | slow_cold | 139 to 214 | 64.6 to 129 | 6.0 | 2.11 |
-| speech_100mv | 4:1 | fast_hot | 99.3 to 127 | 53.9 to 98.5 | 5.2 | 2.42 |
-| speech_100mv | 2:1 | tt | 327 to 405 | 143 to 335 | 7.4 | 1.71 |
-| speech_100mv | 2:1 | slow_cold | 360 to 443 | 156 to 366 | 7.4 | 1.71 |
-| speech_100mv | 2:1 | fast_hot | 306 to 373 | 138 to 317 | 7.2 | 1.75 |
-| jump | 4:1 | tt | 55.7 to 143 | 21.4 to 116 | 14.7 | 2.46 |
-| jump | 4:1 | slow_cold | 56.7 to 159 | 20.3 to 133 | 16.3 | 2.22 |
-| jump | 4:1 | fast_hot | 46.7 to 115 | 21.7 to 104 | 13.6 | 2.66 |
-| jump | 2:1 | tt | 59.5 to 383 | 25.7 to 338 | 22.4 | 1.61 |
-| jump | 2:1 | slow_cold | 55.1 to 416 | 22.6 to 370 | 24.3 | 1.49 |
-| jump | 2:1 | fast_hot | 57.7 to 356 | 26.4 to 322 | 21.7 | 1.66 |
+| speech_3mv | 4:1 | tt | 43.6 to 59.6 | 15.3 to 48 | 9.9 | 1.02 |
+| speech_3mv | 4:1 | slow_cold | 41.6 to 57 | 14.6 to 46.7 | 10.1 | 1.00 |
+| speech_3mv | 4:1 | fast_hot | 43.6 to 48.9 | 15.6 to 38.3 | 7.8 | 1.29 |
+| speech_3mv | 2:1 | tt | 43.6 to 59.6 | 15.3 to 48.9 | 10.1 | 1.00 |
+| speech_3mv | 2:1 | slow_cold | 41.6 to 57 | 14.6 to 46.7 | 10.1 | 1.00 |
+| speech_3mv | 2:1 | fast_hot | 44.4 to 60.8 | 15.6 to 49.8 | 10.1 | 1.00 |
+| speech_10mv | 4:1 | tt | 66.3 to 85.6 | 25.7 to 55.4 | 6.7 | 1.76 |
+| speech_10mv | 4:1 | slow_cold | 73.7 to 93.5 | 27.2 to 67.6 | 7.9 | 1.48 |
+| speech_10mv | 4:1 | fast_hot | 49.8 to 57.6 | 21.2 to 48.6 | 7.2 | 1.62 |
+| speech_10mv | 2:1 | tt | 130 to 175 | 43.2 to 130 | 9.6 | 1.22 |
+| speech_10mv | 2:1 | slow_cold | 128 to 176 | 42.2 to 141 | 10.5 | 1.12 |
+| speech_10mv | 2:1 | fast_hot | 115 to 137 | 41.1 to 116 | 9.0 | 1.30 |
+| speech_30mv | 4:1 | tt | 76.6 to 98.6 | 33.6 to 79.1 | 7.4 | 1.63 |
+| speech_30mv | 4:1 | slow_cold | 96 to 123 | 44.9 to 94 | 6.4 | 1.89 |
+| speech_30mv | 4:1 | fast_hot | 75.4 to 79.5 | 32 to 72.5 | 7.1 | 1.70 |
+| speech_30mv | 2:1 | tt | 232 to 274 | 75 to 232 | 9.8 | 1.24 |
+| speech_30mv | 2:1 | slow_cold | 259 to 306 | 78.6 to 259 | 10.4 | 1.17 |
+| speech_30mv | 2:1 | fast_hot | 218 to 246 | 67 to 217 | 10.2 | 1.19 |
+| speech_100mv | 4:1 | tt | 107 to 173 | 44.5 to 103 | 7.3 | 1.74 |
+| speech_100mv | 4:1 | slow_cold | 129 to 215 | 54.3 to 121 | 7.0 | 1.82 |
+| speech_100mv | 4:1 | fast_hot | 101 to 120 | 48.3 to 99.7 | 6.3 | 2.01 |
+| speech_100mv | 2:1 | tt | 406 to 504 | 182 to 428 | 7.5 | 1.70 |
+| speech_100mv | 2:1 | slow_cold | 453 to 553 | 197 to 475 | 7.6 | 1.66 |
+| speech_100mv | 2:1 | fast_hot | 381 to 468 | 163 to 389 | 7.5 | 1.68 |
+| jump | 4:1 | tt | 55.8 to 133 | 21.4 to 110 | 14.2 | 2.54 |
+| jump | 4:1 | slow_cold | 57 to 152 | 20.4 to 127 | 15.9 | 2.28 |
+| jump | 4:1 | fast_hot | 43.9 to 124 | 21.5 to 104 | 13.7 | 2.63 |
+| jump | 2:1 | tt | 59.6 to 476 | 26 to 431 | 24.4 | 1.48 |
+| jump | 2:1 | slow_cold | 57 to 525 | 24.9 to 476 | 25.6 | 1.41 |
+| jump | 2:1 | fast_hot | 60.8 to 442 | 26.5 to 395 | 23.5 | 1.54 |
 
 ### 2.2 Overshoot and recovery
 
@@ -100,7 +100,7 @@ The overshoot is the largest excess of the output envelope over the settled
 output crest of a sine with the same crest as the input envelope
 (Channel.settled()), over all syllables. Its duration is the time for which that
 syllable stays more than 2 dB above it, and the onset is the start of that
-syllable. Note that a steady voice of 30 mVpk settles 0.3 to 0.6 dB above this
+syllable. Note that a steady voice of 30 mVpk settles 0.1 to 0.3 dB above this
 reference, because its narrow crests charge the holds less than a sine does.
 
 The recovery is taken over the longest pause of the record, from the end of one
@@ -111,36 +111,36 @@ below.
 
 | record | setting | corner | overshoot (dB) | above 2 dB (ms) | onset (ms) | pause (ms) | regained (dB) | within 1 dB of maximum (ms) |
 |---|---|---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 2.9 | 27 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 4:1 | slow_cold | 1.1 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 4:1 | fast_hot | 3.1 | 19 | 571 | 213 | 0.0 | 0 |
-| speech_3mv | 2:1 | tt | 0.2 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | tt | 3.1 | 21 | 207 | 213 | -0.0 | 0 |
+| speech_3mv | 4:1 | slow_cold | 1.3 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | fast_hot | 3.9 | 15 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 2:1 | tt | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 2:1 | fast_hot | 1.1 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_10mv | 4:1 | tt | 5.2 | 10 | 20 | 152 | 2.0 | 7 |
-| speech_10mv | 4:1 | slow_cold | 4.1 | 10 | 492 | 152 | 1.1 | 1 |
-| speech_10mv | 4:1 | fast_hot | 4.4 | 10 | 20 | 152 | 2.0 | 8 |
-| speech_10mv | 2:1 | tt | 2.4 | 3 | 20 | 152 | 1.2 | 4 |
-| speech_10mv | 2:1 | slow_cold | 2.3 | 3 | 20 | 152 | 0.3 | 0 |
-| speech_10mv | 2:1 | fast_hot | 2.3 | 2 | 492 | 152 | 1.6 | 14 |
-| speech_30mv | 4:1 | tt | 5.3 | 13 | 20 | 253 | 6.2 | 38 |
-| speech_30mv | 4:1 | slow_cold | 5.0 | 11 | 20 | 253 | 5.6 | 41 |
-| speech_30mv | 4:1 | fast_hot | 4.4 | 8 | 20 | 253 | 5.8 | 29 |
-| speech_30mv | 2:1 | tt | 3.7 | 13 | 598 | 253 | 4.3 | 71 |
-| speech_30mv | 2:1 | slow_cold | 3.5 | 8 | 20 | 253 | 3.5 | 66 |
-| speech_30mv | 2:1 | fast_hot | 3.0 | 3 | 598 | 253 | 4.4 | 63 |
-| speech_100mv | 4:1 | tt | 9.1 | 10 | 20 | 190 | 16.1 | 110 |
-| speech_100mv | 4:1 | slow_cold | 9.6 | 15 | 20 | 190 | 15.0 | 125 |
-| speech_100mv | 4:1 | fast_hot | 6.5 | 8 | 367 | 190 | 16.2 | 87 |
-| speech_100mv | 2:1 | tt | 5.0 | 9 | 20 | 190 | 8.9 | 187 |
-| speech_100mv | 2:1 | slow_cold | 6.3 | 10 | 20 | 190 | 7.3 | not reached |
-| speech_100mv | 2:1 | fast_hot | 3.9 | 6 | 20 | 190 | 10.0 | 157 |
-| jump | 4:1 | tt | 7.2 | 12 | 20 | 196 | 16.0 | 109 |
-| jump | 4:1 | slow_cold | 5.4 | 2 | 20 | 196 | 15.0 | 125 |
-| jump | 4:1 | fast_hot | 4.9 | 13 | 20 | 196 | 16.0 | 86 |
-| jump | 2:1 | tt | 3.9 | 2 | 20 | 196 | 9.2 | 189 |
-| jump | 2:1 | slow_cold | 3.0 | 11 | 219 | 196 | 7.5 | not reached |
-| jump | 2:1 | fast_hot | 3.6 | 2 | 20 | 196 | 10.1 | 158 |
+| speech_3mv | 2:1 | fast_hot | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_10mv | 4:1 | tt | 5.4 | 11 | 20 | 152 | 3.0 | 15 |
+| speech_10mv | 4:1 | slow_cold | 4.4 | 10 | 492 | 152 | 1.8 | 7 |
+| speech_10mv | 4:1 | fast_hot | 4.0 | 6 | 492 | 152 | 4.8 | 26 |
+| speech_10mv | 2:1 | tt | 2.6 | 10 | 20 | 152 | 0.0 | 0 |
+| speech_10mv | 2:1 | slow_cold | 1.5 | 0 | 20 | 152 | 0.0 | 0 |
+| speech_10mv | 2:1 | fast_hot | 1.8 | 0 | 20 | 152 | 0.2 | 0 |
+| speech_30mv | 4:1 | tt | 5.1 | 10 | 598 | 253 | 8.6 | 55 |
+| speech_30mv | 4:1 | slow_cold | 5.0 | 13 | 598 | 253 | 6.3 | 47 |
+| speech_30mv | 4:1 | fast_hot | 4.7 | 5 | 20 | 253 | 8.5 | 53 |
+| speech_30mv | 2:1 | tt | 3.8 | 8 | 20 | 253 | 3.0 | 44 |
+| speech_30mv | 2:1 | slow_cold | 2.7 | 3 | 20 | 253 | 1.8 | 20 |
+| speech_30mv | 2:1 | fast_hot | 3.3 | 8 | 20 | 253 | 3.2 | 37 |
+| speech_100mv | 4:1 | tt | 9.3 | 16 | 20 | 190 | 17.2 | 118 |
+| speech_100mv | 4:1 | slow_cold | 9.8 | 12 | 20 | 190 | 16.0 | 135 |
+| speech_100mv | 4:1 | fast_hot | 5.3 | 6 | 367 | 190 | 17.7 | 116 |
+| speech_100mv | 2:1 | tt | 5.7 | 10 | 20 | 190 | 7.6 | 142 |
+| speech_100mv | 2:1 | slow_cold | 4.5 | 9 | 20 | 190 | 6.6 | 147 |
+| speech_100mv | 2:1 | fast_hot | 3.8 | 6 | 20 | 190 | 8.7 | 126 |
+| jump | 4:1 | tt | 7.1 | 13 | 20 | 196 | 17.9 | 123 |
+| jump | 4:1 | slow_cold | 5.6 | 2 | 20 | 196 | 15.3 | 128 |
+| jump | 4:1 | fast_hot | 3.6 | 13 | 20 | 196 | 17.8 | 117 |
+| jump | 2:1 | tt | 3.5 | 12 | 219 | 196 | 8.4 | 158 |
+| jump | 2:1 | slow_cold | 2.9 | 12 | 219 | 196 | 6.8 | 154 |
+| jump | 2:1 | fast_hot | 2.9 | 2 | 20 | 196 | 8.9 | 130 |
 
 The envelopes of record jump at 4:1 and tt are shown below.
 
@@ -153,8 +153,50 @@ taken at 1 kHz and 4:1 at each corner. The figures in percent are listed below.
 
 | corner | 3 mVpk | 10 mVpk | 30 mVpk | 60 mVpk | 100 mVpk |
 |---|---|---|---|---|---|
-| tt | 0.234 | 0.251 | 0.466 | 1.2 | 2.67 |
-| slow_cold | 0.191 | 0.216 | 0.494 | 1.35 | 2.99 |
-| fast_hot | 0.298 | 0.316 | 0.462 | 1.04 | 2.27 |
+| tt | 0.0308 | 0.0694 | 0.36 | 1.12 | 2.59 |
+| slow_cold | 0.027 | 0.0819 | 0.426 | 1.29 | 2.93 |
+| fast_hot | 0.045 | 0.0677 | 0.299 | 0.945 | 2.22 |
 
 ![THD](model_thd.png)
+
+## 4. Speech band
+
+The detector senses the output through a first-order high-pass, formed by its
+coupling capacitors and bias elements, whose corner the model bench fits from an
+AC deck of the detector alone. Between crests each hold droops at the droop rate
+for a whole period, and the gain computer raises that droop to the power n, so
+the ripple on the control current grows as the frequency falls. The holds fall
+at the faster release rate only once no crest has reached either of them for the
+hang time. The fitted corners and rates are listed below, with the droop over
+one period at 100 Hz.
+
+| corner | coupling corner (Hz) | droop (dB/ms) | hang (ms) | release (dB/ms) | droop in 10 ms (dB) |
+|---|---|---|---|---|---|
+| tt | 17.3 | 0.0057 | 17.0 | 0.0475 | 0.057 |
+| slow_cold | 13.4 | 0.0044 | 20.9 | 0.0383 | 0.044 |
+| fast_hot | 22.3 | 0.0113 | 12.9 | 0.0639 | 0.113 |
+
+The span from 3 to 100 mVpk is taken from the settled level (Channel.settled()),
+in which the high-pass scales the crest that the detector sees. The THD at 30
+mVpk comes from Channel.thd(), whose holds droop between crests. Both are at
+4:1, and the figures are listed below.
+
+| corner | frequency (Hz) | high-pass (dB) | span 3 to 100 mVpk (dB) | THD at 30 mVpk (%) |
+|---|---|---|---|---|
+| tt | 100 | -0.13 | 7.95 | 0.552 |
+| tt | 250 | -0.02 | 7.95 | 0.405 |
+| tt | 1000 | 0.00 | 7.95 | 0.36 |
+| tt | 4000 | 0.00 | 7.95 | 0.354 |
+| tt | 8000 | 0.00 | 7.95 | 0.355 |
+| slow_cold | 100 | -0.08 | 7.92 | 0.556 |
+| slow_cold | 250 | -0.01 | 7.92 | 0.453 |
+| slow_cold | 1000 | 0.00 | 7.92 | 0.426 |
+| slow_cold | 4000 | 0.00 | 7.92 | 0.42 |
+| slow_cold | 8000 | 0.00 | 7.92 | 0.421 |
+| fast_hot | 100 | -0.21 | 9.55 | 0.632 |
+| fast_hot | 250 | -0.03 | 9.55 | 0.387 |
+| fast_hot | 1000 | 0.00 | 9.55 | 0.299 |
+| fast_hot | 4000 | 0.00 | 9.55 | 0.287 |
+| fast_hot | 8000 | 0.00 | 9.55 | 0.287 |
+
+![THD across the speech band](model_band.png)
