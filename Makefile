@@ -149,6 +149,7 @@ datasheet-plots:
 	$(PYTHON) doc/plots/plot_noise.py $(RUN)/spec/noise/tt doc/noise_density.png
 	$(PYTHON) doc/plots/plot_levels.py $(RUN) doc/level_curves.png
 	$(PYTHON) doc/plots/plot_thd.py $(RUN) doc/thd_levels.png
+	$(PYTHON) doc/plots/plot_band.py $(RUN) doc/band_levels.png
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ class Stimulus:
 STEPS = (
     ("attack_1to10_ms", 30e-3, 80e-3),
     ("attack_ms",       80e-3, 120e-3),
-    ("release_ms",      120e-3, 500e-3),
+    ("release_ms",      120e-3, 350e-3),
 )
 
 # At 100 Hz five periods fill 50 ms, so the two windows stand 10 ms (one
@@ -45,7 +45,7 @@ STIMULI = {
     "ratio":        Stimulus(1e3, ((10e-3, 40e-3), (100e-3, 80e-3))),
     "gain":         Stimulus(1e3, ((1e-3, 35e-3),)),
     "thd":          Stimulus(1e3, ((30e-3, 50e-3), (100e-3, 100e-3)), thd_periods=10),
-    "step":         Stimulus(1e3, ((1e-3, 30e-3), (10e-3, 80e-3), (100e-3, 120e-3), (10e-3, 500e-3)),
+    "step":         Stimulus(1e3, ((1e-3, 30e-3), (10e-3, 80e-3), (100e-3, 120e-3), (10e-3, 350e-3)),
                              steps=STEPS),
     "attack":       Stimulus(1e3, ((1e-3, 30e-3), (10e-3, 80e-3), (100e-3, 120e-3)),
                              steps=STEPS[:2]),

@@ -62,7 +62,6 @@ set tail_vds_v = 1e9
 set itail_ua = -1e9
 set vga_power_uw = 1e9
 set ictl_na = -1e9
-set out_offset_mv = 1e9
 op
 if length(v(xvga.xcore.tail)) > 0
   let tail_vds = v(xvga.xcore.tail)
@@ -72,8 +71,6 @@ if length(v(xvga.xcore.tail)) > 0
   let itail = -i(Vddvga)*1e6/3
   let power = -i(Vddvga)*v(VDDA)*1e6
   let ictl = i(Victl)*1e9
-  let offset = (v(OUTP) - v(OUTN))*1e3
-  set out_offset_mv = "$&offset"
   set tail_vds_v = "$&tail_vds"
   set itail_ua = "$&itail"
   set vga_power_uw = "$&power"
@@ -147,7 +144,6 @@ end
 * figures
 echo "vga_gain_db = $vga_gain_db"
 echo "tail_vds_v = $tail_vds_v"
-echo "out_offset_mv = $out_offset_mv"
 echo "itail_ua = $itail_ua"
 echo "ictl_na = $ictl_na"
 echo "vga_power_uw = $vga_power_uw"

@@ -10,10 +10,9 @@ Vmode mode 0  {vdd}
 
 * 1 mVpk after a geometric ramp, then 20 dB steps up at 30 and 80 ms and down
 * at 120 ms, 1 us edges at zero crossings (agcmeas.schedules)
-* The last hold runs to 500 ms. Within about 1.4 dB of its crest each hold
-* releases at a tenth of the full rate, and at slow_cold the output creeps up
-* its last 1.5 dB until about 450 ms.
-Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  30m 1m  30.001m 10m  80m 10m  80.001m 100m  120m 100m  120.001m 10m  500m 10m)
+* The last hold runs to 350 ms, because the release waits out the detector's
+* hang after the step and the output settles near 300 ms at slow_cold.
+Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  30m 1m  30.001m 10m  80m 10m  80.001m 100m  120m 100m  120.001m 10m  350m 10m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source
@@ -31,7 +30,7 @@ Cln   outn 0  2p
 
 .control
 save v(outp) v(outn) i(viref)
-tran 10u 500m 0 10u
+tran 10u 350m 0 10u
 let iref_na = 1e9*mean(i(viref))
 echo "iref_na = $&iref_na"
 let vout = v(outp) - v(outn)

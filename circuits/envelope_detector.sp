@@ -244,30 +244,28 @@ XMXP2  OPG  NAP  XP1  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 
 * At 100 Hz each hold droops for a whole period between crests, and the cube law
 * turns that sawtooth into THD. The release therefore runs at a tenth of its rate
-* (gate RG on VN3) while crests keep arriving within about nUT ln 1.5 of either
-* hold, and at its full rate (RG on VN2) once none has arrived for about 20 ms,
-* longer than a period of the lowest voice fundamental. After a downward step
-* the full rate runs until the crests return within that gap, so the release
-* time grows by the hang alone.
+* (gate RG on VN3) for about 17 ms after either hold last charged, and at its
+* full rate (RG on VN2) after that. A crest that charges its hold every period
+* keeps the slow rate down to about 100 Hz. A hold left above its crests, after
+* a downward step or a small overshoot of the attack, releases at the full rate
+* once the hang has run out, so the release time grows by the hang alone.
 
-* near-crest comparators, NGP and NGN low while a crest stands near its hold
-XMNTP  NTP  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 20 nA tail
-XMNP1  NGP  HPI  NTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ 3:2 pair, trips nUT ln 1.5 below the hold
-XMNP2  NDP  HP   NTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XMNP3  NDP  NDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XMNP4  NGP  NDP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XMNTN  NTN  IBED VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMNN1  NGN  HNI  NTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
-XMNN2  NDN  HN   NTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XMNN3  NDN  NDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XMNN4  NGN  NDN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* charge events, EVP and EVN low while a hold charges
+* OPG sits about 0.5 V below the hold between crests and near VDD while the hold
+* charges, so two stacked gate drops tell the two apart at every corner.
+XMEVP  EVP  VP1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 0.8 nA pull-up
+XMEP1  EVP  OPG  EPS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMEP2  EPS  EPS  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ second gate drop
+XMEVN  EVN  VP1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMEN1  EVN  ONG  ENS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMEN2  ENS  ENS  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
-* hang timer, reset to VDD by either comparator, 16 pA down a 0.4 pF MIM
-XMTRP  TM   NGP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ L=4 against leakage at fast_hot
-XMTRN  TM   NGN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* hang timer, reset to VDD by either charge event, 16 pA down a 0.4 pF MIM
+XMTRP  TM   EVP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ L=4 against leakage at fast_hot
+XMTRN  TM   EVN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMTD1  TM   VN2  TD1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ two divider units in series
 XMTD2  TD1  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XCTM   TM   VSS  sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1  $ about 20 ms to half the supply
+XCTM   TM   VSS  sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1  $ 13 to 21 ms to half the supply
 
 * release rate select
 * TM crosses the first inverter's threshold slowly, so both are long and narrow
@@ -399,12 +397,10 @@ Cw_XN1  XN1  VSS 1f
 Cw_XP1  XP1  VSS 1f
 
 * release hang
-Cw_NTP  NTP  VSS 1f
-Cw_NTN  NTN  VSS 1f
-Cw_NDP  NDP  VSS 1f
-Cw_NDN  NDN  VSS 1f
-Cw_NGP  NGP  VSS 2f
-Cw_NGN  NGN  VSS 2f
+Cw_EVP  EVP  VSS 2f
+Cw_EVN  EVN  VSS 2f
+Cw_EPS  EPS  VSS 1f
+Cw_ENS  ENS  VSS 1f
 Cw_TM   TM   VSS 2f
 Cw_TD1  TD1  VSS 1f
 Cw_TMB  TMB  VSS 1f

@@ -3,16 +3,20 @@
 iglagccompressor is a microwatt audio automatic gain control (AGC) channel in
 SKY130 for the microphone path of a fully implanted cochlear-implant processor.
 It compresses a 1 kHz input of 3 to 100 mVpk into at most 10 dB of output at
-4:1, with 26 dB of maximum gain, from a 1.62 to 1.98 V supply at 0 to 70 C, in
-7.3 uW at typical (power bench, VGA core extracted, in the run of section 2).
+4:1, with 26 dB of maximum gain, from a 1.62 to 1.98 V supply at 0 to 70 C, and
+holds the same span and THD limits from 100 Hz to 8 kHz. It draws POWER_UW uW
+at typical (power bench, VGA core extracted, in the run of section 2).
 
 The channel is a feedback AGC after the processor of Sarpeshkar et al. ("An
 Analog Bionic Ear Processor with Zero-Crossing Detection", ISSCC, Fig. 4.2.1).
 A subthreshold transconductor with diode-degenerated lvt inputs drives two
 res_high_po loads returned to the bench mid-rail. A class-AB envelope detector
-senses the output and delivers iED. A translinear gain computer forms
-iGain = iSCALE (iREF/iED)^n, with n = 3 (4:1) or n = 1 (2:1) chosen by the
-static MODE pin, and a Wilson-derived minimum passes the smaller of iGain and
+senses the output through a 17 Hz high-pass and delivers iED. Its peak holds
+release slowly while crests keep charging them and at the full rate about 17 ms
+after they stop, so a 100 Hz voice fundamental does not ripple the gain. A
+translinear gain computer forms iGain = iSCALE (iREF/iED)^n, with n = 3 (4:1)
+or n = 1 (2:1) chosen by the static MODE pin and iSCALE 2.5 times larger at
+2:1, and a Wilson-derived minimum passes the smaller of iGain and
 iMAX to the VGA tail. A PTAT core on the same poly as the loads biases every
 block, so the maximum gain is a ratio in which UT and the sheet resistance
 cancel.
@@ -103,7 +107,7 @@ doc/results_table.py.
 | thd_30mv_core | ≤ 1 % | 0.336 (fast_hot) to 0.5196 (slow_cold) | tt, slow_cold, fast_hot | layout | met |
 <!-- end of results table -->
 
-The drawn core occupies 11,305 um² (vga_core.area_um2, from the LVS of
+The drawn core occupies 13,143 um² (vga_core.area_um2, from the LVS of
 `signoff run signoff/vga_core.toml`), as shown in doc/vga_core_layout.png.
 
 Runs that are too long for CI are make targets, each writing its table into
@@ -113,6 +117,8 @@ mVpk step with 30 samples at slow_cold. doc/crossings.md (`make crossings`)
 holds the channel and every block at nine crossed corners of process, supply,
 temperature and passives. doc/mismatch_extremes.md (`make mismatch-extremes`)
 holds the sampled rows with 8 samples at slow_cold and fast_hot.
+doc/gain_seeds.md (`make gain-seeds`) holds the gain at 1 mVpk and the span
+with 30 samples at slow_cold and fast_hot.
 
 Rows not met yet, with their best figures, stand in signoff/pending, which CI
 prints before every run.
@@ -134,9 +140,13 @@ bash .ci/run
 build/gds/vga_core.gds, which every sign-off configuration reads, and `make
 plot` redraws the picture of it in doc/.
 
-`make attack-seeds` runs the step bench at slow_cold with 30 fixed-seed
+`make attack-seeds` runs the attack bench at slow_cold with 30 fixed-seed
 mismatch samples from sweeps/attack_seeds.toml, which lies outside signoff/ so
-that CI does not run it. It writes its table to doc/attack_seeds.md.
+that CI does not run it. It writes its table to doc/attack_seeds.md. `make
+gain-seeds` runs the gain and levels benches with 30 fixed seeds at slow_cold
+and fast_hot from sweeps/gain_seeds.toml and writes doc/gain_seeds.md, where
+each row's value without mismatch plus and minus three sigma is held to its
+limits. sweeps/seeds_table.py writes both tables.
 
 `make crossings` runs the channel at nine crossed corners of supply,
 temperature, process and passives (sweeps/crossings.toml, outside CI, 80
@@ -152,7 +162,7 @@ from 0.3 to 300 mVpk at both settings, into doc/model_records.md and its plots.
 the run folders of one `signoff run signoff/agc.toml`, and
 `python3 doc/datasheet_tables.py build/signoff/agc` rewrites its tables.
 
-`make mismatch-extremes` runs the levels, gain, thd and step benches with the
+`make mismatch-extremes` runs the levels, gain, thd and attack benches with the
 sign-off's 8 fixed seeds at slow_cold and fast_hot in place of typical (about
 70 runs, `EXTREMES_JOBS=N` to change from 8) and writes
 doc/mismatch_extremes.md, failures too.

@@ -7,15 +7,19 @@ implanted cochlear implant.
 
 The channel compresses a microphone signal of 3 to 100 mVpk into at most 10 dB
 of output at 4:1, with 26 dB of gain below its knee, from a 1.62 to 1.98 V
-supply at 0 to 70 C. A static MODE pin selects 4:1 or 2:1 compression.
+supply at 0 to 70 C. It holds the same limits from 100 Hz to 8 kHz, the band of
+a voice and of the noise row. A static MODE pin selects 4:1 or 2:1 compression.
 
 It is a feedback AGC. A subthreshold transconductor with diode-degenerated lvt
 inputs in isolated p-wells drives two res_high_po loads returned to the
 mid-rail VMID. A class-AB envelope detector senses the differential output
 through a capacitive attenuator and adds the currents of its positive and
-negative peak holds into iED. Each hold charges at a bounded rate in dB, with a
-boost while the crest leads it by more than about 46 mV, and falls at a slow
-release rate. A translinear gain computer forms iGain = iSCALE (iREF/iED)^n,
+negative peak holds into iED. The coupling to the detector is a high-pass at
+about 17 Hz, well below a voice's fundamental. Each hold charges at a bounded
+rate in dB, with a boost while the crest leads it by more than about 46 mV. It
+releases at a tenth of its rate for about 17 ms after either hold last
+charged, so that a 100 Hz tone does not ripple the gain, and at the full rate
+after that. A translinear gain computer forms iGain = iSCALE (iREF/iED)^n,
 with n = 3 at 4:1 and n = 1 at 2:1, and a Wilson-derived minimum passes the
 smaller of iGain and iMAX to the VGA's tail. A PTAT core on the same poly as
 the loads biases every block, so the maximum gain is a ratio in which UT and
@@ -65,7 +69,7 @@ Every figure of this datasheet holds under the conditions below.
 | source | differential, 2.2 kOhm in series and 20 pF to VSS at each input, DC at VMID |
 | load | 2 pF from each output to VSS |
 | IREF | 20 nA from a source of at least 10 GOhm |
-| test signal | 1 kHz sine, each level reached by a 10 ms geometric ramp from below |
+| test signal | 1 kHz sine, each level reached by a 10 ms geometric ramp from below (100 Hz and 8 kHz in the speech-band rows, with ramps and windows of whole periods) |
 
 ## 5. Electrical characteristics
 
@@ -218,10 +222,12 @@ every bench supply.
 The VGA core is the drawn block. It is placed by one Magic script from the
 PDK's device generators (layout/vga_core.tcl): the four input halves and four
 degeneration halves in isolated p-wells of one deep n-well, each row P N N P
-with dummies, and the tail pair mirrored about the core's axis. The core occupies 11,305 um² (vga_core.area_um2 of
-`signoff run signoff/vga_core.toml` in the same CI run), and it passes DRC and
-LVS there. The
-other blocks are simulated from their schematics and are not drawn.
+with dummies, and one tail row of dummy, half A, dummy, the ICTL reference
+XMREF, dummy, half B and dummy, with the reference on the core's axis so that
+the 1:20 ratio that sets the gain shares one centroid. The core occupies
+13,143 um² (vga_core.area_um2 of `signoff run signoff/vga_core.toml` in the
+same CI run), and it passes DRC and LVS there. The other blocks are simulated
+from their schematics and are not drawn.
 
 ![Drawn VGA core](vga_core_layout.png)
 
