@@ -90,22 +90,25 @@ cases:
 # Only the spec check runs, because this configuration includes no locked limits
 # for the lock check to compare. The table is written even when the row fails,
 # and the target then fails too.
-attack-seeds: layout
-	signoff run sweeps/attack_seeds.toml --only spec -j $(SEEDS_JOBS) --out build/attack_seeds; \
+# A seed sweep runs its configuration's spec check alone and writes its table
+# whatever the verdict. The target fails if either fails.
+ATTACK_SEEDS_TITLE := Attack after a 1 to 10 mVpk step, 30 samples at slow_cold
+GAIN_SEEDS_TITLE   := Maximum gain and span, 30 samples at slow_cold and fast_hot
+
+define seed_sweep
+	signoff run sweeps/$(1).toml --only spec -j $(SEEDS_JOBS) --out build/$(1); \
 	status=$$?; \
-	$(PYTHON) sweeps/seeds_table.py sweeps/attack_seeds.toml build/attack_seeds doc/attack_seeds.md \
-	  "Attack after a 1 to 10 mVpk step, 30 samples at slow_cold" "make attack-seeds"; \
+	$(PYTHON) sweeps/seeds_table.py sweeps/$(1).toml build/$(1) doc/$(1).md "$(2)" "make $(3)"; \
 	table=$$?; [ $$table -le 1 ] || exit 1; \
 	[ $$status = 0 ] && [ $$table = 0 ]
+endef
+
+attack-seeds: layout
+	$(call seed_sweep,attack_seeds,$(ATTACK_SEEDS_TITLE),attack-seeds)
 
 # The maximum gain and the span over 30 seeds at slow_cold and fast_hot.
 gain-seeds: layout
-	signoff run sweeps/gain_seeds.toml --only spec -j $(SEEDS_JOBS) --out build/gain_seeds; \
-	status=$$?; \
-	$(PYTHON) sweeps/seeds_table.py sweeps/gain_seeds.toml build/gain_seeds doc/gain_seeds.md \
-	  "Maximum gain and span, 30 samples at slow_cold and fast_hot" "make gain-seeds"; \
-	table=$$?; [ $$table -le 1 ] || exit 1; \
-	[ $$status = 0 ] && [ $$table = 0 ]
+	$(call seed_sweep,gain_seeds,$(GAIN_SEEDS_TITLE),gain-seeds)
 
 # The sign-off's sampled rows, each with its 8 fixed seeds, at slow_cold and
 # fast_hot in place of typical. The table is written whatever the verdict.

@@ -298,15 +298,24 @@ def test_open_loop_rise_bounded_by_the_rates():
     assert level[-1] == pytest.approx(final, abs=0.5)
 
 
+STEP_LOW, STEP_HIGH, STEP_UP, STEP_DOWN = 33.1e-3, 331e-3, 20e-3, 40e-3
+
+
+def known_step(release_rate, droop_rate, duration):
+    """A known detector and its open-loop response to a 20 dB step up and down."""
+    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
+                     boost_rate=28.0, boost_gap=5.0, release_rate=release_rate,
+                     droop_rate=droop_rate, hang=HANG, coupling_corner=CORNER)
+    times, currents = fit.detector_open_loop(
+        known, lambda time: STEP_HIGH if STEP_UP <= time < STEP_DOWN else STEP_LOW,
+        64e3, duration, 0.0)
+    return known, times, currents
+
+
 @pytest.fixture(scope="module")
 def known_step_fit():
-    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
-                     boost_rate=28.0, boost_gap=5.0, release_rate=0.05, droop_rate=0.05,
-                     hang=HANG, coupling_corner=CORNER)
-    low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
-    times, currents = fit.detector_open_loop(
-        known, lambda time: high if step_up <= time < step_down else low, 64e3, 100e-3, 0.0)
-
+    known, times, currents = known_step(0.05, 0.05, 100e-3)
+    low, high, step_up, step_down = STEP_LOW, STEP_HIGH, STEP_UP, STEP_DOWN
     result, error_db = fit.fit_detector(CRESTS, known.current(CRESTS), times, currents,
                                         low, high, step_up, step_down, CORNER)
     return known, result, error_db
@@ -328,12 +337,8 @@ def test_detector_rate_fit_reaches_the_known_rates(known_step_fit):
 
 
 def test_droop_hang_and_release_recovered_from_a_step():
-    known = Detector(per_volt=5.4e-7, compression=0.5, idle=0.53e-9, attack_rate=4.0,
-                     boost_rate=28.0, boost_gap=5.0, release_rate=0.04, droop_rate=0.004,
-                     hang=HANG, coupling_corner=CORNER)
-    low, high, step_up, step_down = 33.1e-3, 331e-3, 20e-3, 40e-3
-    times, currents = fit.detector_open_loop(
-        known, lambda time: high if step_up <= time < step_down else low, 64e3, 90e-3, 0.0)
+    _, times, currents = known_step(0.04, 0.004, 90e-3)
+    step_down = STEP_DOWN
     level = 20 * np.log10(currents)
     hanging = (times > step_down + 2e-3) & (times < step_down + 15e-3)
     assert -np.polyfit(times[hanging] * 1e3, level[hanging], 1)[0] == pytest.approx(0.004, rel=0.02)
