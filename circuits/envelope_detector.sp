@@ -33,22 +33,6 @@ XMS2D  S2D  VP1  S2C  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 XMS2E  VN2  VP1  S2D  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMND2  VN2  VN2  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5  $ five units, 32 pA each
 
-* third stage, gate of the slow release at a tenth of the full rate
-* Four units in series feed ten PMOS units, whose one copy runs into a diode of
-* four units in series, so VN3 drives the release stacks at 0.4 pA. The series
-* diode keeps VN3 above 4UT at fast_hot, where a single unit at this current
-* sat near 0.1 V and the release stacks ran at twice their share.
-XMS3N  VP3  VN2  S3A  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ four units in series, 8 pA
-XMS3M  S3A  VN2  S3B  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMS3L  S3B  VN2  S3C  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMS3K  S3C  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMPD3  VP3  VP3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ ten units, 0.8 pA each
-XMS3P  VN3  VP3  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMND3A VN3  VN3  N3A  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ diode of four units in series
-XMND3B N3A  VN3  N3B  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMND3C N3B  VN3  N3C  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMND3D N3C  VN3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-
 * level-shift source from VP1
 XMQP   GT   VP1  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 1.6 nA, amplifier absorbs the excess
 
@@ -162,14 +146,14 @@ XMHP   KP   OPG  HP   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 
 * OTP collapses to VSS and its 0.4 V swing couples about 1.7 mV into the hold through XMOP2.
 XMCLP  VDD  HP   OPG  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ output clamp, a gate drop below the hold
 XCHP   HP   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1  $ 14.8 pF hold, MIM total under 40 pF
-XMRP1  HP   RG   RP1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ release, eight units in series, L=32, gate on VN2 or VN3
-XMRP2  RP1  RG   RP2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP3  RP2  RG   RP3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP4  RP3  RG   RP4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP5  RP4  RG   RP5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP6  RP5  RG   RP6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP7  RP6  RG   RP7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP8  RP7  RG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP1  HP   VN2  RP1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ release, eight units in series, L=32
+XMRP2  RP1  VN2  RP2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP3  RP2  VN2  RP3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP4  RP3  VN2  RP4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP5  RP4  VN2  RP5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP6  RP5  VN2  RP6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP7  RP6  VN2  RP7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP8  RP7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * negative peak hold
 XMON1  OND  HNI  OTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
@@ -179,14 +163,14 @@ XMON4  ONG  OND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 XMHN   KN   ONG  HN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
 XMCLN  VDD  HN   ONG  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
 XCHN   HN   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1
-XMRN1  HN   RG   RN1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN2  RN1  RG   RN2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN3  RN2  RG   RN3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN4  RN3  RG   RN4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN5  RN4  RG   RN5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN6  RN5  RG   RN6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN7  RN6  RG   RN7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN8  RN7  RG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN1  HN   VN2  RN1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN2  RN1  VN2  RN2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN3  RN2  VN2  RN3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN4  RN3  VN2  RN4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN5  RN4  VN2  RN5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN6  RN5  VN2  RN6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN7  RN6  VN2  RN7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ------------------------------------------------------------------------------
 * Attack boost
@@ -239,45 +223,6 @@ XMXP   XP1  FGN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 XMXP2  OPG  NAP  XP1  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ------------------------------------------------------------------------------
-* Release hang
-* ------------------------------------------------------------------------------
-
-* At 100 Hz each hold droops for a whole period between crests, and the cube law
-* turns that sawtooth into THD. The release therefore runs at a tenth of its rate
-* (gate RG on VN3) for about 17 ms after either hold last charged, and at its
-* full rate (RG on VN2) after that. A crest that charges its hold every period
-* keeps the slow rate down to about 100 Hz. A hold left above its crests, after
-* a downward step or a small overshoot of the attack, releases at the full rate
-* once the hang has run out, so the release time grows by the hang alone.
-
-* charge events, EVP and EVN low while a hold charges
-* OPG sits about 0.5 V below the hold between crests and near VDD while the hold
-* charges, so two stacked gate drops tell the two apart at every corner.
-XMEVP  EVP  VP1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ 0.8 nA pull-up
-XMEP1  EVP  OPG  EPS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMEP2  EPS  EPS  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ second gate drop
-XMEVN  EVN  VP1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMEN1  EVN  ONG  ENS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMEN2  ENS  ENS  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-
-* hang timer, reset to VDD by either charge event, 16 pA down a 0.4 pF MIM
-XMTRP  TM   EVP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ L=4 against leakage at fast_hot
-XMTRN  TM   EVN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMTD1  TM   VN2  TD1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ two divider units in series
-XMTD2  TD1  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XCTM   TM   VSS  sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1  $ 13 to 21 ms to half the supply
-
-* release rate select
-* TM crosses the first inverter's threshold slowly, so both are long and narrow
-* to keep their crossbar current small.
-XMI1P  TMB  TM   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-XMI1N  TMB  TM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-XMI2P  TMF  TMB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-XMI2N  TMF  TMB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-XMSS   RG   TMF  VN3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ slow release while crests arrive
-XMSF   RG   TMB  VN2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ full release after the hang
-
-* ------------------------------------------------------------------------------
 * Peak sum and readout
 * ------------------------------------------------------------------------------
 
@@ -308,14 +253,6 @@ Cw_S2B  S2B  VSS 1f
 Cw_S2C  S2C  VSS 1f
 Cw_S2D  S2D  VSS 1f
 Cw_VN2  VN2  VSS 4f
-Cw_VP3  VP3  VSS 1f
-Cw_VN3  VN3  VSS 2f
-Cw_S3A  S3A  VSS 1f
-Cw_S3B  S3B  VSS 1f
-Cw_S3C  S3C  VSS 1f
-Cw_N3A  N3A  VSS 1f
-Cw_N3B  N3B  VSS 1f
-Cw_N3C  N3C  VSS 1f
 Cw_QN   QN   VSS 1f
 Cw_KP1  KP1  VSS 1f
 Cw_KN1  KN1  VSS 1f
@@ -395,17 +332,6 @@ Cw_PAN  PAN  VSS 1f
 Cw_NAP  NAP  VSS 1f
 Cw_XN1  XN1  VSS 1f
 Cw_XP1  XP1  VSS 1f
-
-* release hang
-Cw_EVP  EVP  VSS 2f
-Cw_EVN  EVN  VSS 2f
-Cw_EPS  EPS  VSS 1f
-Cw_ENS  ENS  VSS 1f
-Cw_TM   TM   VSS 2f
-Cw_TD1  TD1  VSS 1f
-Cw_TMB  TMB  VSS 1f
-Cw_TMF  TMF  VSS 1f
-Cw_RG   RG   VSS 4f
 
 * readout
 Cw_RS1  RS1  VSS 1f

@@ -87,8 +87,8 @@ class Detector(Parameters):
     attenuation. Each hold climbs at a bounded rate in dB, faster while the
     crest leads it by more than the boost gap. Both holds fall at the droop
     rate while crests keep reaching either of them, and at the release rate
-    once none has for the hang time. A crest counts when it charges its hold,
-    as in the circuit, whose hang is reset by each hold's charge event."""
+    once none has for the hang time. A crest counts when it charges its hold.
+    The channel's holds fall at one rate, so its fit gives equal rates."""
 
     per_volt: float            # A/V, small-signal slope k
     compression: float         # V, crest Vc where the slope has fallen to 0.42 k

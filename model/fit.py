@@ -160,10 +160,17 @@ def fit_release(times, levels, least_fast=5e-3):
     """Droop rate, hang and release rate in dB/ms and ms from a falling hold in dB.
 
     The fall is two lines that meet at the hang, fitted as a + b t + c max(t - th, 0)
-    for every th on the sample grid. A fall at one rate gives two equal rates and
-    a hang anywhere in the window."""
+    for every th on the sample grid. A fall that one line fits about as well is
+    taken as one rate, with no hang."""
     times = np.asarray(times, float) * 1e3
     levels = np.asarray(levels, float)
+
+    # one rate throughout, where a bend does not halve the misfit
+    line = np.column_stack([np.ones_like(times), times])
+    line_fit = np.linalg.lstsq(line, levels, rcond=None)[0]
+    slope = line_fit[1]
+    line_error = float(np.sum((line @ line_fit - levels) ** 2))
+
     best = None
     for hang in times[(times > times[0] + 1.0) & (times < times[-1] - least_fast * 1e3)]:
         basis = np.column_stack([np.ones_like(times), times, np.maximum(times - hang, 0.0)])
@@ -173,6 +180,10 @@ def fit_release(times, levels, least_fast=5e-3):
             best = (error, hang, coefficients)
     if best is None:
         raise FitError("detector step: release window too short for a hang")
+    if best[0] > line_error / 2:
+        if slope >= 0:
+            raise FitError("detector step: the hold does not fall after the step down")
+        return -slope, times[1] - times[0], -slope
     _, hang, (_, slope, bend) = best
     if hang > times[-1] - least_fast * 1e3 - 0.5:
         raise FitError("detector step: the hang outlasts the release window")

@@ -4,16 +4,14 @@ iglagccompressor is a microwatt audio automatic gain control (AGC) channel in
 SKY130 for the microphone path of a fully implanted cochlear-implant processor.
 It compresses a 1 kHz input of 3 to 100 mVpk into at most 10 dB of output at
 4:1, with 26 dB of maximum gain, from a 1.62 to 1.98 V supply at 0 to 70 C, and
-holds the same span and THD limits from 100 Hz to 8 kHz. It draws POWER_UW uW
+holds the same span limit from 100 Hz to 8 kHz. It draws POWER_UW uW
 at typical (power bench, VGA core extracted, in the run of section 2).
 
 The channel is a feedback AGC after the processor of Sarpeshkar et al. ("An
 Analog Bionic Ear Processor with Zero-Crossing Detection", ISSCC, Fig. 4.2.1).
 A subthreshold transconductor with diode-degenerated lvt inputs drives two
 res_high_po loads returned to the bench mid-rail. A class-AB envelope detector
-senses the output through a 17 Hz high-pass and delivers iED. Its peak holds
-release slowly while crests keep charging them and at the full rate about 17 ms
-after they stop, so a 100 Hz voice fundamental does not ripple the gain. A
+senses the output through a 17 Hz high-pass and delivers iED. A
 translinear gain computer forms iGain = iSCALE (iREF/iED)^n, with n = 3 (4:1)
 or n = 1 (2:1) chosen by the static MODE pin and iSCALE 2.5 times larger at
 2:1, and a Wilson-derived minimum passes the smaller of iGain and

@@ -7,8 +7,9 @@ implanted cochlear implant.
 
 The channel compresses a microphone signal of 3 to 100 mVpk into at most 10 dB
 of output at 4:1, with 26 dB of gain below its knee, from a 1.62 to 1.98 V
-supply at 0 to 70 C. It holds the same limits from 100 Hz to 8 kHz, the band of
-a voice and of the noise row. A static MODE pin selects 4:1 or 2:1 compression.
+supply at 0 to 70 C. It holds the same span limit from 100 Hz to 8 kHz, the
+band of a voice and of the noise row. THD at 30 mVpk is within 1 % at 1 kHz,
+but not at 100 Hz (section 11). A static MODE pin selects 4:1 or 2:1 compression.
 
 It is a feedback AGC. A subthreshold transconductor with diode-degenerated lvt
 inputs in isolated p-wells drives two res_high_po loads returned to the
@@ -16,10 +17,8 @@ mid-rail VMID. A class-AB envelope detector senses the differential output
 through a capacitive attenuator and adds the currents of its positive and
 negative peak holds into iED. The coupling to the detector is a high-pass at
 about 17 Hz, well below a voice's fundamental. Each hold charges at a bounded
-rate in dB, with a boost while the crest leads it by more than about 46 mV. It
-releases at a tenth of its rate for about 17 ms after either hold last
-charged, so that a 100 Hz tone does not ripple the gain, and at the full rate
-after that. A translinear gain computer forms iGain = iSCALE (iREF/iED)^n,
+rate in dB, with a boost while the crest leads it by more than about 46 mV, and
+falls at a slow release rate. A translinear gain computer forms iGain = iSCALE (iREF/iED)^n,
 with n = 3 at 4:1 and n = 1 at 2:1, and a Wilson-derived minimum passes the
 smaller of iGain and iMAX to the VGA's tail. A PTAT core on the same poly as
 the loads biases every block, so the maximum gain is a ratio in which UT and

@@ -165,10 +165,8 @@ the VGA core extracted. The others ran the same decks on the schematic core.
 | failure | cause | fix |
 |---|---|---|
 | Detector coupling corner at 153 Hz (slow_cold), 218 Hz (tt) and 288 Hz (fast_hot), 125 to 291 Hz at fs, 1.98 V, 70 C and sf, 1.62 V, 0 C (an AC deck from the outputs to AP - AN, schematic). At 100 Hz the detector read 5.2 to 9.5 dB low | The bias elements XMBP and XMBN (W = 0.7) fell in another width bin of the models than their replica XMBR (W = 5), with a threshold about 0.1 V lower, so they conducted ten times their share | Element and replica built from one W = 2, L = 10 unit, clear of the bins' edges, at 1:12. A first try at 1:8 gave 23.4 to 26.3 Hz, too near the 30 Hz target. At 1:12: 15.6 to 17.6 Hz over the same five corners, and blk_ed gives 15.9 to 17.5 Hz at the lock's corners |
-| THD at 30 mVpk and 100 Hz of 2.34 % (tt) and 2.67 % (fast_hot) once the corner was repaired (schematic), with 4.2 and 6.5 mV of ripple on each hold | Between crests each hold released for a whole period, and n = 3 tripled that sawtooth on iCTL | Tried: the release at a fifth of its rate gave 0.94, 0.91 and 1.14 % at tt, slow_cold and fast_hot, and at a tenth 0.72 and 0.85 % at tt and fast_hot, but either would stretch the release after a 20 dB fall five or ten times, past 500 ms. Fix: a release hang, which runs the release stacks at a tenth of their rate for a while after a crest and at the full rate after that, so the release after 100 to 10 mVpk grows by the hang alone |
-| With the hang, THD at 30 mVpk and 100 Hz was 0.88 % at fast_hot against 0.75 % at tt (extracted), and the slow rate was twice its share there (0.011 against 0.0057 dB/ms at tt, fitted by the model bench) | The slow release's gate came from one diode unit at 3.2 pA, which sat near 0.1 V at fast_hot, below 4UT | The gate comes from a diode of four units in series at 0.8 pA. THD at 100 Hz 0.74, 0.77 and 0.80 % at tt, slow_cold and fast_hot |
-| The first hang was reset by two comparators whenever a crest came within nUT ln 1.5 (about 1.4 dB) of its hold. In the clean-clone CI run of commit 55c273f, mismatch sample 3 at tt never settled at 3 mVpk (level still rising 0.064 dB over the last 5 ms), and after a 100 to 10 mVpk step the output crept up its last 1.5 dB over about 200 ms at slow_cold | A hold left a few millivolts above its crest, by the attack's small overshoot or a downward step, still saw its crests inside that gap, so it kept the slow rate and took 75 ms or more to come down | The hang is reset only by a charge event, the hold's own comparator output OPG (or ONG) rising from about 0.5 V below the hold to near VDD, read through two stacked gate drops against a 0.8 nA pull-up. A hold above its crests then releases at the full rate once the hang has run out. The comparators were removed. With a 0.3 pF timer the hang ran out within a 100 Hz period at fast_hot (THD 1.05 %); with 0.4 pF THD at 100 Hz is 0.71, 0.75 and 0.80 % at tt, slow_cold and fast_hot, and all 8 level samples at tt settle (span 8.16 to 8.45 dB) |
-| The detector's error for a 2 mV step at its input rose from 0.63 to 0.70 mV to 0.87 to 0.98 mV with the first hang, and reads 0.85 to 0.86 mV with the hang reset by charge events (blk_ed, ed_offset, limit 1 mV). With the first hang disabled it read 0.95 (tt) and 0.90 mV (fast_hot) | A peak-sum detector takes a step c as +c on one hold at once, about c/2 of the sum. The coupling at 225 Hz had differentiated the step away within about 0.7 ms, before the bounded attack could follow it, and the repaired 17 Hz corner lets it stand for about 9 ms | Not fixed. The row is met with little margin, and the case stands in signoff/pending |
+| THD at 30 mVpk and 100 Hz of 2.34 % (tt) and 2.67 % (fast_hot) once the corner was repaired (schematic), with 4.2 and 6.5 mV of ripple on each hold | Between crests each hold releases for a whole period, and n = 3 triples that sawtooth on iCTL | Not repaired; thd_30mv_100hz stands in signoff/pending. Four attempts, each recorded here. (1) The release at a fifth of its rate gave 0.94, 0.91 and 1.14 % at tt, slow_cold and fast_hot, and (2) at a tenth 0.72 and 0.85 % at tt and fast_hot (schematic), but either stretches the release after a 20 dB fall five or ten times, past 500 ms. (3) A release hang reset by two comparators whenever a crest came within nUT ln 1.5 of its hold, with the release at a tenth of its rate while the hang ran (from a diode of four series units at 0.8 pA, because one unit at 3.2 pA sat below 4UT at fast_hot and gave twice the rate): THD at 100 Hz 0.74 to 0.80 % at the lock's corners (extracted), release 75 to 120 ms. In the clean-clone CI run of commit 55c273f, mismatch sample 3 at tt never settled at 3 mVpk (still rising 0.064 dB over the last 5 ms), because a hold left a few millivolts above its crest by the attack's small overshoot still saw crests inside that gap and kept the slow rate, taking 75 ms or more to come down; after a 100 to 10 mVpk step the output also crept up its last 1.5 dB over about 200 ms at slow_cold. (4) The hang reset only by each hold's charge event, its comparator output read through two stacked gate drops: THD at 100 Hz 0.71, 0.75 and 0.80 % and all 8 level samples at tt settled, but in the clean-clone CI run of commit a2146fc the stability bench's operating point failed to converge at fast_hot in the two slots that draw an attack current from a hold (ed_servo_p 21.7 deg, two loops unread), and the 100 Hz level sweep at slow_cold never settled at 3 mVpk (still rising 0.081 dB over the last 10 ms). The hang was removed, and the release is as before |
+| The detector's error for a 2 mV step at its input rose from 0.63 to 0.70 mV to about 0.9 to 0.95 mV (blk_ed, ed_offset, limit 1 mV) | A peak-sum detector takes a step c as +c on one hold at once, about c/2 of the sum. The coupling at 225 Hz had differentiated the step away within about 0.7 ms, before the bounded attack could follow it, and the repaired 17 Hz corner lets it stand for about 9 ms | Not fixed. The row is met with little margin, and the case stands in signoff/pending |
 | max_gain's mirrors at 16 times their area as sixteen parallel units (m = 16) passed 1.08 times iGain at fast_hot when iGain was the smaller, and 2.4 times at 2 nA (blk_maxgain, schematic) | At sixteen times the W/L the lvt PMOS diode dropped only 18 mV at 2 nA and 70 C, below 4UT, while its copies saturated | The PMOS devices keep their W/L at four times W and L (8/16, 128 um2), the NMOS ones are sixteen 2/8 units. mg_min_ratio 0.993 to 1.000, settling at 2 nA 55 to 62 us |
 | With iSCALE raised to 2.5 times at 2:1, iGain at 1 mVpk clipped at 1.47 times iMAX at sf, 1.62 V, 0 C and 3.66 times at slow_cold (blk_gain_ask, schematic) | The output switch from out1 to IGAIN was a regular-Vt PMOS with its source at IGAIN, about 1 V below VDD, so it had only 1 V of gate drive. This had also limited the earlier 1.5 times at 2:1 | Tried: an lvt PMOS switch gave 4.6 at sf, 1.62 V, 0 C, but leaked from out1 at 4:1 and fast_hot, and the fitted 4:1 exponent fell to 2.38 (model bench) and 2.03 (blk_gc). A T of two lvt switches grounded at 4:1 gave 2.03 too, because the leak still left through out1. A regular-Vt switch four times wider clipped at 2.52. Fix: an lvt NMOS switch driven from modeb, whose source sits at out1 a few hundred millivolts above VSS. The 2:1 request is 2.98 to 5.22 times iMAX over eight corners with IREF at 18 and 20 nA, and the 4:1 exponent 2.98 to 3.09 |
 
