@@ -33,6 +33,7 @@ MODEL_FIGURES = [
     ("ed_boost_db_per_ms", "hold boost rate", "dB/ms"),
     ("ed_boost_gap_db", "boost gap", "dB"),
     ("ed_release_db_per_ms", "hold release rate", "dB/ms"),
+    ("coupling_corner_hz", "detector coupling corner", "Hz"),
     ("ed_rate_fit_error_db", "worst error of the rate fit", "dB"),
     ("gc_exponent_4to1", "gain computer exponent, 4:1", ""),
     ("gc_scale_4to1_na", "iGain at iED = iREF, 4:1", "nA"),

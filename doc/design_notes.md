@@ -89,28 +89,23 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 ## 8. CI run time
 
-One whole `.ci/run` on a clean clone of commit 0ed09ea, with an empty HOME, took
-1,497 s of wall time on 8 cores, 3 s inside 25 minutes (1,563 s for commit
-92eda34 and 1,664 s for commit 771330a, both with the same figures; 1,617 s for
-commit 2376cf4 and 1,150 s for commit a7f7f7c). It draws the core, runs the
-tests (132 passed and one listed miss) and signs off signoff/vga_core.toml,
-signoff/agc.toml (every channel bench on the extracted core, 8 samples at tt and
-8 step samples at slow_cold, the model bench at three corners and the two
-planted circuit faults) and signoff/crossings.toml. The channel's spec check
-took 1,317 s and its fault reruns 166 s, and the core's and the crossings'
-sign-offs ran beside it. Four changes were made to hold the run time with the
-model bench and the faults added: KLU in the long transient benches (section 9),
-shorter detector and gain-computer decks in the model bench, the crossing
-configuration run beside the channel's (1,563 s), and then the core's too
-(1,497 s). How much the first two saved in the whole run was not measured. In
-the clean run of `signoff run signoff/agc.toml --only faults` on commit 46633b2
-(4 jobs, KLU already in) the benches took about 10,700 core-seconds, of which
-the step bench took 3,065, thd 1,813, stability 1,485 (538 s for its single run
-at tt) and levels 1,417, and the model bench's three runs took 548 s of wall
-time, each on two processes. The margin to 25 minutes is small, so a slower
-machine or a busier one can pass it. On a 2-core machine the run would take
-about 100 minutes, inside CI's 120. The crossing sweep, the seed sweep, the
-mismatch runs at the extreme corners and the model records stay make targets.
+One whole `.ci/run` on a clean clone of commit a0cc398, with an empty HOME,
+took 3,949 s of wall time on 8 cores, while `make gain-seeds` ran beside it for
+most of that time, so the figure overstates the run alone. The clean-clone run
+of commit 55c273f, with nothing else on the machine, took about 38 minutes:
+its spec check 1,865 s and its fault reruns 278 s. Both are over the 25-minute
+aim (1,497 s for commit 0ed09ea before the speech-band rows), and on a 2-core
+machine the run would pass CI's 120 minutes. In the run of commit 55c273f the
+benches took about 13,300 core-seconds against about 10,700 before: levels
+2,698 (17 runs, with IREF at 18 and 22 nA), attack 1,691, thd 1,553, stability
+1,450, levels at 8 kHz 1,384 (three runs, up to 535 s each), step 1,071, gain
+829 and blk_ed 824, and a 1 kHz level sweep at tt took 129 s against 99 s on the
+circuits of commit 2c9ad41. Two cuts went in before the final run: the sampled
+rows of the attack run on a deck that stops at 120 ms instead of the whole step
+deck, and the VGA's output offset is read from an op-only bench instead of
+eight runs of blk_vga. The case stands in signoff/pending (ci_wall_time). The
+crossing sweep, the seed sweeps, the mismatch runs at the extreme corners and
+the model records stay make targets.
 
 ## 9. Behavioural model
 
@@ -166,7 +161,7 @@ the VGA core extracted. The others ran the same decks on the schematic core.
 |---|---|---|
 | Detector coupling corner at 153 Hz (slow_cold), 218 Hz (tt) and 288 Hz (fast_hot), 125 to 291 Hz at fs, 1.98 V, 70 C and sf, 1.62 V, 0 C (an AC deck from the outputs to AP - AN, schematic). At 100 Hz the detector read 5.2 to 9.5 dB low | The bias elements XMBP and XMBN (W = 0.7) fell in another width bin of the models than their replica XMBR (W = 5), with a threshold about 0.1 V lower, so they conducted ten times their share | Element and replica built from one W = 2, L = 10 unit, clear of the bins' edges, at 1:12. A first try at 1:8 gave 23.4 to 26.3 Hz, too near the 30 Hz target. At 1:12: 15.6 to 17.6 Hz over the same five corners, and blk_ed gives 15.9 to 17.5 Hz at the lock's corners |
 | THD at 30 mVpk and 100 Hz of 2.34 % (tt) and 2.67 % (fast_hot) once the corner was repaired (schematic), with 4.2 and 6.5 mV of ripple on each hold | Between crests each hold releases for a whole period, and n = 3 triples that sawtooth on iCTL | Not repaired; thd_30mv_100hz stands in signoff/pending. Four attempts, each recorded here. (1) The release at a fifth of its rate gave 0.94, 0.91 and 1.14 % at tt, slow_cold and fast_hot, and (2) at a tenth 0.72 and 0.85 % at tt and fast_hot (schematic), but either stretches the release after a 20 dB fall five or ten times, past 500 ms. (3) A release hang reset by two comparators whenever a crest came within nUT ln 1.5 of its hold, with the release at a tenth of its rate while the hang ran (from a diode of four series units at 0.8 pA, because one unit at 3.2 pA sat below 4UT at fast_hot and gave twice the rate): THD at 100 Hz 0.74 to 0.80 % at the lock's corners (extracted), release 75 to 120 ms. In the clean-clone CI run of commit 55c273f, mismatch sample 3 at tt never settled at 3 mVpk (still rising 0.064 dB over the last 5 ms), because a hold left a few millivolts above its crest by the attack's small overshoot still saw crests inside that gap and kept the slow rate, taking 75 ms or more to come down; after a 100 to 10 mVpk step the output also crept up its last 1.5 dB over about 200 ms at slow_cold. (4) The hang reset only by each hold's charge event, its comparator output read through two stacked gate drops: THD at 100 Hz 0.71, 0.75 and 0.80 % and all 8 level samples at tt settled, but in the clean-clone CI run of commit a2146fc the stability bench's operating point failed to converge at fast_hot in the two slots that draw an attack current from a hold (ed_servo_p 21.7 deg, two loops unread), and the 100 Hz level sweep at slow_cold never settled at 3 mVpk (still rising 0.081 dB over the last 10 ms). The hang was removed, and the release is as before |
-| The detector's error for a 2 mV step at its input rose from 0.63 to 0.70 mV to about 0.9 to 0.95 mV (blk_ed, ed_offset, limit 1 mV) | A peak-sum detector takes a step c as +c on one hold at once, about c/2 of the sum. The coupling at 225 Hz had differentiated the step away within about 0.7 ms, before the bounded attack could follow it, and the repaired 17 Hz corner lets it stand for about 9 ms | Not fixed. The row is met with little margin, and the case stands in signoff/pending |
+| The detector's error for a 2 mV step at its input rose from 0.63 to 0.70 mV to 0.84 to 0.88 mV (blk_ed, ed_offset, limit 1 mV, clean-clone CI run of commit a0cc398) | A peak-sum detector takes a step c as +c on one hold at once, about c/2 of the sum. The coupling at 225 Hz had differentiated the step away within about 0.7 ms, before the bounded attack could follow it, and the repaired 17 Hz corner lets it stand for about 9 ms | Not fixed. The row is met with little margin, and the case stands in signoff/pending |
 | max_gain's mirrors at 16 times their area as sixteen parallel units (m = 16) passed 1.08 times iGain at fast_hot when iGain was the smaller, and 2.4 times at 2 nA (blk_maxgain, schematic) | At sixteen times the W/L the lvt PMOS diode dropped only 18 mV at 2 nA and 70 C, below 4UT, while its copies saturated | The PMOS devices keep their W/L at four times W and L (8/16, 128 um2), the NMOS ones are sixteen 2/8 units. mg_min_ratio 0.993 to 1.000, settling at 2 nA 55 to 62 us |
 | With iSCALE raised to 2.5 times at 2:1, iGain at 1 mVpk clipped at 1.47 times iMAX at sf, 1.62 V, 0 C and 3.66 times at slow_cold (blk_gain_ask, schematic) | The output switch from out1 to IGAIN was a regular-Vt PMOS with its source at IGAIN, about 1 V below VDD, so it had only 1 V of gate drive. This had also limited the earlier 1.5 times at 2:1 | Tried: an lvt PMOS switch gave 4.6 at sf, 1.62 V, 0 C, but leaked from out1 at 4:1 and fast_hot, and the fitted 4:1 exponent fell to 2.38 (model bench) and 2.03 (blk_gc). A T of two lvt switches grounded at 4:1 gave 2.03 too, because the leak still left through out1. A regular-Vt switch four times wider clipped at 2.52. Fix: an lvt NMOS switch driven from modeb, whose source sits at out1 a few hundred millivolts above VSS. The 2:1 request is 2.98 to 5.22 times iMAX over eight corners with IREF at 18 and 20 nA, and the 4:1 exponent 2.98 to 3.09 |
 
