@@ -585,9 +585,11 @@ def document(sources, amplitudes, static, thd, band, channels, synthesized, spee
         "an AC deck of the detector alone. Between crests each hold droops at the "
         "droop rate for a whole period, and the gain computer raises that droop to "
         "the power n, so the ripple on the control current grows as the frequency "
-        "falls. The holds fall at the faster release rate only once no crest has "
-        "reached either of them for the hang time. The fitted corners and rates are "
-        "listed below, with the droop over one period at 100 Hz.")
+        "falls. The model lets the holds fall at a separate release rate once no "
+        "crest has reached either of them for the hang time. The channel's holds "
+        "fall at one rate, so the fitted droop and release rates agree and the hang "
+        "changes nothing. The fitted corners and rates are listed below, with the "
+        "droop over one period at 100 Hz.")
     rows = []
     for corner in corners:
         detector = channels[corner].detector

@@ -8,9 +8,9 @@ below.
 
 | corner | parameter file | run folder |
 |---|---|---|
-| tt | /tmp/runs/model/tt/spec/model/tt/parameters.json | /tmp/runs/model/tt |
-| slow_cold | /tmp/runs/model/slow_cold/spec/model/slow_cold/parameters.json | /tmp/runs/model/slow_cold |
-| fast_hot | /tmp/runs/model/fast_hot/spec/model/fast_hot/parameters.json | /tmp/runs/model/fast_hot |
+| tt | build/model_fit/tt/spec/model/tt/parameters.json | build/model_fit/tt |
+| slow_cold | build/model_fit/slow_cold/spec/model/slow_cold/parameters.json | build/model_fit/slow_cold |
+| fast_hot | build/model_fit/fast_hot/spec/model/fast_hot/parameters.json | build/model_fit/fast_hot |
 
 ## 1. Level curve
 
@@ -23,12 +23,12 @@ figures of each corner are listed below.
 
 | corner | setting | span 3 to 100 mVpk (dB) | ratio 10 to 100 mVpk | gain at 1 mVpk (dB) | maximum gain (dB) | knee (mVpk) | output stops rising (mVpk) |
 |---|---|---|---|---|---|---|---|
-| tt | 4:1 | 7.95 | 3.83 | 25.97 | 25.97 | 2.16 | rises throughout |
-| tt | 2:1 | 17.76 | 1.90 | 25.97 | 25.97 | 5.86 | rises throughout |
-| slow_cold | 4:1 | 7.92 | 3.83 | 25.58 | 25.58 | 2.88 | rises throughout |
-| slow_cold | 2:1 | 19.23 | 1.86 | 25.58 | 25.58 | 7.91 | rises throughout |
-| fast_hot | 4:1 | 9.55 | 3.20 | 26.14 | 26.14 | 1.48 | rises throughout |
-| fast_hot | 2:1 | 16.72 | 1.91 | 26.14 | 26.14 | 4.58 | rises throughout |
+| tt | 4:1 | 7.99 | 3.82 | 25.97 | 25.97 | 2.17 | rises throughout |
+| tt | 2:1 | 17.76 | 1.90 | 25.97 | 25.97 | 5.91 | rises throughout |
+| slow_cold | 4:1 | 7.95 | 3.82 | 25.58 | 25.58 | 2.89 | rises throughout |
+| slow_cold | 2:1 | 19.21 | 1.87 | 25.58 | 25.58 | 7.99 | rises throughout |
+| fast_hot | 4:1 | 8.21 | 3.72 | 26.14 | 26.14 | 1.65 | rises throughout |
+| fast_hot | 2:1 | 16.73 | 1.91 | 26.14 | 26.14 | 4.6 | rises throughout |
 
 ![Level curve](model_level_sweep.png)
 
@@ -63,36 +63,36 @@ the static compression ratio.
 
 | record | setting | corner | syllable peaks (mVpk) | envelope 10 % to 90 % (mVpk) | spread (dB) | spread in over out |
 |---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 43.6 to 59.6 | 15.3 to 48 | 9.9 | 1.02 |
+| speech_3mv | 4:1 | tt | 43.6 to 59.6 | 15.3 to 48.5 | 10.0 | 1.01 |
 | speech_3mv | 4:1 | slow_cold | 41.6 to 57 | 14.6 to 46.7 | 10.1 | 1.00 |
-| speech_3mv | 4:1 | fast_hot | 43.6 to 48.9 | 15.6 to 38.3 | 7.8 | 1.29 |
+| speech_3mv | 4:1 | fast_hot | 44.4 to 50.4 | 15.6 to 42.5 | 8.7 | 1.16 |
 | speech_3mv | 2:1 | tt | 43.6 to 59.6 | 15.3 to 48.9 | 10.1 | 1.00 |
 | speech_3mv | 2:1 | slow_cold | 41.6 to 57 | 14.6 to 46.7 | 10.1 | 1.00 |
 | speech_3mv | 2:1 | fast_hot | 44.4 to 60.8 | 15.6 to 49.8 | 10.1 | 1.00 |
-| speech_10mv | 4:1 | tt | 66.3 to 85.6 | 25.7 to 55.4 | 6.7 | 1.76 |
-| speech_10mv | 4:1 | slow_cold | 73.7 to 93.5 | 27.2 to 67.6 | 7.9 | 1.48 |
-| speech_10mv | 4:1 | fast_hot | 49.8 to 57.6 | 21.2 to 48.6 | 7.2 | 1.62 |
-| speech_10mv | 2:1 | tt | 130 to 175 | 43.2 to 130 | 9.6 | 1.22 |
-| speech_10mv | 2:1 | slow_cold | 128 to 176 | 42.2 to 141 | 10.5 | 1.12 |
-| speech_10mv | 2:1 | fast_hot | 115 to 137 | 41.1 to 116 | 9.0 | 1.30 |
-| speech_30mv | 4:1 | tt | 76.6 to 98.6 | 33.6 to 79.1 | 7.4 | 1.63 |
-| speech_30mv | 4:1 | slow_cold | 96 to 123 | 44.9 to 94 | 6.4 | 1.89 |
-| speech_30mv | 4:1 | fast_hot | 75.4 to 79.5 | 32 to 72.5 | 7.1 | 1.70 |
-| speech_30mv | 2:1 | tt | 232 to 274 | 75 to 232 | 9.8 | 1.24 |
-| speech_30mv | 2:1 | slow_cold | 259 to 306 | 78.6 to 259 | 10.4 | 1.17 |
-| speech_30mv | 2:1 | fast_hot | 218 to 246 | 67 to 217 | 10.2 | 1.19 |
-| speech_100mv | 4:1 | tt | 107 to 173 | 44.5 to 103 | 7.3 | 1.74 |
-| speech_100mv | 4:1 | slow_cold | 129 to 215 | 54.3 to 121 | 7.0 | 1.82 |
-| speech_100mv | 4:1 | fast_hot | 101 to 120 | 48.3 to 99.7 | 6.3 | 2.01 |
-| speech_100mv | 2:1 | tt | 406 to 504 | 182 to 428 | 7.5 | 1.70 |
-| speech_100mv | 2:1 | slow_cold | 453 to 553 | 197 to 475 | 7.6 | 1.66 |
-| speech_100mv | 2:1 | fast_hot | 381 to 468 | 163 to 389 | 7.5 | 1.68 |
-| jump | 4:1 | tt | 55.8 to 133 | 21.4 to 110 | 14.2 | 2.54 |
-| jump | 4:1 | slow_cold | 57 to 152 | 20.4 to 127 | 15.9 | 2.28 |
-| jump | 4:1 | fast_hot | 43.9 to 124 | 21.5 to 104 | 13.7 | 2.63 |
-| jump | 2:1 | tt | 59.6 to 476 | 26 to 431 | 24.4 | 1.48 |
-| jump | 2:1 | slow_cold | 57 to 525 | 24.9 to 476 | 25.6 | 1.41 |
-| jump | 2:1 | fast_hot | 60.8 to 442 | 26.5 to 395 | 23.5 | 1.54 |
+| speech_10mv | 4:1 | tt | 67.1 to 85.6 | 28 to 57.5 | 6.3 | 1.87 |
+| speech_10mv | 4:1 | slow_cold | 76.2 to 92.6 | 31.8 to 68.6 | 6.7 | 1.75 |
+| speech_10mv | 4:1 | fast_hot | 52.5 to 63.7 | 25.5 to 49 | 5.7 | 2.07 |
+| speech_10mv | 2:1 | tt | 130 to 175 | 43.7 to 132 | 9.6 | 1.22 |
+| speech_10mv | 2:1 | slow_cold | 128 to 174 | 42.2 to 144 | 10.6 | 1.10 |
+| speech_10mv | 2:1 | fast_hot | 114 to 144 | 42.8 to 119 | 8.9 | 1.32 |
+| speech_30mv | 4:1 | tt | 81.9 to 101 | 42.4 to 81.9 | 5.7 | 2.11 |
+| speech_30mv | 4:1 | slow_cold | 102 to 117 | 47.6 to 98.3 | 6.3 | 1.92 |
+| speech_30mv | 4:1 | fast_hot | 65.2 to 71 | 38.9 to 68.5 | 4.9 | 2.47 |
+| speech_30mv | 2:1 | tt | 238 to 277 | 76.2 to 238 | 9.9 | 1.22 |
+| speech_30mv | 2:1 | slow_cold | 267 to 312 | 83.2 to 267 | 10.1 | 1.20 |
+| speech_30mv | 2:1 | fast_hot | 215 to 243 | 71 to 217 | 9.7 | 1.25 |
+| speech_100mv | 4:1 | tt | 112 to 173 | 56.5 to 108 | 5.7 | 2.24 |
+| speech_100mv | 4:1 | slow_cold | 135 to 215 | 63.9 to 128 | 6.0 | 2.09 |
+| speech_100mv | 4:1 | fast_hot | 94.6 to 126 | 51.2 to 94.6 | 5.3 | 2.37 |
+| speech_100mv | 2:1 | tt | 417 to 509 | 186 to 431 | 7.3 | 1.73 |
+| speech_100mv | 2:1 | slow_cold | 466 to 559 | 207 to 479 | 7.3 | 1.74 |
+| speech_100mv | 2:1 | fast_hot | 376 to 463 | 172 to 394 | 7.2 | 1.75 |
+| jump | 4:1 | tt | 55.8 to 133 | 21.4 to 114 | 14.5 | 2.48 |
+| jump | 4:1 | slow_cold | 57 to 160 | 20.4 to 133 | 16.3 | 2.22 |
+| jump | 4:1 | fast_hot | 44.3 to 114 | 21.8 to 99 | 13.1 | 2.75 |
+| jump | 2:1 | tt | 59.6 to 480 | 26 to 438 | 24.5 | 1.47 |
+| jump | 2:1 | slow_cold | 57 to 532 | 24.9 to 485 | 25.8 | 1.40 |
+| jump | 2:1 | fast_hot | 60.8 to 449 | 26.5 to 404 | 23.7 | 1.53 |
 
 ### 2.2 Overshoot and recovery
 
@@ -100,7 +100,7 @@ The overshoot is the largest excess of the output envelope over the settled
 output crest of a sine with the same crest as the input envelope
 (Channel.settled()), over all syllables. Its duration is the time for which that
 syllable stays more than 2 dB above it, and the onset is the start of that
-syllable. Note that a steady voice of 30 mVpk settles 0.1 to 0.3 dB above this
+syllable. Note that a steady voice of 30 mVpk settles 0.2 to 0.4 dB above this
 reference, because its narrow crests charge the holds less than a sine does.
 
 The recovery is taken over the longest pause of the record, from the end of one
@@ -111,36 +111,36 @@ below.
 
 | record | setting | corner | overshoot (dB) | above 2 dB (ms) | onset (ms) | pause (ms) | regained (dB) | within 1 dB of maximum (ms) |
 |---|---|---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 3.1 | 21 | 207 | 213 | -0.0 | 0 |
-| speech_3mv | 4:1 | slow_cold | 1.3 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 4:1 | fast_hot | 3.9 | 15 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | tt | 3.1 | 27 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | slow_cold | 1.2 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | fast_hot | 3.6 | 19 | 571 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | tt | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | fast_hot | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_10mv | 4:1 | tt | 5.4 | 11 | 20 | 152 | 3.0 | 15 |
-| speech_10mv | 4:1 | slow_cold | 4.4 | 10 | 492 | 152 | 1.8 | 7 |
-| speech_10mv | 4:1 | fast_hot | 4.0 | 6 | 492 | 152 | 4.8 | 26 |
+| speech_10mv | 4:1 | tt | 5.4 | 11 | 20 | 152 | 2.3 | 9 |
+| speech_10mv | 4:1 | slow_cold | 4.2 | 10 | 492 | 152 | 1.3 | 3 |
+| speech_10mv | 4:1 | fast_hot | 4.3 | 12 | 20 | 152 | 2.4 | 8 |
 | speech_10mv | 2:1 | tt | 2.6 | 10 | 20 | 152 | 0.0 | 0 |
-| speech_10mv | 2:1 | slow_cold | 1.5 | 0 | 20 | 152 | 0.0 | 0 |
-| speech_10mv | 2:1 | fast_hot | 1.8 | 0 | 20 | 152 | 0.2 | 0 |
-| speech_30mv | 4:1 | tt | 5.1 | 10 | 598 | 253 | 8.6 | 55 |
-| speech_30mv | 4:1 | slow_cold | 5.0 | 13 | 598 | 253 | 6.3 | 47 |
-| speech_30mv | 4:1 | fast_hot | 4.7 | 5 | 20 | 253 | 8.5 | 53 |
-| speech_30mv | 2:1 | tt | 3.8 | 8 | 20 | 253 | 3.0 | 44 |
-| speech_30mv | 2:1 | slow_cold | 2.7 | 3 | 20 | 253 | 1.8 | 20 |
-| speech_30mv | 2:1 | fast_hot | 3.3 | 8 | 20 | 253 | 3.2 | 37 |
-| speech_100mv | 4:1 | tt | 9.3 | 16 | 20 | 190 | 17.2 | 118 |
-| speech_100mv | 4:1 | slow_cold | 9.8 | 12 | 20 | 190 | 16.0 | 135 |
-| speech_100mv | 4:1 | fast_hot | 5.3 | 6 | 367 | 190 | 17.7 | 116 |
-| speech_100mv | 2:1 | tt | 5.7 | 10 | 20 | 190 | 7.6 | 142 |
-| speech_100mv | 2:1 | slow_cold | 4.5 | 9 | 20 | 190 | 6.6 | 147 |
-| speech_100mv | 2:1 | fast_hot | 3.8 | 6 | 20 | 190 | 8.7 | 126 |
-| jump | 4:1 | tt | 7.1 | 13 | 20 | 196 | 17.9 | 123 |
-| jump | 4:1 | slow_cold | 5.6 | 2 | 20 | 196 | 15.3 | 128 |
-| jump | 4:1 | fast_hot | 3.6 | 13 | 20 | 196 | 17.8 | 117 |
-| jump | 2:1 | tt | 3.5 | 12 | 219 | 196 | 8.4 | 158 |
-| jump | 2:1 | slow_cold | 2.9 | 12 | 219 | 196 | 6.8 | 154 |
-| jump | 2:1 | fast_hot | 2.9 | 2 | 20 | 196 | 8.9 | 130 |
+| speech_10mv | 2:1 | slow_cold | 1.4 | 0 | 20 | 152 | 0.0 | 0 |
+| speech_10mv | 2:1 | fast_hot | 2.0 | 0 | 20 | 152 | 0.1 | 0 |
+| speech_30mv | 4:1 | tt | 5.4 | 10 | 598 | 253 | 6.4 | 39 |
+| speech_30mv | 4:1 | slow_cold | 4.9 | 11 | 20 | 253 | 5.8 | 42 |
+| speech_30mv | 4:1 | fast_hot | 5.2 | 8 | 20 | 253 | 6.2 | 29 |
+| speech_30mv | 2:1 | tt | 3.8 | 8 | 20 | 253 | 2.3 | 29 |
+| speech_30mv | 2:1 | slow_cold | 2.7 | 3 | 20 | 253 | 1.5 | 12 |
+| speech_30mv | 2:1 | fast_hot | 3.7 | 8 | 20 | 253 | 2.6 | 27 |
+| speech_100mv | 4:1 | tt | 9.3 | 16 | 20 | 190 | 16.3 | 111 |
+| speech_100mv | 4:1 | slow_cold | 9.7 | 11 | 20 | 190 | 15.1 | 126 |
+| speech_100mv | 4:1 | fast_hot | 6.9 | 8 | 367 | 190 | 16.7 | 87 |
+| speech_100mv | 2:1 | tt | 5.6 | 10 | 20 | 190 | 7.6 | 141 |
+| speech_100mv | 2:1 | slow_cold | 4.5 | 6 | 20 | 190 | 6.4 | 142 |
+| speech_100mv | 2:1 | fast_hot | 4.1 | 6 | 20 | 190 | 8.3 | 119 |
+| jump | 4:1 | tt | 7.4 | 13 | 20 | 196 | 16.1 | 110 |
+| jump | 4:1 | slow_cold | 5.5 | 2 | 20 | 196 | 15.1 | 126 |
+| jump | 4:1 | fast_hot | 5.1 | 13 | 20 | 196 | 16.4 | 85 |
+| jump | 2:1 | tt | 3.3 | 12 | 219 | 196 | 7.6 | 142 |
+| jump | 2:1 | slow_cold | 2.9 | 12 | 219 | 196 | 6.4 | 143 |
+| jump | 2:1 | fast_hot | 2.9 | 1 | 20 | 196 | 8.2 | 118 |
 
 The envelopes of record jump at 4:1 and tt are shown below.
 
@@ -153,9 +153,9 @@ taken at 1 kHz and 4:1 at each corner. The figures in percent are listed below.
 
 | corner | 3 mVpk | 10 mVpk | 30 mVpk | 60 mVpk | 100 mVpk |
 |---|---|---|---|---|---|
-| tt | 0.0308 | 0.0694 | 0.36 | 1.12 | 2.59 |
-| slow_cold | 0.027 | 0.0819 | 0.426 | 1.29 | 2.93 |
-| fast_hot | 0.045 | 0.0677 | 0.299 | 0.945 | 2.22 |
+| tt | 0.234 | 0.252 | 0.469 | 1.2 | 2.67 |
+| slow_cold | 0.192 | 0.217 | 0.499 | 1.35 | 2.99 |
+| fast_hot | 0.302 | 0.315 | 0.465 | 1.03 | 2.24 |
 
 ![THD](model_thd.png)
 
@@ -165,16 +165,17 @@ The detector senses the output through a first-order high-pass, formed by its
 coupling capacitors and bias elements, whose corner the model bench fits from an
 AC deck of the detector alone. Between crests each hold droops at the droop rate
 for a whole period, and the gain computer raises that droop to the power n, so
-the ripple on the control current grows as the frequency falls. The holds fall
-at the faster release rate only once no crest has reached either of them for the
-hang time. The fitted corners and rates are listed below, with the droop over
-one period at 100 Hz.
+the ripple on the control current grows as the frequency falls. The model lets
+the holds fall at a separate release rate once no crest has reached either of
+them for the hang time. The channel's holds fall at one rate, so the fitted
+droop and release rates agree and the hang changes nothing. The fitted corners
+and rates are listed below, with the droop over one period at 100 Hz.
 
 | corner | coupling corner (Hz) | droop (dB/ms) | hang (ms) | release (dB/ms) | droop in 10 ms (dB) |
 |---|---|---|---|---|---|
-| tt | 17.3 | 0.0057 | 17.0 | 0.0475 | 0.057 |
-| slow_cold | 13.4 | 0.0044 | 20.9 | 0.0383 | 0.044 |
-| fast_hot | 22.3 | 0.0113 | 12.9 | 0.0639 | 0.113 |
+| tt | 17.2 | 0.0477 | 1.0 | 0.0477 | 0.477 |
+| slow_cold | 13.4 | 0.0385 | 1.0 | 0.0385 | 0.385 |
+| fast_hot | 22.3 | 0.0641 | 22.8 | 0.0643 | 0.641 |
 
 The span from 3 to 100 mVpk is taken from the settled level (Channel.settled()),
 in which the high-pass scales the crest that the detector sees. The THD at 30
@@ -183,20 +184,20 @@ mVpk comes from Channel.thd(), whose holds droop between crests. Both are at
 
 | corner | frequency (Hz) | high-pass (dB) | span 3 to 100 mVpk (dB) | THD at 30 mVpk (%) |
 |---|---|---|---|---|
-| tt | 100 | -0.13 | 7.95 | 0.552 |
-| tt | 250 | -0.02 | 7.95 | 0.405 |
-| tt | 1000 | 0.00 | 7.95 | 0.36 |
-| tt | 4000 | 0.00 | 7.95 | 0.354 |
-| tt | 8000 | 0.00 | 7.95 | 0.355 |
-| slow_cold | 100 | -0.08 | 7.92 | 0.556 |
-| slow_cold | 250 | -0.01 | 7.92 | 0.453 |
-| slow_cold | 1000 | 0.00 | 7.92 | 0.426 |
-| slow_cold | 4000 | 0.00 | 7.92 | 0.42 |
-| slow_cold | 8000 | 0.00 | 7.92 | 0.421 |
-| fast_hot | 100 | -0.21 | 9.55 | 0.632 |
-| fast_hot | 250 | -0.03 | 9.55 | 0.387 |
-| fast_hot | 1000 | 0.00 | 9.55 | 0.299 |
-| fast_hot | 4000 | 0.00 | 9.55 | 0.287 |
-| fast_hot | 8000 | 0.00 | 9.55 | 0.287 |
+| tt | 100 | -0.13 | 7.98 | 2.19 |
+| tt | 250 | -0.02 | 7.99 | 1.1 |
+| tt | 1000 | 0.00 | 7.99 | 0.469 |
+| tt | 4000 | 0.00 | 7.99 | 0.354 |
+| tt | 8000 | 0.00 | 7.99 | 0.354 |
+| slow_cold | 100 | -0.08 | 7.95 | 1.94 |
+| slow_cold | 250 | -0.01 | 7.95 | 0.993 |
+| slow_cold | 1000 | 0.00 | 7.95 | 0.499 |
+| slow_cold | 4000 | 0.00 | 7.95 | 0.42 |
+| slow_cold | 8000 | 0.00 | 7.95 | 0.42 |
+| fast_hot | 100 | -0.21 | 8.21 | 2.55 |
+| fast_hot | 250 | -0.03 | 8.21 | 1.29 |
+| fast_hot | 1000 | 0.00 | 8.21 | 0.465 |
+| fast_hot | 4000 | 0.00 | 8.21 | 0.283 |
+| fast_hot | 8000 | 0.00 | 8.21 | 0.28 |
 
 ![THD across the speech band](model_band.png)
