@@ -289,7 +289,9 @@ gain-seeds`), where each row's value without mismatch plus and minus three
 sigma is held to its limits: every target is met, with a gain sigma of 0.29 to 0.36 dB and the gain at 1 mVpk within 24.6 to 27.1 dB, and the span plus three sigma at most 8.56 dB. The sampled rows at slow_cold and
 fast_hot with the sign-off's 8 seeds are in doc/mismatch_extremes.md from the circuits of commit 5be62f8, not yet rerun on the circuits of section 5,
 and 30 samples of the attack after a 1 to 10 mVpk step at slow_cold in
-doc/attack_seeds.md also from commit 5be62f8 and not yet rerun.
+doc/attack_seeds.md (`make attack-seeds` on the circuits of commit a0cc398):
+1.19 to 2.88 ms, and 1.71 ms without mismatch plus three sigma (0.33 ms) is
+2.69 ms, under the 3 ms target of the plan review.
 
 ### 10.4 Crossed corners
 
