@@ -287,7 +287,8 @@ the attack bench's rows also at slow_cold. The maximum gain and the span over
 30 samples at slow_cold and fast_hot are in doc/gain_seeds.md (`make
 gain-seeds`), where each row's value without mismatch plus and minus three
 sigma is held to its limits: every target is met, with a gain sigma of 0.29 to 0.36 dB and the gain at 1 mVpk within 24.6 to 27.1 dB, and the span plus three sigma at most 8.56 dB. The sampled rows at slow_cold and
-fast_hot with the sign-off's 8 seeds are in doc/mismatch_extremes.md from the circuits of commit 5be62f8, not yet rerun on the circuits of section 5,
+fast_hot with the sign-off's 8 seeds are in doc/mismatch_extremes.md (`make
+mismatch-extremes` on the circuits of commit a0cc398), every row met,
 and 30 samples of the attack after a 1 to 10 mVpk step at slow_cold in
 doc/attack_seeds.md (`make attack-seeds` on the circuits of commit a0cc398):
 1.19 to 2.88 ms, and 1.71 ms without mismatch plus three sigma (0.33 ms) is
@@ -306,6 +307,8 @@ section 5 met with 8.45 dB (span_4to1_fs_hot).
 Figures not met stand in signoff/pending with their best values: THD at 30 mVpk
 and 100 Hz (thd_30mv_100hz, about 2.1 to 2.7 % against 1 %, after four recorded
 attempts), the stretch row thd_100mv, the detector's error for a 2 mV offset
-step, which now sits close to its 1 mV limit (ed_offset_margin), the crossed-corner and extreme-corner tables, which still stand on earlier circuits, and
+step, which now sits close to its 1 mV limit (ed_offset_margin), the
+crossed-corner table, which still stands on earlier circuits (crossings_rerun),
+the CI's run time (ci_wall_time), and
 one test of the model's detector rate fit, which stops about 0.2 dB short of
 known rates (model_rate_fit_test).
