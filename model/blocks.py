@@ -19,6 +19,12 @@ def _check_positive(block, names):
             raise ModelError(f"{type(block).__name__}.{name} = {value!r} is not a positive number")
 
 
+def high_pass(frequency, corner):
+    """|H| = (f/fc) / sqrt(1 + (f/fc)^2) of a first-order high-pass."""
+    ratio = np.asarray(frequency, dtype=float) / corner
+    return ratio / np.sqrt(1 + ratio ** 2)
+
+
 class Parameters:
     """Round trip of a block's parameters through plain dictionaries."""
 
@@ -115,9 +121,7 @@ class Detector(Parameters):
         return self.idle + self.per_volt * self.compression * np.tanh(crest / self.compression)
 
     def coupling(self, frequency):
-        """|H| = (f/fc) / sqrt(1 + (f/fc)^2)."""
-        ratio = np.asarray(frequency, dtype=float) / self.coupling_corner
-        return ratio / np.sqrt(1 + ratio ** 2)
+        return high_pass(frequency, self.coupling_corner)
 
     def coupling_step(self, sample, last_sample, last_output, step):
         """One sample of the high-pass, y[n] = a (y[n-1] + x[n] - x[n-1]), a = tau / (tau + T)."""

@@ -7,7 +7,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares, minimize
 
-from .blocks import Detector, GainComputer, MaxGain, ModelError, Noise, Vga
+from .blocks import Detector, GainComputer, MaxGain, ModelError, Noise, Vga, high_pass
 
 
 class FitError(ModelError):
@@ -204,8 +204,7 @@ def fit_detector(crests, static_currents, step_times, step_currents, low, high,
     and matching the rise in dB from the step to 10 ms after it."""
     if not (math.isfinite(coupling_corner) and 0 < coupling_corner < frequency):
         raise FitError(f"detector: coupling corner {coupling_corner!r} Hz is not below the tone")
-    ratio = frequency / coupling_corner
-    passed = ratio / math.sqrt(1 + ratio ** 2)
+    passed = float(high_pass(frequency, coupling_corner))
     idle, per_volt, compression = refer_to_passband(
         *fit_detector_static(crests, static_currents), passed)
     step_times, step_currents = np.asarray(step_times, float), np.asarray(step_currents, float)
