@@ -32,8 +32,14 @@ sweep: layout
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-# Magic takes about 2 s, so the GDS is always redrawn rather than tracked.
-layout:
+# Magic takes about 2 s. The GDS is a file target, redrawn when its script
+# changes, so that targets run side by side after one `make layout` read one
+# drawing and none redraws it under another.
+GDS := build/gds/vga_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/vga_core.tcl
 	$(MAGIC) layout/vga_core.tcl
 
 plot: layout

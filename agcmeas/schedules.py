@@ -38,20 +38,24 @@ STEPS = (
     ("release_ms",      120e-3, 350e-3),
 )
 
+# The attack bench ends its 100 mVpk hold at 105 ms, where the step bench goes
+# on to the release.
+ATTACK_STEPS = (STEPS[0], ("attack_ms", 80e-3, 105e-3))
+
 # At 100 Hz five periods fill 50 ms, so the two windows stand 10 ms (one
 # period) apart, and each level gets a 20 ms ramp and an 80 ms hold.
 STIMULI = {
-    "levels":       Stimulus(1e3, ((3e-3, 40e-3), (10e-3, 80e-3), (30e-3, 120e-3), (100e-3, 160e-3))),
+    "levels":       Stimulus(1e3, ((3e-3, 35e-3), (10e-3, 60e-3), (30e-3, 85e-3), (100e-3, 110e-3))),
     "ratio":        Stimulus(1e3, ((10e-3, 40e-3), (100e-3, 80e-3))),
-    "gain":         Stimulus(1e3, ((1e-3, 35e-3),)),
-    "thd":          Stimulus(1e3, ((30e-3, 50e-3), (100e-3, 100e-3)), thd_periods=10),
+    "gain":         Stimulus(1e3, ((1e-3, 24e-3),)),
+    "thd":          Stimulus(1e3, ((30e-3, 50e-3), (100e-3, 85e-3)), thd_periods=10),
     "step":         Stimulus(1e3, ((1e-3, 30e-3), (10e-3, 80e-3), (100e-3, 120e-3), (10e-3, 350e-3)),
                              steps=STEPS),
-    "attack":       Stimulus(1e3, ((1e-3, 30e-3), (10e-3, 80e-3), (100e-3, 120e-3)),
-                             steps=STEPS[:2]),
+    "attack":       Stimulus(1e3, ((1e-3, 30e-3), (10e-3, 80e-3), (100e-3, 105e-3)),
+                             steps=ATTACK_STEPS),
     "levels_100hz": Stimulus(100.0, ((3e-3, 100e-3), (10e-3, 200e-3), (30e-3, 300e-3), (100e-3, 400e-3)),
                              gap=10e-3),
-    "levels_8khz":  Stimulus(8e3, ((3e-3, 30e-3), (10e-3, 60e-3), (30e-3, 90e-3), (100e-3, 120e-3))),
+    "levels_8khz":  Stimulus(8e3, ((3e-3, 30e-3), (10e-3, 52e-3), (30e-3, 74e-3), (100e-3, 96e-3))),
     "thd_100hz":    Stimulus(100.0, ((30e-3, 200e-3),), gap=10e-3, thd_periods=10),
 }
 

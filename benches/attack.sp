@@ -8,10 +8,11 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* The step bench's stimulus up to 120 ms: 1 mVpk after a geometric ramp, then
-* 20 dB steps up at 30 and 80 ms, 1 us edges at zero crossings
+* The step bench's stimulus up to 105 ms: 1 mVpk after a geometric ramp, then
+* 20 dB steps up at 30 and 80 ms, 1 us edges at zero crossings; 100 mVpk is
+* held 25 ms, where the step bench holds it 40 ms
 * (agcmeas.schedules)
-Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  30m 1m  30.001m 10m  80m 10m  80.001m 100m  120m 100m)
+Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  30m 1m  30.001m 10m  80m 10m  80.001m 100m  105m 100m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source
@@ -29,7 +30,7 @@ Cln   outn 0  2p
 
 .control
 save v(outp) v(outn) i(viref)
-tran 10u 120m 0 10u
+tran 10u 105m 0 10u
 let iref_na = 1e9*mean(i(viref))
 echo "iref_na = $&iref_na"
 let vout = v(outp) - v(outn)

@@ -8,10 +8,10 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* 1 mVpk after a 10 ms ramp from below, held 25 ms (agcmeas.schedules)
+* 1 mVpk after a 10 ms ramp from below, held 14 ms (agcmeas.schedules)
 * Each ramp is geometric (equal dB per step), so the level approaches from below
 * at a bounded rate in dB, and the detector approaches its final hold from below.
-Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  35m 1m)
+Vamp  amp  0  PWL(0m 0.1m  1.66667m 0.14678m  3.33333m 0.215443m  5m 0.316228m  6.66667m 0.464159m  8.33333m 0.681292m  10m 1m  24m 1m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * 4:1
-tran 10u 35m 0 10u
+tran 10u 24m 0 10u
 let iref_na = 1e9*mean(i(viref))
 echo "iref_na = $&iref_na"
 let vout = v(outp) - v(outn)
@@ -41,7 +41,7 @@ wrdata out_4to1.dat vout
 
 * 2:1
 alter vmode dc = 0
-tran 10u 35m 0 10u
+tran 10u 24m 0 10u
 let vout = v(outp) - v(outn)
 wrdata out_2to1.dat vout
 .endc

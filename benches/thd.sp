@@ -8,11 +8,12 @@ Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
 Vmode mode 0  {vdd}
 
-* 30 then 100 mVpk, each after a 10 ms ramp from below and held 40 ms
+* 30 then 100 mVpk, each after a 10 ms ramp from below; 30 mVpk is held 40 ms,
+* 100 mVpk 25 ms
 * (agcmeas.schedules)
 * Each ramp is geometric (equal dB per step), so the level approaches from below
 * at a bounded rate in dB, and the detector approaches its final hold from below.
-Vamp  amp  0  PWL(0m 0.3m  1.66667m 0.64633m  3.33333m 1.39248m  5m 3m  6.66667m 6.4633m  8.33333m 13.9248m  10m 30m  50m 30m  51.6667m 36.6664m  53.3333m 44.814m  55m 54.7723m  56.6667m 66.9433m  58.3333m 81.8189m  60m 100m  100m 100m)
+Vamp  amp  0  PWL(0m 0.3m  1.66667m 0.64633m  3.33333m 1.39248m  5m 3m  6.66667m 6.4633m  8.33333m 13.9248m  10m 30m  50m 30m  51.6667m 36.6664m  53.3333m 44.814m  55m 54.7723m  56.6667m 66.9433m  58.3333m 81.8189m  60m 100m  85m 100m)
 Bsig  sig  0  V = v(amp)*sin(2*pi*1k*time)
 Xmic  sig vmid inp inn 0 mic_source
 Xref  vdd irefs iref_source
@@ -30,7 +31,7 @@ Cln   outn 0  2p
 
 .control
 save v(outp) v(outn) v(xdut.ictl) i(viref)
-tran 5u 100m 0 5u
+tran 5u 85m 0 5u
 let iref_na = 1e9*mean(i(viref))
 echo "iref_na = $&iref_na"
 let vout = v(outp) - v(outn)
