@@ -165,3 +165,40 @@ the VGA core extracted. The others ran the same decks on the schematic core.
 | max_gain's mirrors at 16 times their area as sixteen parallel units (m = 16) passed 1.08 times iGain at fast_hot when iGain was the smaller, and 2.4 times at 2 nA (blk_maxgain, schematic) | At sixteen times the W/L the lvt PMOS diode dropped only 18 mV at 2 nA and 70 C, below 4UT, while its copies saturated | The PMOS devices keep their W/L at four times W and L (8/16, 128 um2), the NMOS ones are sixteen 2/8 units. mg_min_ratio 0.993 to 1.000, settling at 2 nA 55 to 62 us |
 | With iSCALE raised to 2.5 times at 2:1, iGain at 1 mVpk clipped at 1.47 times iMAX at sf, 1.62 V, 0 C and 3.66 times at slow_cold (blk_gain_ask, schematic) | The output switch from out1 to IGAIN was a regular-Vt PMOS with its source at IGAIN, about 1 V below VDD, so it had only 1 V of gate drive. This had also limited the earlier 1.5 times at 2:1 | Tried: an lvt PMOS switch gave 4.6 at sf, 1.62 V, 0 C, but leaked from out1 at 4:1 and fast_hot, and the fitted 4:1 exponent fell to 2.38 (model bench) and 2.03 (blk_gc). A T of two lvt switches grounded at 4:1 gave 2.03 too, because the leak still left through out1. A regular-Vt switch four times wider clipped at 2.52. Fix: an lvt NMOS switch driven from modeb, whose source sits at out1 a few hundred millivolts above VSS. The 2:1 request is 2.98 to 5.22 times iMAX over eight corners with IREF at 18 and 20 nA, and the 4:1 exponent 2.98 to 3.09 |
 
+
+## 11. Shorter holds in the channel benches
+
+The channel benches held each level for 25 to 50 ms, far longer than the
+channel takes to settle, and the CI run took about 38 minutes (section 8).
+`python3 sweeps/settling.py BENCH RUN...` prints, for each hold, how long after
+its start (ramp or step included) the fundamental over the bench's window
+comes and stays within 0.1, 0.03 and 0.01 dB of its value at the hold's end.
+Read on the run folders of the clean-clone CI run of commit a0cc398 (VGA core
+extracted), the slowest runs were:
+
+| bench, hold | slowest run | within 0.03 dB | within 0.01 dB | hold before | hold now |
+|---|---|---|---|---|---|
+| levels, 3 mVpk | tt sample 3 | 29.0 ms | 33.0 ms | 40 ms | 35 ms |
+| levels, 10 mVpk | tt sample 3 | 19.3 ms | 23.0 ms | 40 ms | 25 ms |
+| levels, 30 and 100 mVpk | tt samples 2, 6 | 15.5 ms | 24.8 ms (100 mVpk, sample 2) | 40 ms | 25 ms |
+| levels_8khz, 3 mVpk | slow_cold | 17.6 ms | 18.9 ms | 30 ms | 30 ms |
+| levels_8khz, 10 to 100 mVpk | slow_cold | 10.6 ms | 10.9 ms | 30 ms | 22 ms |
+| gain, 1 mVpk | every run | once the window clears the ramp (15 ms) | 15 ms | 35 ms | 24 ms |
+| thd, 30 mVpk | tt sample 3 | 34.5 ms | 36.5 ms | 50 ms | 50 ms |
+| thd, 100 mVpk | tt sample 2 | 14.0 ms | 17.2 ms | 50 ms | 35 ms |
+| attack, 10 mVpk | slow_cold sample 3 | 38.5 ms | 40.3 ms | 50 ms | 50 ms |
+| attack, 100 mVpk | slow_cold sample 3, tt sample 2 | 15.0 ms (slow_cold sample 3) | 27.8 ms (tt sample 2) | 40 ms | 25 ms |
+
+Each hold now ends at least 5 ms (the settling check's gap) after its slowest
+run came within 0.03 dB; the holds at 3 mVpk (1 kHz), 30 mVpk (thd) and
+10 mVpk (attack), where a mismatch sample creeps, were kept or cut least. The
+step bench is unchanged: its release needs its length. Rerun with the shorter
+decks (`signoff sim signoff/agc.toml` at tt with the 8 samples, the attack
+samples at slow_cold, and slow_cold and fast_hot without mismatch, design runs
+of commit 2a8e44b), the figures moved by little: the span over the 8 samples
+by at most 0.004 dB (sample 6, 8.165 against 8.161 dB), the gain and the THD at
+30 mVpk not at all, the THD at 100 mVpk by at most 0.0005 %, the attack by at
+most 0.0003 ms, and every hold passed the settling check.
+The 100 mVpk hold of levels at 0.01 dB took 15.8 ms at most in these runs,
+where sample 2 of the CI run took 24.8 ms; the settling check's 0.05 dB over
+5 ms is what each run must pass, and every run passed it.
