@@ -79,11 +79,12 @@ check: test signoff
 # ------------------------------------------------------------------------------
 # The table is written whatever the verdict, and the target then exits with the
 # sign-off's status, so a failing crossing fails the target too.
-crossings:
+crossings: layout
 	@mkdir -p $(dir $(CROSSINGS_OUT))
+	git describe --always --dirty > $(CROSSINGS_OUT).source
 	{ signoff run $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT) 2>&1; \
 	  echo $$? > $(CROSSINGS_OUT).status; } | tee $(CROSSINGS_OUT).log
-	$(PYTHON) sweeps/crossings_table.py $(CROSSINGS) $(CROSSINGS_OUT) > doc/crossings.md.new && mv doc/crossings.md.new doc/crossings.md
+	$(PYTHON) sweeps/crossings_table.py $(CROSSINGS) $(CROSSINGS_OUT) $(CROSSINGS_OUT).source > doc/crossings.md.new && mv doc/crossings.md.new doc/crossings.md
 	@exit $$(cat $(CROSSINGS_OUT).status)
 
 # generated measurement test inputs

@@ -2,7 +2,11 @@
 # ==============================================================================
 # crossings_table.py   crossed-corner table from one sign-off run
 # ==============================================================================
-"""Usage: crossings_table.py CONFIG RUN_FOLDER > doc/crossings.md
+"""Usage: crossings_table.py CONFIG RUN_FOLDER [SOURCE_FILE] > doc/crossings.md
+
+SOURCE_FILE holds the commit that the run started from, as `git describe
+--always --dirty` wrote it before the run; without it the table names the
+commit checked out when it is written.
 
 Reads the configuration, the run's report.json and spec/values.csv. A figure
 that the run did not print, a bench that no row runs and a run with no report
@@ -11,6 +15,7 @@ are written as failures."""
 import csv
 import datetime
 import json
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -83,6 +88,24 @@ def run_date(folder, report):
     return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
+def source_commit(source_file=None):
+    """The commit whose circuits and benches the run started from."""
+    if source_file is not None:
+        text = Path(source_file).read_text().strip() if Path(source_file).is_file() else ""
+        if not text:
+            return f"unknown ({source_file} is missing or empty)"
+        return text.replace("-dirty", ", with uncommitted changes")
+    root = Path(__file__).resolve().parent.parent
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (git gave no commit)"
+    return f"{head}, with uncommitted changes" if changed else head
+
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -130,7 +153,7 @@ def netlists(config, values):
     return f"{', '.join(drawn)} extracted from its layout, the other blocks from their schematics"
 
 
-def write(config_path, folder):
+def write(config_path, folder, source_file=None):
     config = load_config(config_path)
     report = load_report(folder)
     values = load_values(folder)
@@ -152,6 +175,7 @@ def write(config_path, folder):
         "|---|---|",
         f"| configuration | {config_path} |",
         f"| report written | {run_date(folder, report)} |",
+        f"| commit | {source_commit(source_file)} |",
         f"| netlists | {netlists(config, values)} |",
         f"| sign-off verdict | {verdict} |",
         "",
@@ -195,10 +219,10 @@ def write(config_path, folder):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
-    sys.stdout.write(write(Path(argv[1]), Path(argv[2])))
+    sys.stdout.write(write(Path(argv[1]), Path(argv[2]), argv[3] if len(argv) == 4 else None))
     return 0
 
 
