@@ -9,9 +9,10 @@ The run that gave every figure below is described here.
 | item | value |
 |---|---|
 | configuration | sweeps/crossings.toml |
-| report written | 2026-12-20 15:46 UTC |
+| report written | 2026-12-21 05:01 UTC |
+| commit | 164a9dd |
 | netlists | vga_core extracted from its layout, the other blocks from their schematics |
-| sign-off verdict | PASS |
+| sign-off verdict | FAIL |
 
 Every row holds the limit of its namesake in the specification's rows of the sign-off, without mismatch samples. A figure that the run did not print counts as a failure.
 
@@ -21,15 +22,15 @@ The crossed corners and their failures are listed below.
 
 | crossing | process | supply (V) | temperature (C) | resistors / MIM | met | failed | stretch missed |
 |---|---|---|---|---|---|---|---|
-| ss_1v62_70c_high | ss | 1.62 | 70 | high / high | 17 | 0 | 1 |
-| ff_1v62_70c_low | ff | 1.62 | 70 | low / low | 17 | 0 | 1 |
-| ff_1v98_0c_low | ff | 1.98 | 0 | low / low | 17 | 0 | 1 |
-| sf_1v62_0c | sf | 1.62 | 0 | typical | 17 | 0 | 1 |
-| fs_1v62_0c | fs | 1.62 | 0 | typical | 17 | 0 | 1 |
-| sf_1v98_70c | sf | 1.98 | 70 | typical | 17 | 0 | 1 |
-| fs_1v98_70c | fs | 1.98 | 70 | typical | 17 | 0 | 1 |
-| ss_1v62_0c_low | ss | 1.62 | 0 | low / low | 17 | 0 | 1 |
-| ff_1v98_70c_high | ff | 1.98 | 70 | high / high | 17 | 0 | 1 |
+| ss_1v62_70c_high | ss | 1.62 | 70 | high / high | 22 | 1 | 1 |
+| ff_1v62_70c_low | ff | 1.62 | 70 | low / low | 22 | 1 | 1 |
+| ff_1v98_0c_low | ff | 1.98 | 0 | low / low | 22 | 1 | 1 |
+| sf_1v62_0c | sf | 1.62 | 0 | typical | 22 | 1 | 1 |
+| fs_1v62_0c | fs | 1.62 | 0 | typical | 22 | 1 | 1 |
+| sf_1v98_70c | sf | 1.98 | 70 | typical | 22 | 1 | 1 |
+| fs_1v98_70c | fs | 1.98 | 70 | typical | 22 | 1 | 1 |
+| ss_1v62_0c_low | ss | 1.62 | 0 | low / low | 22 | 1 | 1 |
+| ff_1v98_70c_high | ff | 1.98 | 70 | high / high | 22 | 1 | 1 |
 
 ## 3. Figures
 
@@ -37,165 +38,219 @@ Each figure at each crossing is listed below with its limit.
 
 | crossing | bench | figure | limit | value | result |
 |---|---|---|---|---|---|
-| ss_1v62_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.219 | met |
-| ss_1v62_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.76 | met |
-| ss_1v62_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.76 | met |
-| ss_1v62_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.4346 | met |
-| ss_1v62_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.359 | missed (stretch, gates nothing) |
-| ss_1v62_70c_high | step | attack_ms | ≤ 3 ms | 0.8997 | met |
-| ss_1v62_70c_high | step | release_ratio | ≥ 4 | 114.4 | met |
+| ss_1v62_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.218 | met |
+| ss_1v62_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
+| ss_1v62_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
+| ss_1v62_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.3583 | met |
+| ss_1v62_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.279 | missed (stretch, gates nothing) |
+| ss_1v62_70c_high | step | attack_ms | ≤ 3 ms | 1.046 | met |
+| ss_1v62_70c_high | step | release_ratio | ≥ 4 | 97.78 | met |
 | ss_1v62_70c_high | startup | bias_settle_us | ≤ 1000 us | 7.064 | met |
 | ss_1v62_70c_high | stability | phase_margin_deg | ≥ 45 deg | 69.43 | met |
 | ss_1v62_70c_high | blk_vga | tail_vds_v | ≥ 0.1 V | 0.3251 | met |
 | ss_1v62_70c_high | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.11 | met |
-| ss_1v62_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.6371 | met |
-| ss_1v62_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9982 | met |
-| ss_1v62_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5666 | met |
+| ss_1v62_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.64 | met |
+| ss_1v62_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9985 | met |
+| ss_1v62_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8474 | met |
 | ss_1v62_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1324 | met |
-| ss_1v62_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.698 | met |
-| ss_1v62_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.4 | met |
+| ss_1v62_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.74 | met |
+| ss_1v62_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.41 | met |
+| ss_1v62_70c_high | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 13.45 | met |
+| ss_1v62_70c_high | levels_100hz | span_4to1_db | ≤ 10 dB | 8.194 | met |
+| ss_1v62_70c_high | thd_100hz | thd_30mv_pct | ≤ 1 % | 1.966 | missed |
+| ss_1v62_70c_high | step | release_ms | ≤ 500 ms | 102.2 | met |
+| ss_1v62_70c_high | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 4.752 | met |
+| ss_1v62_70c_high | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 4.31 | met |
 | ss_1v62_70c_high | blk_bias | bias_power_uw | ≤ 2 uW | 0.5842 | met |
-| ff_1v62_70c_low | levels | span_4to1_db | ≤ 10 dB | 8.341 | met |
-| ff_1v62_70c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.73 | met |
-| ff_1v62_70c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.73 | met |
-| ff_1v62_70c_low | thd | thd_30mv_pct | ≤ 1 % | 0.532 | met |
-| ff_1v62_70c_low | thd | thd_100mv_pct | ≤ 1 % | 3.391 | missed (stretch, gates nothing) |
-| ff_1v62_70c_low | step | attack_ms | ≤ 3 ms | 0.8436 | met |
-| ff_1v62_70c_low | step | release_ratio | ≥ 4 | 80.3 | met |
+| ff_1v62_70c_low | levels | span_4to1_db | ≤ 10 dB | 8.299 | met |
+| ff_1v62_70c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.74 | met |
+| ff_1v62_70c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.74 | met |
+| ff_1v62_70c_low | thd | thd_30mv_pct | ≤ 1 % | 0.3855 | met |
+| ff_1v62_70c_low | thd | thd_100mv_pct | ≤ 1 % | 3.221 | missed (stretch, gates nothing) |
+| ff_1v62_70c_low | step | attack_ms | ≤ 3 ms | 0.9159 | met |
+| ff_1v62_70c_low | step | release_ratio | ≥ 4 | 72.56 | met |
 | ff_1v62_70c_low | startup | bias_settle_us | ≤ 1000 us | 26.14 | met |
-| ff_1v62_70c_low | stability | phase_margin_deg | ≥ 45 deg | 63.25 | met |
+| ff_1v62_70c_low | stability | phase_margin_deg | ≥ 45 deg | 63.15 | met |
 | ff_1v62_70c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.3893 | met |
 | ff_1v62_70c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.12 | met |
-| ff_1v62_70c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5238 | met |
-| ff_1v62_70c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9995 | met |
-| ff_1v62_70c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.6919 | met |
+| ff_1v62_70c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5244 | met |
+| ff_1v62_70c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9972 | met |
+| ff_1v62_70c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8696 | met |
 | ff_1v62_70c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.109 | met |
-| ff_1v62_70c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8298 | met |
-| ff_1v62_70c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.39 | met |
+| ff_1v62_70c_low | step | attack_1to10_ms | ≤ 3 ms | 1.247 | met |
+| ff_1v62_70c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.4 | met |
+| ff_1v62_70c_low | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 16.89 | met |
+| ff_1v62_70c_low | levels_100hz | span_4to1_db | ≤ 10 dB | 8.252 | met |
+| ff_1v62_70c_low | thd_100hz | thd_30mv_pct | ≤ 1 % | 2.682 | missed |
+| ff_1v62_70c_low | step | release_ms | ≤ 500 ms | 66.46 | met |
+| ff_1v62_70c_low | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 3.714 | met |
+| ff_1v62_70c_low | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 3.362 | met |
 | ff_1v62_70c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.7465 | met |
-| ff_1v98_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.135 | met |
-| ff_1v98_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.2 | met |
-| ff_1v98_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.2 | met |
-| ff_1v98_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.7059 | met |
-| ff_1v98_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.075 | missed (stretch, gates nothing) |
-| ff_1v98_0c_low | step | attack_ms | ≤ 3 ms | 0.7985 | met |
-| ff_1v98_0c_low | step | release_ratio | ≥ 4 | 76.36 | met |
+| ff_1v98_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.173 | met |
+| ff_1v98_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.21 | met |
+| ff_1v98_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.21 | met |
+| ff_1v98_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.5672 | met |
+| ff_1v98_0c_low | thd | thd_100mv_pct | ≤ 1 % | 4.898 | missed (stretch, gates nothing) |
+| ff_1v98_0c_low | step | attack_ms | ≤ 3 ms | 0.7532 | met |
+| ff_1v98_0c_low | step | release_ratio | ≥ 4 | 79.17 | met |
 | ff_1v98_0c_low | startup | bias_settle_us | ≤ 1000 us | 20.4 | met |
-| ff_1v98_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.43 | met |
+| ff_1v98_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.33 | met |
 | ff_1v98_0c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.4275 | met |
 | ff_1v98_0c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.14 | met |
-| ff_1v98_0c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5198 | met |
-| ff_1v98_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9987 | met |
-| ff_1v98_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7965 | met |
-| ff_1v98_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.09518 | met |
-| ff_1v98_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.8511 | met |
+| ff_1v98_0c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5204 | met |
+| ff_1v98_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9986 | met |
+| ff_1v98_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.9177 | met |
+| ff_1v98_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.09522 | met |
+| ff_1v98_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.9671 | met |
 | ff_1v98_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.88 | met |
+| ff_1v98_0c_low | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 21.13 | met |
+| ff_1v98_0c_low | levels_100hz | span_4to1_db | ≤ 10 dB | 8.086 | met |
+| ff_1v98_0c_low | thd_100hz | thd_30mv_pct | ≤ 1 % | 2.993 | missed |
+| ff_1v98_0c_low | step | release_ms | ≤ 500 ms | 59.63 | met |
+| ff_1v98_0c_low | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 3.463 | met |
+| ff_1v98_0c_low | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 3.136 | met |
 | ff_1v98_0c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.9393 | met |
-| sf_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.343 | met |
-| sf_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.47 | met |
-| sf_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.41 | met |
-| sf_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.6271 | met |
-| sf_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 4.977 | missed (stretch, gates nothing) |
-| sf_1v62_0c | step | attack_ms | ≤ 3 ms | 0.8462 | met |
-| sf_1v62_0c | step | release_ratio | ≥ 4 | 95.83 | met |
+| sf_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.327 | met |
+| sf_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.5 | met |
+| sf_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.5 | met |
+| sf_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.5658 | met |
+| sf_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 4.899 | missed (stretch, gates nothing) |
+| sf_1v62_0c | step | attack_ms | ≤ 3 ms | 0.8312 | met |
+| sf_1v62_0c | step | release_ratio | ≥ 4 | 96.99 | met |
 | sf_1v62_0c | startup | bias_settle_us | ≤ 1000 us | 22.24 | met |
 | sf_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 68.8 | met |
 | sf_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.2715 | met |
 | sf_1v62_0c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.11 | met |
 | sf_1v62_0c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.2876 | met |
-| sf_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9837 | met |
-| sf_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.6716 | met |
-| sf_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.0877 | met |
-| sf_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.407 | met |
+| sf_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9858 | met |
+| sf_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8615 | met |
+| sf_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.08775 | met |
+| sf_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.31 | met |
 | sf_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.43 | met |
+| sf_1v62_0c | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 17.63 | met |
+| sf_1v62_0c | levels_100hz | span_4to1_db | ≤ 10 dB | 8.351 | met |
+| sf_1v62_0c | thd_100hz | thd_30mv_pct | ≤ 1 % | 2.463 | missed |
+| sf_1v62_0c | step | release_ms | ≤ 500 ms | 80.61 | met |
+| sf_1v62_0c | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 4.617 | met |
+| sf_1v62_0c | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 4.182 | met |
 | sf_1v62_0c | blk_bias | bias_power_uw | ≤ 2 uW | 0.5387 | met |
-| fs_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.169 | met |
-| fs_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
-| fs_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.77 | met |
-| fs_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.6748 | met |
-| fs_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 5.032 | missed (stretch, gates nothing) |
-| fs_1v62_0c | step | attack_ms | ≤ 3 ms | 0.8225 | met |
-| fs_1v62_0c | step | release_ratio | ≥ 4 | 99.52 | met |
+| fs_1v62_0c | levels | span_4to1_db | ≤ 10 dB | 8.17 | met |
+| fs_1v62_0c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.79 | met |
+| fs_1v62_0c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.79 | met |
+| fs_1v62_0c | thd | thd_30mv_pct | ≤ 1 % | 0.5809 | met |
+| fs_1v62_0c | thd | thd_100mv_pct | ≤ 1 % | 4.904 | missed (stretch, gates nothing) |
+| fs_1v62_0c | step | attack_ms | ≤ 3 ms | 0.7998 | met |
+| fs_1v62_0c | step | release_ratio | ≥ 4 | 101.1 | met |
 | fs_1v62_0c | startup | bias_settle_us | ≤ 1000 us | 17.22 | met |
-| fs_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 66.94 | met |
+| fs_1v62_0c | stability | phase_margin_deg | ≥ 45 deg | 66.95 | met |
 | fs_1v62_0c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.1622 | met |
 | fs_1v62_0c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.09 | met |
-| fs_1v62_0c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.6836 | met |
-| fs_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9967 | met |
-| fs_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.7247 | met |
-| fs_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.08383 | met |
-| fs_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.296 | met |
+| fs_1v62_0c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.6872 | met |
+| fs_1v62_0c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9982 | met |
+| fs_1v62_0c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.9204 | met |
+| fs_1v62_0c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.084 | met |
+| fs_1v62_0c | step | attack_1to10_ms | ≤ 3 ms | 1.304 | met |
 | fs_1v62_0c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 66.63 | met |
+| fs_1v62_0c | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 18 | met |
+| fs_1v62_0c | levels_100hz | span_4to1_db | ≤ 10 dB | 8.12 | met |
+| fs_1v62_0c | thd_100hz | thd_30mv_pct | ≤ 1 % | 2.466 | missed |
+| fs_1v62_0c | step | release_ms | ≤ 500 ms | 80.88 | met |
+| fs_1v62_0c | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 4.723 | met |
+| fs_1v62_0c | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 4.278 | met |
 | fs_1v62_0c | blk_bias | bias_power_uw | ≤ 2 uW | 0.5509 | met |
-| sf_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.277 | met |
-| sf_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.08 | met |
-| sf_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.08 | met |
-| sf_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4448 | met |
-| sf_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.294 | missed (stretch, gates nothing) |
-| sf_1v98_70c | step | attack_ms | ≤ 3 ms | 0.9043 | met |
-| sf_1v98_70c | step | release_ratio | ≥ 4 | 90.46 | met |
+| sf_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.283 | met |
+| sf_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.09 | met |
+| sf_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.09 | met |
+| sf_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.3441 | met |
+| sf_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.201 | missed (stretch, gates nothing) |
+| sf_1v98_70c | step | attack_ms | ≤ 3 ms | 0.862 | met |
+| sf_1v98_70c | step | release_ratio | ≥ 4 | 94.28 | met |
 | sf_1v98_70c | startup | bias_settle_us | ≤ 1000 us | 28.59 | met |
-| sf_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 65.54 | met |
+| sf_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 65.48 | met |
 | sf_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.5919 | met |
 | sf_1v98_70c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.16 | met |
-| sf_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5056 | met |
-| sf_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9988 | met |
-| sf_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5798 | met |
+| sf_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5062 | met |
+| sf_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9992 | met |
+| sf_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8104 | met |
 | sf_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1197 | met |
-| sf_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.025 | met |
+| sf_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.304 | met |
 | sf_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 68.96 | met |
+| sf_1v98_70c | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 15.63 | met |
+| sf_1v98_70c | levels_100hz | span_4to1_db | ≤ 10 dB | 8.241 | met |
+| sf_1v98_70c | thd_100hz | thd_30mv_pct | ≤ 1 % | 2.32 | missed |
+| sf_1v98_70c | step | release_ms | ≤ 500 ms | 81.27 | met |
+| sf_1v98_70c | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 3.72 | met |
+| sf_1v98_70c | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 3.368 | met |
 | sf_1v98_70c | blk_bias | bias_power_uw | ≤ 2 uW | 0.9376 | met |
-| fs_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.856 | met |
-| fs_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.26 | met |
-| fs_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.25 | met |
-| fs_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.4657 | met |
-| fs_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.399 | missed (stretch, gates nothing) |
-| fs_1v98_70c | step | attack_ms | ≤ 3 ms | 0.8816 | met |
-| fs_1v98_70c | step | release_ratio | ≥ 4 | 101.8 | met |
+| fs_1v98_70c | levels | span_4to1_db | ≤ 10 dB | 8.454 | met |
+| fs_1v98_70c | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.24 | met |
+| fs_1v98_70c | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.24 | met |
+| fs_1v98_70c | thd | thd_30mv_pct | ≤ 1 % | 0.3523 | met |
+| fs_1v98_70c | thd | thd_100mv_pct | ≤ 1 % | 3.298 | missed (stretch, gates nothing) |
+| fs_1v98_70c | step | attack_ms | ≤ 3 ms | 0.8607 | met |
+| fs_1v98_70c | step | release_ratio | ≥ 4 | 95.91 | met |
 | fs_1v98_70c | startup | bias_settle_us | ≤ 1000 us | 30 | met |
-| fs_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 66.7 | met |
+| fs_1v98_70c | stability | phase_margin_deg | ≥ 45 deg | 66.53 | met |
 | fs_1v98_70c | blk_vga | tail_vds_v | ≥ 0.1 V | 0.4816 | met |
 | fs_1v98_70c | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.15 | met |
-| fs_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5015 | met |
-| fs_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9858 | met |
-| fs_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5838 | met |
-| fs_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1224 | met |
-| fs_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 0.9565 | met |
-| fs_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.96 | met |
+| fs_1v98_70c | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5036 | met |
+| fs_1v98_70c | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9968 | met |
+| fs_1v98_70c | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8734 | met |
+| fs_1v98_70c | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1225 | met |
+| fs_1v98_70c | step | attack_1to10_ms | ≤ 3 ms | 1.274 | met |
+| fs_1v98_70c | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 69.97 | met |
+| fs_1v98_70c | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 15.6 | met |
+| fs_1v98_70c | levels_100hz | span_4to1_db | ≤ 10 dB | 8.407 | met |
+| fs_1v98_70c | thd_100hz | thd_30mv_pct | ≤ 1 % | 2.292 | missed |
+| fs_1v98_70c | step | release_ms | ≤ 500 ms | 82.55 | met |
+| fs_1v98_70c | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 3.698 | met |
+| fs_1v98_70c | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 3.345 | met |
 | fs_1v98_70c | blk_bias | bias_power_uw | ≤ 2 uW | 0.966 | met |
-| ss_1v62_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.089 | met |
-| ss_1v62_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.63 | met |
-| ss_1v62_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.62 | met |
-| ss_1v62_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.7408 | met |
-| ss_1v62_0c_low | thd | thd_100mv_pct | ≤ 1 % | 5.077 | missed (stretch, gates nothing) |
-| ss_1v62_0c_low | step | attack_ms | ≤ 3 ms | 0.7591 | met |
-| ss_1v62_0c_low | step | release_ratio | ≥ 4 | 78.11 | met |
+| ss_1v62_0c_low | levels | span_4to1_db | ≤ 10 dB | 8.113 | met |
+| ss_1v62_0c_low | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 25.67 | met |
+| ss_1v62_0c_low | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 25.67 | met |
+| ss_1v62_0c_low | thd | thd_30mv_pct | ≤ 1 % | 0.6289 | met |
+| ss_1v62_0c_low | thd | thd_100mv_pct | ≤ 1 % | 4.902 | missed (stretch, gates nothing) |
+| ss_1v62_0c_low | step | attack_ms | ≤ 3 ms | 0.6894 | met |
+| ss_1v62_0c_low | step | release_ratio | ≥ 4 | 85.44 | met |
 | ss_1v62_0c_low | startup | bias_settle_us | ≤ 1000 us | 19.59 | met |
-| ss_1v62_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.56 | met |
+| ss_1v62_0c_low | stability | phase_margin_deg | ≥ 45 deg | 64.55 | met |
 | ss_1v62_0c_low | blk_vga | tail_vds_v | ≥ 0.1 V | 0.1641 | met |
 | ss_1v62_0c_low | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.1 | met |
 | ss_1v62_0c_low | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.5863 | met |
-| ss_1v62_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9894 | met |
-| ss_1v62_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.732 | met |
-| ss_1v62_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.09668 | met |
-| ss_1v62_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.7865 | met |
+| ss_1v62_0c_low | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.993 | met |
+| ss_1v62_0c_low | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8422 | met |
+| ss_1v62_0c_low | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.0968 | met |
+| ss_1v62_0c_low | step | attack_1to10_ms | ≤ 3 ms | 0.9612 | met |
 | ss_1v62_0c_low | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 65.13 | met |
+| ss_1v62_0c_low | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 19.78 | met |
+| ss_1v62_0c_low | levels_100hz | span_4to1_db | ≤ 10 dB | 8.042 | met |
+| ss_1v62_0c_low | thd_100hz | thd_30mv_pct | ≤ 1 % | 3.051 | missed |
+| ss_1v62_0c_low | step | release_ms | ≤ 500 ms | 58.9 | met |
+| ss_1v62_0c_low | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 4.141 | met |
+| ss_1v62_0c_low | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 3.752 | met |
 | ss_1v62_0c_low | blk_bias | bias_power_uw | ≤ 2 uW | 0.6524 | met |
-| ff_1v98_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.478 | met |
-| ff_1v98_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.14 | met |
-| ff_1v98_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.14 | met |
-| ff_1v98_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.3998 | met |
-| ff_1v98_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.299 | missed (stretch, gates nothing) |
-| ff_1v98_70c_high | step | attack_ms | ≤ 3 ms | 0.9695 | met |
-| ff_1v98_70c_high | step | release_ratio | ≥ 4 | 112.3 | met |
+| ff_1v98_70c_high | levels | span_4to1_db | ≤ 10 dB | 8.373 | met |
+| ff_1v98_70c_high | gain | gain_1mv_4to1_db | ≥ 24, ≤ 28 dB | 26.16 | met |
+| ff_1v98_70c_high | gain | gain_1mv_2to1_db | ≥ 24, ≤ 28 dB | 26.16 | met |
+| ff_1v98_70c_high | thd | thd_30mv_pct | ≤ 1 % | 0.323 | met |
+| ff_1v98_70c_high | thd | thd_100mv_pct | ≤ 1 % | 3.237 | missed (stretch, gates nothing) |
+| ff_1v98_70c_high | step | attack_ms | ≤ 3 ms | 1.179 | met |
+| ff_1v98_70c_high | step | release_ratio | ≥ 4 | 90.1 | met |
 | ff_1v98_70c_high | startup | bias_settle_us | ≤ 1000 us | 35.98 | met |
-| ff_1v98_70c_high | stability | phase_margin_deg | ≥ 45 deg | 67.97 | met |
+| ff_1v98_70c_high | stability | phase_margin_deg | ≥ 45 deg | 67.92 | met |
 | ff_1v98_70c_high | blk_vga | tail_vds_v | ≥ 0.1 V | 0.5903 | met |
 | ff_1v98_70c_high | gain | iref_na | ≥ 19.5, ≤ 20.5 nA | 20.15 | met |
-| ff_1v98_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.4717 | met |
-| ff_1v98_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 1 | met |
-| ff_1v98_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.5266 | met |
+| ff_1v98_70c_high | blk_gc | gc_silence_ua | ≤ 1.1 uA | 0.4722 | met |
+| ff_1v98_70c_high | blk_maxgain | mg_min_ratio | ≥ 0.95 | 0.9976 | met |
+| ff_1v98_70c_high | blk_ed | ed_offset_mv | ≤ 1 mV | 0.8238 | met |
 | ff_1v98_70c_high | blk_ed | hold_leak_pa | ≤ 0.7 pA | 0.1304 | met |
-| ff_1v98_70c_high | step | attack_1to10_ms | ≤ 3 ms | 2.017 | met |
-| ff_1v98_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 71.88 | met |
+| ff_1v98_70c_high | step | attack_1to10_ms | ≤ 3 ms | 1.938 | met |
+| ff_1v98_70c_high | blk_ed_servo | servo_pm_deg | ≥ 45 deg | 71.89 | met |
+| ff_1v98_70c_high | blk_ed | ed_coupling_corner_hz | ≤ 30 Hz | 14.1 | met |
+| ff_1v98_70c_high | levels_100hz | span_4to1_db | ≤ 10 dB | 8.34 | met |
+| ff_1v98_70c_high | thd_100hz | thd_30mv_pct | ≤ 1 % | 1.892 | missed |
+| ff_1v98_70c_high | step | release_ms | ≤ 500 ms | 106.2 | met |
+| ff_1v98_70c_high | blk_gain_ask | ask_2to1_ratio | ≥ 2.5 | 3.91 | met |
+| ff_1v98_70c_high | blk_gain_ask | ask_2to1_iref18_ratio | ≥ 2.5 | 3.733 | met |
 | ff_1v98_70c_high | blk_bias | bias_power_uw | ≤ 2 uW | 0.8762 | met |

@@ -89,21 +89,30 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 ## 8. CI run time
 
-One whole `.ci/run` on a clean clone of commit a0cc398, with an empty HOME,
-took 3,949 s of wall time on 8 cores, while `make gain-seeds` ran beside it for
-most of that time, so the figure overstates the run alone. The clean-clone run
-of commit 55c273f, with nothing else on the machine, took about 38 minutes:
-its spec check 1,865 s and its fault reruns 278 s. Both are over the 25-minute
-aim (1,497 s for commit 0ed09ea before the speech-band rows), and on a 2-core
-machine the run would pass CI's 120 minutes. In the run of commit 55c273f the
-benches took about 13,300 core-seconds against about 10,700 before: levels
-2,698 (17 runs, with IREF at 18 and 22 nA), attack 1,691, thd 1,553, stability
-1,450, levels at 8 kHz 1,384 (three runs, up to 535 s each), step 1,071, gain
-829 and blk_ed 824, and a 1 kHz level sweep at tt took 129 s against 99 s on the
-circuits of commit 2c9ad41. Two cuts went in before the final run: the sampled
-rows of the attack run on a deck that stops at 120 ms instead of the whole step
-deck, and the VGA's output offset is read from an op-only bench instead of
-eight runs of blk_vga. The case stands in signoff/pending (ci_wall_time). The
+| failure | cause | fix |
+|---|---|---|
+| The clean-clone `.ci/run` of commit 55c273f took about 38 minutes on 8 cores (spec check 1,865 s, fault reruns 278 s) against the 25-minute aim; the run of commit a0cc398 took 3,949 s with a seed sweep sharing the machine | The speech-band rows added about 2,600 core-seconds (levels at 8 kHz 1,384, IREF at 18 and 22 nA 960), every channel bench held each level two to three times longer than the channel needs to settle, the README's main job and the tests ran before the sign-off on one core each, and the planted gain-computer fault reran the whole model bench at three corners (278 s at the end of the run) | Holds cut to what the slowest mismatch sample needs (section 11); the main job and the tests run beside the sign-off; the speech-band rows stand first among the project's own rows, because the sign-off starts its runs in the order of the rows; gc_exponent_4to1 reads blk_gc's least-squares fit (the same fit as the model's: 3.051, 3.092 and 2.983 against 3.054, 3.099 and 2.981), so that the fault reruns one block deck. The clean-clone run of commit 2a8e44b (holds cut) took 1,877 s (spec 1,526 s, faults 316 s), and that of commit cc2f632 1,619 s (spec 1,532 s, faults 83 s), 27.0 minutes, still over the aim (signoff/pending, ci_wall_time) |
+| Levels at 8 kHz with a 5 us step instead of 2.5 us (tt, slow_cold and fast_hot, extracted core, design run) | Twenty points a period let the detector's crests and the output's amplitude drift: the levels fell by about 0.1 dB and the span rose by 0.03 (tt) to 0.05 dB (fast_hot) | Not adopted; the deck keeps 2.5 us |
+| THD with a 10 us step instead of 5 us (thd deck at tt and in mismatch sample 3, extracted core, design run), which would have halved the bench | With 100 points a period, the linear resampling of the output before the FFT and the integration error come to about 0.05 % of the amplitude, near the figures' own resolution: THD at 30 mVpk read 0.468 against 0.470 % and at 100 mVpk 4.144 against 4.190 % (sample 3) | Not adopted; the deck keeps 5 us |
+| The stability bench with a ladder of 20 gmin steps (`.options gminsteps=20`) in place of the dynamic stepping, which had taken about a quarter fewer Newton iterations on one operating point at tt | On the whole deck the ladder failed in all 13 operating points at tt, source stepping then failed in 2 of them, and ngspice fell back to a transient run for the operating point, which is not a DC solution | Not adopted; the dynamic stepping succeeds in all 39 operating points of the CI run. abstol at 1e-13 and 1e-14 instead of 1e-15 gave no fewer iterations on the gain deck, and Gear integration none on blk_ed |
+
+Where the time goes, in the run of commit cc2f632: user and system processor
+time 11,906 s (bash's `times`, printed at the end of the run), and the bench
+runs of the spec check add to 11,659 s of their own wall time: levels 2,230
+(17 runs), attack 1,734 (16), thd 1,459 (11), stability 1,281 (3, each solving
+13 operating points by gmin stepping), levels at 8 kHz 959 (3), gain 709 (11),
+blk_ed 703 (3, about ten Newton iterations a time point), step 631 (3) and the
+model bench 512 (3).
+
+On this machine the 8 cores do not give 8 times the throughput of one for
+ngspice. Eight copies of the gain deck's 4:1 run started at once took 89 and,
+in a second trial, 121 s each, where one alone took 26 s and two at once 23 s
+each; eight copies of a pure Python loop at once took 1.2 times as long as one
+(runs of 2026-12-21, build/me, not kept). Each run loads about 250 MB, and the
+slowdown points at memory rather than the cores: 8 runs at once deliver about
+what 2 do. The run's length on this machine is therefore about what a 2-core
+machine of this kind would take for the same runs, far inside CI's 120 minutes;
+that was reasoned from these trials, not measured on a 2-core machine. The
 crossing sweep, the seed sweeps, the mismatch runs at the extreme corners and
 the model records stay make targets.
 
