@@ -173,8 +173,9 @@ detector's coupling node by a reviewer who had no part in it, and the plan of
 the speech band, the maximum-gain margin and the modes was read by a second.
 The cases of the channel as built are listed in the following table. Unless a
 row says otherwise, each result comes from the clean-clone CI run of commit
-a0cc398 (`signoff run signoff/agc.toml`), with the VGA core extracted and
-the other blocks from their schematics. M-1 to M-5 concern the modes, which are
+cc2f632 (`signoff run signoff/agc.toml`; the circuits of commit a0cc398, the
+channel benches with the shorter holds of design notes section 11), with the
+VGA core extracted and the other blocks from their schematics. M-1 to M-5 concern the modes, which are
 not built yet.
 
 .. list-table::
@@ -190,17 +191,17 @@ not built yet.
      - The detector's coupling bias devices (W = 0.7) sat in another model bin than their replica (W = 5), so the coupling corner was near 150 to 345 Hz instead of 20 Hz, the detector read a 100 Hz voice 5 to 10 dB low, and the 4:1 span at 100 Hz reached 11.1 dB at fast_hot
      - high
      - Bias element and replica are one W = 2, L = 10 unit, clear of the bins' edges, at 1:12. The model has the coupling high-pass, fitted from an AC deck in the model bench
-     - own row ed_coupling_corner (at most 30 Hz): 15.9 (slow_cold) to 17.5 Hz (fast_hot). Own rows span_4to1_100hz and span_4to1_8khz (at most 10 dB): 8.12 to 8.29 dB and 8.06 to 8.20 dB. The model bench's fitted corner: 13.4 to 22.3 Hz. Crossed corners: not rerun on the final circuit (see signoff/pending); the design runs of an AC deck on the schematic gave 15.6 to 17.6 Hz at fs, 1.98 V, 70 C and sf, 1.62 V, 0 C as well as the lock's corners
+     - own row ed_coupling_corner (at most 30 Hz): 15.9 (slow_cold) to 17.5 Hz (fast_hot). Own rows span_4to1_100hz and span_4to1_8khz (at most 10 dB): 8.12 to 8.29 dB and 8.06 to 8.20 dB. The model bench's fitted corner: 13.4 to 22.3 Hz. At the nine crossings (`make crossings` on commit 164a9dd, doc/crossings.md): ed_coupling_corner 13.45 to 21.1 Hz, span_4to1_100hz 8.04 to 8.41 dB, span_4to1 8.11 to 8.45 dB
    * - R3-2
      - At 100 Hz each hold droops for a whole period between crests and n = 3 triples it on iCTL, so THD at 30 mVpk reaches about 1.1 % at fast_hot (more once R3-1 is repaired and the detector sees the full signal)
      - high
      - Not repaired. A release five or ten times slower takes the release past 500 ms, and two forms of release hang met the THD row but broke other rows (design notes, section 10). The row stands unmet in signoff/pending
-     - own row thd_30mv_100hz (at most 1 %): 2.12 (slow_cold) to 2.73 % (fast_hot), unmet. Own row release_time (at most 500 ms): 64 to 100 ms
+     - own row thd_30mv_100hz (at most 1 %): 2.12 (slow_cold) to 2.73 % (fast_hot), unmet, and 1.89 to 3.05 % at the nine crossings. Own row release_time (at most 500 ms): 64 to 100 ms, and 58.9 to 106.2 ms at the crossings
    * - R3-3
      - Maximum gain sigma of about 0.75 to 0.9 dB from max_gain's small iMAX mirrors; one slow_cold sample read 24.11 dB at 1 mVpk and a 9.70 dB span, which IREF 10 % high would take past 10 dB
      - high
      - iSCALE at 2:1 raised to 2.5 times iMAX through an lvt NMOS output switch, then max_gain's iMAX mirrors grown to 16 times their area (NMOS as sixteen 2/8 units, lvt PMOS at 8/16). IREF's tolerance of 10 % is held by its own row
-     - own rows gain_ask_2to1 and gain_ask_2to1_iref18 (at least 2.5): 3.28 to 5.23 at 20 nA and 2.97 to 4.74 at 18 nA (at 8 corners during design: 2.98 to 5.22). Own row span_4to1_iref at 18 and 22 nA: 8.14 to 8.35 dB. Stability with the larger mirrors: 61.7 to 70.3 deg, the Wilson loop at 63.6 deg at fast_hot. `make gain-seeds` (doc/gain_seeds.md): gain at 1 mVpk 25.69 (slow_cold) and 26.14 dB (fast_hot) without mismatch, sigma 0.36 and 0.29 dB, so plus and minus three sigma lie within 24.60 to 27.03 dB; span plus three sigma 8.31 and 8.56 dB. Every target is met, and no sample fails
+     - own rows gain_ask_2to1 and gain_ask_2to1_iref18 (at least 2.5): 3.28 to 5.23 at 20 nA and 2.97 to 4.74 at 18 nA (at 8 corners during design: 2.98 to 5.22), and 3.46 to 4.75 and 3.14 to 4.31 at the nine crossings. Own row span_4to1_iref at 18 and 22 nA: 8.14 to 8.36 dB. Stability with the larger mirrors: 61.7 to 70.3 deg, the Wilson loop at 63.6 deg at fast_hot, and 63.2 to 69.4 deg at the crossings, where the gain at 1 mVpk reads 25.50 to 26.24 dB at both settings. `make gain-seeds` (doc/gain_seeds.md): gain at 1 mVpk 25.69 (slow_cold) and 26.14 dB (fast_hot) without mismatch, sigma 0.36 and 0.29 dB, so plus and minus three sigma lie within 24.60 to 27.03 dB; span plus three sigma 8.31 and 8.56 dB. Every target is met, and no sample fails
    * - R3-4
      - MODE 2:1 to 4:1 under 30 mVpk: the holds must release 7.6 dB, so the output takes about 144 ms to come within 2 dB
      - medium

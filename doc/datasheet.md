@@ -301,7 +301,15 @@ doc/attack_seeds.md (`make attack-seeds` on the circuits of commit a0cc398):
 ### 10.4 Crossed corners
 
 The channel and every block at nine crossed corners of process, supply,
-temperature and passives are in doc/crossings.md (`make crossings`): that table also stands on the circuits of commit 5be62f8 and was not rerun on the circuits of section 5, so the crossed corners of the new rows are open (signoff/pending).
+temperature and passives are in doc/crossings.md (`make crossings` on commit
+164a9dd, the circuits of the run of section 5). Every row is met at every
+crossing except thd_30mv_100hz, 1.89 to 3.05 % against 1 % (signoff/pending).
+Among them: span 8.11 to 8.45 dB, span at 100 Hz 8.04 to 8.41 dB, gain at
+1 mVpk 25.50 to 26.24 dB at both settings, THD at 30 mVpk 0.32 to 0.63 %,
+attack 0.69 to 1.18 ms, release 58.9 to 106.2 ms, the detector's coupling
+corner 13.45 to 21.1 Hz, the 2:1 request at 1 mVpk 3.46 to 4.75 times iMAX
+(3.14 to 4.31 with IREF at 18 nA), the detector's offset-step error 0.81 to
+0.92 mV against 1 mV, and the worst phase margin 63.2 deg.
 The span at fs, 1.98 V, 70 C once read 9.73 dB, above the 9.5 dB target of the
 plan review, and keeps its row in signoff/crossings.toml, which the run of
 section 5 met with 8.45 dB (span_4to1_fs_hot).
@@ -311,8 +319,8 @@ section 5 met with 8.45 dB (span_4to1_fs_hot).
 Figures not met stand in signoff/pending with their best values: THD at 30 mVpk
 and 100 Hz (thd_30mv_100hz, about 2.1 to 2.7 % against 1 %, after four recorded
 attempts), the stretch row thd_100mv, the detector's error for a 2 mV offset
-step, which now sits close to its 1 mV limit (ed_offset_margin), the
-crossed-corner table, which still stands on earlier circuits (crossings_rerun),
-the CI's run time (ci_wall_time), and
+step, which now sits close to its 1 mV limit (ed_offset_margin), the same
+THD row at the crossings (crossings_thd_30mv_100hz), the CI's run time
+(ci_wall_time, 27 minutes on 8 cores against 25), and
 one test of the model's detector rate fit, which stops about 0.2 dB short of
 known rates (model_rate_fit_test).

@@ -91,8 +91,9 @@ the corner named, unless an entry says that the VGA core was extracted.
 
 | failure | cause | fix |
 |---|---|---|
-| The clean-clone `.ci/run` of commit 55c273f took about 38 minutes on 8 cores (spec check 1,865 s, fault reruns 278 s) against the 25-minute aim; the run of commit a0cc398 took 3,949 s with a seed sweep sharing the machine | The speech-band rows added about 2,600 core-seconds (levels at 8 kHz 1,384, IREF at 18 and 22 nA 960), every channel bench held each level two to three times longer than the channel needs to settle, the README's main job and the tests ran before the sign-off on one core each, and the planted gain-computer fault reran the whole model bench at three corners (278 s at the end of the run) | Holds cut to what the slowest mismatch sample needs (section 11); the main job and the tests run beside the sign-off; the speech-band rows stand first among the project's own rows, because the sign-off starts its runs in the order of the rows; gc_exponent_4to1 reads blk_gc's least-squares fit (the same fit as the model's: 3.051, 3.092 and 2.983 against 3.054, 3.099 and 2.981), so that the fault reruns one block deck. The clean-clone run of commit 2a8e44b (holds cut) took 1,877 s (spec 1,526 s, faults 316 s), and that of commit cc2f632 1,619 s (spec 1,532 s, faults 83 s), 27.0 minutes, still over the aim (signoff/pending, ci_wall_time) |
+| The clean-clone `.ci/run` of commit 55c273f took about 38 minutes on 8 cores (spec check 1,865 s, fault reruns 278 s) against the 25-minute aim; the run of commit a0cc398 took 3,949 s with a seed sweep sharing the machine | The speech-band rows added about 2,600 core-seconds (levels at 8 kHz 1,384, IREF at 18 and 22 nA 960), every channel bench held each level two to three times longer than the channel needs to settle, the README's main job and the tests ran before the sign-off on one core each, and the planted gain-computer fault reran the whole model bench at three corners (278 s at the end of the run) | Holds cut to what the slowest mismatch sample needs (section 11); the main job and the tests run beside the sign-off; the speech-band rows stand first among the project's own rows, because the sign-off starts its runs in the order of the rows; gc_exponent_4to1 reads blk_gc's least-squares fit (the same fit as the model's: 3.051, 3.092 and 2.983 against 3.054, 3.099 and 2.981), so that the fault reruns one block deck. The clean-clone run of commit 2a8e44b (holds cut) took 1,877 s (spec 1,526 s, faults 316 s), that of commit cc2f632 1,619 s (spec 1,532 s, faults 83 s), 27.0 minutes, and that of commit 96d49da, whose benches and configuration are those of cc2f632, 1,659 s (spec 1,609 s, faults 47 s): still over the aim (signoff/pending, ci_wall_time), and two runs of the same work differ by 40 s |
 | Levels at 8 kHz with a 5 us step instead of 2.5 us (tt, slow_cold and fast_hot, extracted core, design run) | Twenty points a period let the detector's crests and the output's amplitude drift: the levels fell by about 0.1 dB and the span rose by 0.03 (tt) to 0.05 dB (fast_hot) | Not adopted; the deck keeps 2.5 us |
+| The attack bench with the 1 mVpk hold cut from 20 to 10 ms and the 10 mVpk hold from 50 to 45 ms, the 8 kHz level sweep with holds of 15 and 8 ms instead of 20 and 12 ms, and the rows reordered so that the longest runs start first (design runs, the attack's 8 samples at tt, extracted core), to take about another 80 s off the run | The attack is read from the state that the shorter holds leave: the attack after 10 to 100 mVpk in sample 6 rose from 0.78 to 1.04 ms and the attack after 1 to 10 mVpk in the same sample fell from 1.41 to 1.29 ms, so the cut changed what the rows measure, not only how long they take | Not adopted. Without the attack cut the rest would have saved about 20 s of the 120 s still over the aim, and the CI was not rerun for it |
 | THD with a 10 us step instead of 5 us (thd deck at tt and in mismatch sample 3, extracted core, design run), which would have halved the bench | With 100 points a period, the linear resampling of the output before the FFT and the integration error come to about 0.05 % of the amplitude, near the figures' own resolution: THD at 30 mVpk read 0.468 against 0.470 % and at 100 mVpk 4.144 against 4.190 % (sample 3) | Not adopted; the deck keeps 5 us |
 | The stability bench with a ladder of 20 gmin steps (`.options gminsteps=20`) in place of the dynamic stepping, which had taken about a quarter fewer Newton iterations on one operating point at tt | On the whole deck the ladder failed in all 13 operating points at tt, source stepping then failed in 2 of them, and ngspice fell back to a transient run for the operating point, which is not a DC solution | Not adopted; the dynamic stepping succeeds in all 39 operating points of the CI run. abstol at 1e-13 and 1e-14 instead of 1e-15 gave no fewer iterations on the gain deck, and Gear integration none on blk_ed |
 
