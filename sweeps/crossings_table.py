@@ -5,8 +5,8 @@
 """Usage: crossings_table.py CONFIG RUN_FOLDER [SOURCE_FILE] > doc/crossings.md
 
 SOURCE_FILE holds the commit that the run started from, as `git describe
---always --dirty` wrote it before the run; without it the table names the
-commit checked out when it is written.
+--always --dirty` wrote it before the run (`make crossings` writes it); without
+it the table says that the commit was not recorded.
 
 Reads the configuration, the run's report.json and spec/values.csv. A figure
 that the run did not print, a bench that no row runs and a run with no report
@@ -15,7 +15,6 @@ are written as failures."""
 import csv
 import datetime
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -89,21 +88,13 @@ def run_date(folder, report):
 
 
 def source_commit(source_file=None):
-    """The commit whose circuits and benches the run started from."""
-    if source_file is not None:
-        text = Path(source_file).read_text().strip() if Path(source_file).is_file() else ""
-        if not text:
-            return f"unknown ({source_file} is missing or empty)"
-        return text.replace("-dirty", ", with uncommitted changes")
-    root = Path(__file__).resolve().parent.parent
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                 cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (git gave no commit)"
-    return f"{head}, with uncommitted changes" if changed else head
+    """The commit that the run started from, as its source file recorded it."""
+    if source_file is None:
+        return "not recorded (no source file given)"
+    text = Path(source_file).read_text().strip() if Path(source_file).is_file() else ""
+    if not text:
+        return f"unknown ({source_file} is missing or empty)"
+    return text.replace("-dirty", ", with uncommitted changes")
 
 
 # ------------------------------------------------------------------------------
