@@ -4,9 +4,9 @@
 """For each run folder of a channel bench, print how long after the start of
 each hold (the end of the one before, ramp or step included) the fundamental
 over the bench's window of whole periods comes and stays within 0.1, 0.03 and
-0.01 dB of its value at the hold's end. A hold cut shorter than its slowest
-run's 0.01 dB time by less than the bench's settling gap would read a level
-still moving.
+0.01 dB of its value at the hold's end. The channel benches end each hold at
+least the settling check's gap (5 ms) after the slowest run's 0.03 dB time
+(design notes, section 11).
 
     python3 sweeps/settling.py BENCH RUN_FOLDER [RUN_FOLDER ...]
 
