@@ -20,6 +20,7 @@ XDIBED DIBED DIBED 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=1
 XDIBGC DIBGC DIBGC 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 
 .control
+set num_threads=1
 set imax_na = -1e9
 set iscl_na = -1e9
 set ibed_na = -1e9

@@ -47,6 +47,7 @@ Vctl     ictl   ctl    0
 XFCTL    ctl    ctl    0      0      sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 .control
+set num_threads=1
 set failed = 0
 
 * ------------------------------------------------------------------------------

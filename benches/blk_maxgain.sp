@@ -35,6 +35,7 @@ XFCTL    ctl    ctl    0      0      sky130_fd_pr__nfet_01v8_lvt w=4  l=4 nf=1 a
 XDUT     igain  imax   ictl   vdd    0      max_gain
 
 .control
+set num_threads=1
 set failed = 0
 
 * ------------------------------------------------------------------------------

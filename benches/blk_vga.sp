@@ -55,6 +55,7 @@ Ced2p   OUT2P 0    1p
 Ced2n   OUT2N 0    1p
 
 .control
+set num_threads=1
 set noaskquit
 
 * operating point at maximum gain

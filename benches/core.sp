@@ -34,6 +34,7 @@ Vdrain  VDRAIN 0 {vdd - 0.43}
 XCORE   INP INN DRAINP DRAINN TAILGATE VDD 0 vga_core
 
 .control
+set num_threads=1
 set noaskquit
 save i(Vdp) i(Vdn)
 set itail_na = -1e9

@@ -30,6 +30,7 @@ Cln   outn 0  2p
 .options klu
 
 .control
+set num_threads=1
 save v(outp) v(outn) i(viref)
 tran 50u 400m 0 50u
 let iref_na = 1e9*mean(i(viref))

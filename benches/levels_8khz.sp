@@ -33,6 +33,7 @@ Cln   outn 0  2p
 * the fundamental, alike at every level, so the span does not move. A run at
 * 1.25 us (tt, vga_core extracted) moved the span by 0.002 dB.
 .control
+set num_threads=1
 save v(outp) v(outn) i(viref)
 tran 2.5u 96m 0 2.5u
 let iref_na = 1e9*mean(i(viref))

@@ -24,6 +24,7 @@ Clp   outp 0  2p
 Cln   outn 0  2p
 
 .control
+set num_threads=1
 op
 let vctl = v(xdut.ictl)
 echo "noise_vctl_v = $&vctl"

@@ -29,6 +29,7 @@ Cln   outn 0  2p
 .options klu
 
 .control
+set num_threads=1
 save v(vdd) v(vmid) i(vdd) i(vmid) i(viref)
 * silence, the last 100 ms of 0.5 s
 tran 100u 500m 0 100u

@@ -29,6 +29,7 @@ Cln   outn 0  2p
 .options klu
 
 .control
+set num_threads=1
 save v(outp) v(outn) i(viref)
 set wr_singlescale
 set wr_vecnames

@@ -55,6 +55,7 @@ XDIBGCR DIBGCR DIBGCR 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 p
 .options method=gear
 
 .control
+set num_threads=1
 set noaskquit
 
 * steady state at full supply

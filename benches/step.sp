@@ -29,6 +29,7 @@ Cln   outn 0  2p
 .options klu
 
 .control
+set num_threads=1
 save v(outp) v(outn) i(viref)
 tran 10u 350m 0 10u
 let iref_na = 1e9*mean(i(viref))

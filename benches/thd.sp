@@ -30,6 +30,7 @@ Cln   outn 0  2p
 .options klu
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.ictl) i(viref)
 tran 5u 85m 0 5u
 let iref_na = 1e9*mean(i(viref))

@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_decks.py        every deck runs ngspice on one thread
+# ==============================================================================
+"""ngspice runs its device loads on two OpenMP threads unless a deck sets
+num_threads=1 before its first analysis. The sign-off starts one run a core,
+so a deck without the setting puts two busy threads on each core, and every
+run on the machine slows down (design notes, section 8)."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+ANALYSES = re.compile(r"(?i)\s*(op|tran|ac|dc|noise|pz|tf|sens|disto)(\s|$)")
+
+
+def one_thread_first(text):
+    """True when the control section sets num_threads=1 before any analysis."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+    except StopIteration:
+        return False
+    for line in lines[start + 1:]:
+        if re.fullmatch(r"(?i)\s*set\s+num_threads\s*=\s*1\s*", line):
+            return True
+        if ANALYSES.match(line) or line.strip().lower() == ".endc":
+            return False
+    return False
+
+
+def configured_decks():
+    names = set()
+    for config in list((ROOT / "signoff").glob("*.toml")) + list((ROOT / "sweeps").glob("*.toml")):
+        names.update(re.findall(r'(?m)^deck\s*=\s*"([^"]+)"', config.read_text()))
+    return sorted(names)
+
+
+def test_configurations_name_decks():
+    assert len(configured_decks()) >= 20
+
+
+@pytest.mark.parametrize("deck", configured_decks())
+def test_deck_sets_one_thread(deck):
+    assert one_thread_first((ROOT / deck).read_text()), deck
+
+
+def test_model_decks_set_one_thread():
+    from model import spice
+    assert "set num_threads=1" in spice.SPICEINIT.splitlines()
+
+
+def test_two_threads_case_is_caught():
+    assert not one_thread_first((CASES / "two_threads.sp").read_text())
