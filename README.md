@@ -49,6 +49,9 @@ The channel pins are listed below.
 Every figure in the table below comes from one `signoff run` of each
 configuration (build/signoff/NAME/spec/values.csv of the clean-clone `.ci/run`
 of commit cc2f632 on 8 cores), the same run as the datasheet (doc/datasheet.md).
+The clean-clone run of commit f955692 gave the same values, digit for digit,
+as the run of commit 96d49da (152 of the agc configuration, 3 of vga_core and 1
+of crossings), and took 1,264 s for the whole CI.
 In signoff/agc.toml and signoff/crossings.toml the VGA core is simulated from its
 extracted layout and the other blocks from their schematics, that is
 transistors with junction areas and estimated wire loads. signoff labels such a

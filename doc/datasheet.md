@@ -134,8 +134,11 @@ named `_corners` hold sampled figures at every corner without mismatch, and
 
 The figures above come from the clean-clone `.ci/run` of commit cc2f632
 (`signoff run signoff/agc.toml`, build/signoff/agc, SIGNOFF OPEN, with
-thd_30mv_100hz the one failing row, which stands in signoff/pending, 1,619 s of
-wall time for the whole CI on 8 cores with nothing else running). The
+thd_30mv_100hz the one failing row, which stands in signoff/pending). The
+clean-clone run of commit f955692, whose decks run ngspice on one thread each,
+gave the same 152 values of the agc spec check, digit for digit, as the run of
+commit 96d49da, with the same benches as cc2f632, and took 1,264 s of wall time
+for the whole CI on 8 cores with nothing else running (design notes, section 8). The
 circuits are those of commit a0cc398; the benches since hold their levels for
 less time (design notes, section 11). The channel benches are transistor
 simulations with the VGA core extracted, and `model_agreement` compares the
@@ -320,7 +323,6 @@ Figures not met stand in signoff/pending with their best values: THD at 30 mVpk
 and 100 Hz (thd_30mv_100hz, about 2.1 to 2.7 % against 1 %, after four recorded
 attempts), the stretch row thd_100mv, the detector's error for a 2 mV offset
 step, which now sits close to its 1 mV limit (ed_offset_margin), the same
-THD row at the crossings (crossings_thd_30mv_100hz), the CI's run time
-(ci_wall_time, 27 minutes on 8 cores against 25), and
+THD row at the crossings (crossings_thd_30mv_100hz), and
 one test of the model's detector rate fit, which stops about 0.2 dB short of
 known rates (model_rate_fit_test).
