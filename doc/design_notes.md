@@ -114,8 +114,9 @@ against 48 s), with eight runs, the other configurations and the tests sharing
 the machine; eight copies of the levels deck alone at once took 53 to 55 s.
 The paragraph that stood here explained the slow runs by memory: that was
 wrong, as the table's last row shows (eight copies of the gain deck took 89 to
-121 s each against 26 s alone because each ran two threads). The crossing sweep, the seed sweeps, the
-mismatch runs at the extreme corners and the model records stay make targets.
+121 s each against 26 s alone because each ran two threads). The crossing
+sweep, the seed sweeps, the mismatch runs at the extreme corners and the model
+records stay make targets.
 
 ## 9. Behavioural model
 
