@@ -1,12 +1,15 @@
 # ==============================================================================
 # test_decks.py        every deck runs ngspice on one thread
 # ==============================================================================
-"""ngspice runs its device loads on two OpenMP threads unless a deck sets
-num_threads=1 before its first analysis. The sign-off starts one run a core,
-so a deck without the setting puts two busy threads on each core, and every
-run on the machine slows down (design notes, section 8)."""
+"""ngspice runs its device loads on two OpenMP threads unless num_threads=1 is
+set before its first analysis. The sign-off sets it for its own runs (in the
+.spiceinit it writes, and OMP_NUM_THREADS=1), but a run folder's deck rerun by
+hand, as its run.log.cmd gives, gets neither. So each deck sets it itself, and
+eight such reruns side by side do not put two busy threads on each core
+(design notes, section 8)."""
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -34,7 +37,8 @@ def one_thread_first(text):
 def configured_decks():
     names = set()
     for config in list((ROOT / "signoff").glob("*.toml")) + list((ROOT / "sweeps").glob("*.toml")):
-        names.update(re.findall(r'(?m)^deck\s*=\s*"([^"]+)"', config.read_text()))
+        benches = tomllib.loads(config.read_text()).get("bench", [])
+        names.update(bench["deck"] for bench in benches if "deck" in bench)
     return sorted(names)
 
 

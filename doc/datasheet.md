@@ -135,8 +135,7 @@ named `_corners` hold sampled figures at every corner without mismatch, and
 The figures above come from the clean-clone `.ci/run` of commit cc2f632
 (`signoff run signoff/agc.toml`, build/signoff/agc, SIGNOFF OPEN, with
 thd_30mv_100hz the one failing row, which stands in signoff/pending). The
-clean-clone run of commit f955692, whose decks run ngspice on one thread each,
-gave the same 152 values of the agc spec check, digit for digit, as the run of
+clean-clone run of commit f955692 gave the same 152 values of the agc spec check, digit for digit, as the run of
 commit 96d49da, with the same benches as cc2f632, and took 1,264 s of wall time
 for the whole CI on 8 cores with nothing else running (design notes, section 8). The
 circuits are those of commit a0cc398; the benches since hold their levels for
