@@ -96,7 +96,7 @@ the corner named, unless an entry says that the VGA core was extracted.
 | The attack bench with the 1 mVpk hold cut from 20 to 10 ms and the 10 mVpk hold from 50 to 45 ms, the 8 kHz level sweep with holds of 15 and 8 ms instead of 20 and 12 ms, and the rows reordered so that the longest runs start first (design runs, the attack's 8 samples at tt, extracted core), to take about another 80 s off the run | The attack is read from the state that the shorter holds leave: the attack after 10 to 100 mVpk in sample 6 rose from 0.78 to 1.04 ms and the attack after 1 to 10 mVpk in the same sample fell from 1.41 to 1.29 ms, so the cut changed what the rows measure, not only how long they take | Not adopted. Without the attack cut the rest would have saved about 20 s of the 120 s still over the aim, and the CI was not rerun for it |
 | THD with a 10 us step instead of 5 us (thd deck at tt and in mismatch sample 3, extracted core, design run), which would have halved the bench | With 100 points a period, the linear resampling of the output before the FFT and the integration error come to about 0.05 % of the amplitude, near the figures' own resolution: THD at 30 mVpk read 0.468 against 0.470 % and at 100 mVpk 4.144 against 4.190 % (sample 3) | Not adopted; the deck keeps 5 us |
 | The stability bench with a ladder of 20 gmin steps (`.options gminsteps=20`) in place of the dynamic stepping, which had taken about a quarter fewer Newton iterations on one operating point at tt | On the whole deck the ladder failed in all 13 operating points at tt, source stepping then failed in 2 of them, and ngspice fell back to a transient run for the operating point, which is not a DC solution | Not adopted; the dynamic stepping succeeds in all 39 operating points of the CI run. abstol at 1e-13 and 1e-14 instead of 1e-15 gave no fewer iterations on the gain deck, and Gear integration none on blk_ed |
-| The clean-clone runs of commits cc2f632 and 96d49da took 1,619 and 1,659 s. Reruns by hand of a run folder's deck (plain `ngspice -b run.sp`, build/me) ran two threads each, and eight of them at once took 284 to 296 s each, against 48 s for one alone and 45 to 54 s each for four at once | ngspice runs its device loads on two OpenMP threads unless `num_threads=1` is set before the first analysis, and 17 of the 22 decks did not set it. That explains the hand reruns only. The sign-off's own runs get `set num_threads=1` from the .spiceinit that it writes, and OMP_NUM_THREADS=1, and a levels run of commit 146872a (decks without the line) under `signoff sim` ran one thread. So threads do not explain the slow CI runs, and the explanation by memory that this section gave before rested on hand reruns too. The first version of this row blamed the threads for the CI's time, which was wrong | Every deck sets `num_threads=1` before its first analysis, so that a rerun by hand (run.log.cmd gives the command) runs as the sign-off's runs do: eight such reruns at once took 53 to 55 s each, and tests/test_decks.py holds every configured deck to it, with a planted deck that sets it after its operating point. The change did nothing to the sign-off's runs. The clean-clone runs of commits f955692 and 55dacfb gave the same values as that of 96d49da (152 of 152 in the agc spec check, 3 of vga_core, 1 of crossings) and took 1,264 and 1,146 s (spec check 1,213 and 1,096 s, faults 49 and 47 s, 9,532 and 8,511 s of processor time). Why the same work took 1,619 to 1,659 s in the earlier session and 1,146 to 1,264 s in this one was not found. The stability bench, 3 runs, took about the same time in both (1,281 against 1,258 s), while levels, 17 runs, took 2,230 against 1,584 s |
+| The clean-clone runs of commits cc2f632 and 96d49da took 1,619 and 1,659 s. Reruns by hand of a run folder's deck (plain `ngspice -b run.sp`, build/me) ran two threads each, and eight of them at once took 284 to 296 s each, against 48 s for one alone and 45 to 54 s each for four at once | ngspice runs its device loads on two OpenMP threads unless `num_threads=1` is set before the first analysis, and 17 of the 22 decks did not set it. That explains the hand reruns only. The sign-off's own runs get `set num_threads=1` from the .spiceinit that it writes, and OMP_NUM_THREADS=1, and a levels run of commit 146872a (decks without the line) under `signoff sim` ran one thread. So threads do not explain the slow CI runs, and the explanation by memory that this section gave before rested on hand reruns too. The first version of this row blamed the threads for the CI's time, which was wrong | Every deck sets `num_threads=1` before its first analysis, so that a rerun by hand (run.log.cmd gives the command) runs as the sign-off's runs do: eight such reruns at once took 53 to 55 s each, and tests/test_decks.py holds every configured deck to it, with a planted deck that sets it after its operating point. The change did nothing to the sign-off's runs. The clean-clone runs of commits f955692 and 55dacfb gave the same values as that of 96d49da (152 of 152 in the agc spec check, 3 of vga_core, 1 of crossings) and took 1,264 and 1,146 s (spec check 1,213 and 1,096 s, faults 49 and 47 s, 9,532 and 8,511 s of processor time); that of commit 63e0bab, which changed only records and the test's reading of the configurations, took 1,408 s (spec check 1,355 s, 10,626 s of processor time) with the same values again. Why the same work took 1,146 to 1,408 s in this session and 1,619 to 1,659 s in the earlier one was not found, and the aim is met without a shown margin (signoff/pending, ci_wall_time_margin). The stability bench, 3 runs, took about the same time in both (1,281 against 1,258 s), while levels, 17 runs, took 2,230 against 1,584 s |
 
 Where the time goes, in the run of commit f955692: user and system processor
 time 9,532 s (bash's `times`, printed at the end of the run), and the 102
