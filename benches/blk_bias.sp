@@ -9,7 +9,7 @@ blk_bias: bias operating point and supply current
 Vdd VDD 0 {vdd}
 
 * bias and consumer diodes
-XBIAS VDD 0 IMAX ISCL IBED IBGC bias
+XBIAS VDD 0 IMAX ISCL IBED IBGC VDD 0 0 bias
 Vimax IMAX DIMAX 0
 Viscl ISCL DISCL 0
 Vibed IBED DIBED 0

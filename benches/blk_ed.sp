@@ -29,7 +29,7 @@ Rna   sna outna 1.5meg
 Cpa   outpa 0 2p
 Cna   outna 0 2p
 
-Xeda  outpa outna vmid ibeda ieda vdd 0 envelope_detector
+Xeda  outpa outna vmid ibeda ieda vdd vdd   0     vdd   0     envelope_detector
 Vsa   ieda ida 0
 XMDA  ida ida 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
@@ -52,7 +52,7 @@ Rnb   snb outnb 1.5meg
 Cpb   outpb 0 2p
 Cnb   outnb 0 2p
 
-Xedb  outpb outnb vmid ibedb iedb vddb 0 envelope_detector
+Xedb  outpb outnb vmid ibedb iedb vddb vddb 0    vddb 0    envelope_detector
 Vsb   iedb idb 0
 XMDB  idb idb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 

@@ -16,7 +16,7 @@ Rp    vmid outp 1.5meg
 Rn    vmid outn 1.5meg
 Cp    outp 0 2p
 Cn    outn 0 2p
-Xed   outp outn vmid ibed ied vdd 0 envelope_detector
+Xed   outp outn vmid ibed ied vdd vdd  0    vdd  0    envelope_detector
 Vsns  ied idd 0
 XMD   idd idd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 

@@ -26,8 +26,8 @@ Rn     sn     outn   1.5meg
 Cp     outp   0      2p
 Cn     outn   0      2p
 
-Xb0    vdd    0      imax0  iscl0  ibed   ibgc0  bias
-Xed    outp   outn   vmid   ibed   ied    vdd    0      envelope_detector
+Xb0    vdd    0      imax0  iscl0  ibed   ibgc0  vdd    0      0      bias
+Xed    outp   outn   vmid   ibed   ied    vdd    vdd    0      vdd    0      envelope_detector
 Ved    ied    iedd   0
 XMED   iedd   iedd   0      0      sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1
 Vmx0   imax0  mx0    0
@@ -42,9 +42,9 @@ Rg0    ibgc0  0      1G
 * each iMAX runs into an NMOS diode like the max_gain input.
 
 .subckt ask_chain IED IREF MODE GOUT IMAX VDD VSS
-Xb     VDD    VSS    IMAX   iscl   ibed   ibgc   bias
+Xb     VDD    VSS    IMAX   iscl   ibed   ibgc   VDD    VSS    VSS    bias
 Rbed   ibed   VSS    1G
-Xgc    IED    IREF   iscl   ibgc   MODE   GOUT   VDD    VSS    gain_computer
+Xgc    IED    IREF   iscl   ibgc   MODE   VDD    VSS    GOUT   VDD    VSS    gain_computer
 .ends ask_chain
 
 .subckt ask_loads GOUT IMAX VDD VSS

@@ -38,7 +38,7 @@ Ied      0      ied    pwl(0 {ied_dc} 200u {ied_dc} 201u {ied_dc+20n*step_on} 60
 +                             1400u {ied_dc+20n*step_on} 1401u {ied_dc})
 Imax     0      imax   {imax_dc}
 
-XGC      ied    iref   iscl   ibgc   mode   gcpin  vdd    0      gain_computer
+XGC      ied    iref   iscl   ibgc   mode   vdd    0      gcpin  vdd    0      gain_computer
 
 * load
 Vgain    mgpin  gcpin  0

@@ -14,7 +14,7 @@ Vdd     VDD   0    {vdd}
 Vddvga  VDDA  0    {vdd}
 Vmid    VMID  0    {vdd/2}
 
-XBIAS VDD 0 IMAX ISCL IBED IBGC bias
+XBIAS VDD 0 IMAX ISCL IBED IBGC VDD 0 0 bias
 XDISCL ISCL ISCL 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XDIBED IBED IBED 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XDIBGC IBGC IBGC 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1

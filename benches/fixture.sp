@@ -16,7 +16,19 @@ Cn  INN  VSS      20p
 * Reference current, 20 nA unless a row sets iref, with 10 Gohm output resistance
 .param iref = 20n
 
+* Settings: mcode is MODE1 MODE0 (3 for 4:1, 1 for 2:1), gcode is GAIN1 GAIN0
+* (2 for 26 dB), unless a row sets them
+.param mcode = 3
+.param gcode = 2
+
+* A real reference's output device leaves saturation as its drain nears VDD.
+* The diode stands for that, so that a pin which takes no current (PD high)
+* leaves the current inside the source instead of lifting the pin to any
+* voltage. At the pin's working level it is reverse biased by over 1 V and
+* passes under 1 fA.
 .subckt iref_source VDD OUT
 Iref   VDD  OUT   DC {iref}
 Rout   VDD  OUT   10G
+Dsat   OUT  VDD   dsat
+.model dsat D(is=1e-12 n=1)
 .ends iref_source

@@ -6,7 +6,11 @@
 * ------------------------------------------------------------------------------
 Vdd   vdd  0  {vdd}
 Vmid  vmid 0  {vdd/2}
-Vmode mode 0  {vdd}
+Vmode  mode  0  {vdd*floor(mcode/2)}
+Vmode0 mode0 0  {vdd*(mcode - 2*floor(mcode/2))}
+Vgain1 gain1 0  {vdd*floor(gcode/2)}
+Vgain0 gain0 0  {vdd*(gcode - 2*floor(gcode/2))}
+Vpd    pd    0  0
 
 * silence with EN low, then 1 and 100 mVpk, each after a 10 ms ramp from below
 * Each ramp is geometric (equal dB per step), so the level approaches from below
@@ -21,7 +25,7 @@ Viref irefs iref DC 0
 * ------------------------------------------------------------------------------
 * Channel and loads
 * ------------------------------------------------------------------------------
-Xdut  vdd 0 vmid inp inn outp outn iref mode agc_channel
+Xdut  vdd 0 vmid inp inn outp outn iref mode mode0 gain1 gain0 pd   agc_channel
 Clp   outp 0  2p
 Cln   outn 0  2p
 

@@ -24,26 +24,26 @@ Vquiet   quiet  0      0
 
 Xmics4   quiet  vmid   s4inp  s4inn  0      mic_source
 Xrefs4   vdd    s4ref  iref_source
-Xs4      vdd 0 vmid s4inp s4inn s4outp s4outn s4ref high agc_channel
+Xs4      vdd 0 vmid s4inp s4inn s4outp s4outn s4ref high  high  high  quiet quiet agc_channel
 Cs4p     s4outp 0      2p
 Cs4n     s4outn 0      2p
 
 Xmics2   quiet  vmid   s2inp  s2inn  0      mic_source
 Xrefs2   vdd    s2ref  iref_source
-Xs2      vdd 0 vmid s2inp s2inn s2outp s2outn s2ref 0 agc_channel
+Xs2      vdd 0 vmid s2inp s2inn s2outp s2outn s2ref 0     high  high  quiet quiet agc_channel
 Cs2p     s2outp 0      2p
 Cs2n     s2outn 0      2p
 
 Xmicr4   quiet  vmid   r4inp  r4inn  0      mic_source
 Xrefr4   vdd    r4ref  iref_source
-Xr4      vdd 0 vmid r4inp r4inn r4outp r4outn r4ref high agc_channel
+Xr4      vdd 0 vmid r4inp r4inn r4outp r4outn r4ref high  high  high  quiet quiet agc_channel
 Cr4p     r4outp 0      2p
 Cr4n     r4outn 0      2p
 Ifillr4  0      xr4.ied  DC 0
 
 Xmicr2   quiet  vmid   r2inp  r2inn  0      mic_source
 Xrefr2   vdd    r2ref  iref_source
-Xr2      vdd 0 vmid r2inp r2inn r2outp r2outn r2ref 0 agc_channel
+Xr2      vdd 0 vmid r2inp r2inn r2outp r2outn r2ref 0     high  high  quiet quiet agc_channel
 Cr2p     r2outp 0      2p
 Cr2n     r2outn 0      2p
 Ifillr2  0      xr2.ied  DC 0
@@ -56,7 +56,7 @@ Ifillr2  0      xr2.ied  DC 0
 * hold probes, so that probe currents leave the channels' states
 * alone.
 
-Xbiasa   vdd    0      bamax  bascl  babed  babgc  bias
+Xbiasa   vdd    0      bamax  bascl  babed  babgc  vdd    0      0      bias
 XDAMAX   bamax  bamax  0      0      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XDASCL   bascl  bascl  0      0      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XDABGC   babgc  babgc  0      0      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
@@ -64,10 +64,10 @@ Rap      vmid   eaoutp 1.5meg
 Ran      vmid   eaoutn 1.5meg
 Cap      eaoutp 0      2p
 Can      eaoutn 0      2p
-Xeda     eaoutp eaoutn vmid   babed  eaied  vdd    0      envelope_detector
+Xeda     eaoutp eaoutn vmid   babed  eaied  vdd    vdd    0      vdd    0      envelope_detector
 XDAED    eaied  eaied  0      0      sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1
 
-Xbiasb   vdd    0      bbmax  bbscl  bbbed  bbbgc  bias
+Xbiasb   vdd    0      bbmax  bbscl  bbbed  bbbgc  vdd    0      0      bias
 XDBMAX   bbmax  bbmax  0      0      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XDBSCL   bbscl  bbscl  0      0      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XDBBGC   bbbgc  bbbgc  0      0      sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
@@ -75,7 +75,7 @@ Rbp      vmid   eboutp 1.5meg
 Rbn      vmid   eboutn 1.5meg
 Cbp      eboutp 0      2p
 Cbn      eboutn 0      2p
-Xedb     eboutp eboutn vmid   bbbed  ebied  vdd    0      envelope_detector
+Xedb     eboutp eboutn vmid   bbbed  ebied  vdd    vdd    0      vdd    0      envelope_detector
 XDBED    ebied  ebied  0      0      sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1
 
 * ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ startup: bias start-up from 10 us and 5 ms supply ramps
 * ------------------------------------------------------------------------------
 
 Vfast   VDDF  0 pwl(0 0 10u {vdd})
-XFAST VDDF 0 IMAXF ISCLF IBEDF IBGCF bias
+XFAST VDDF 0 IMAXF ISCLF IBEDF IBGCF VDDF 0 0 bias
 VimaxF  IMAXF DIMAXF 0
 ViscF   ISCLF DISCLF 0
 VibedF  IBEDF DIBEDF 0
@@ -25,7 +25,7 @@ XDIBGCF DIBGCF DIBGCF 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 p
 * ------------------------------------------------------------------------------
 
 Vslow   VDDS  0 pwl(0 0 5m {vdd})
-XSLOW VDDS 0 IMAXS ISCLS IBEDS IBGCS bias
+XSLOW VDDS 0 IMAXS ISCLS IBEDS IBGCS VDDS 0 0 bias
 VimaxS  IMAXS DIMAXS 0
 ViscS   ISCLS DISCLS 0
 VibedS  IBEDS DIBEDS 0
@@ -40,7 +40,7 @@ XDIBGCS DIBGCS DIBGCS 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 p
 * ------------------------------------------------------------------------------
 
 Vref    VDDR  0 {vdd}
-XREF VDDR 0 IMAXR ISCLR IBEDR IBGCR bias
+XREF VDDR 0 IMAXR ISCLR IBEDR IBGCR VDDR 0 0 bias
 VimaxR  IMAXR DIMAXR 0
 ViscR   ISCLR DISCLR 0
 VibedR  IBEDR DIBEDR 0

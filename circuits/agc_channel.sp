@@ -2,18 +2,18 @@
 * agc_channel.sp       AGC channel top level
 * ==============================================================================
 
-.subckt agc_channel VDD VSS VMID INP INN OUTP OUTN IREF MODE
+.subckt agc_channel VDD VSS VMID INP INN OUTP OUTN IREF MODE1 MODE0 GAIN1 GAIN0 PD
 
 * signal path
 Xvga   INP INN OUTP OUTN VMID ictl VDD VSS vga
 
 * control loop
-Xed    OUTP OUTN VMID ibed ied VDD VSS envelope_detector
-Xgc    ied IREF iscl ibgc MODE igain VDD VSS gain_computer
+Xed    OUTP OUTN VMID ibed ied MODE1 MODE0 PD VDD VSS envelope_detector
+Xgc    ied IREF iscl ibgc MODE1 MODE0 PD igain VDD VSS gain_computer
 Xmg    igain imax ictl VDD VSS max_gain
 
 * bias
-Xbias  VDD VSS imax iscl ibed ibgc bias
+Xbias  VDD VSS imax iscl ibed ibgc GAIN1 GAIN0 PD bias
 
 * wire loads
 Cw_ictl   ictl   VSS 5f

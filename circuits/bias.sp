@@ -2,7 +2,7 @@
 * bias.sp    PTAT beta-multiplier core and mirror tree
 * ------------------------------------------------------------------------------
 
-.subckt bias VDD VSS IMAX ISCL IBED IBGC
+.subckt bias VDD VSS IMAX ISCL IBED IBGC GAIN1 GAIN0 PD
 
 * ------------------------------------------------------------------------------
 * PTAT core

@@ -2,7 +2,7 @@
 * envelope_detector.sp    class-AB envelope detector, averaged peaks
 * ==============================================================================
 
-.subckt envelope_detector OUTP OUTN VMID IBED IED VDD VSS
+.subckt envelope_detector OUTP OUTN VMID IBED IED MODE1 MODE0 PD VDD VSS
 
 * ------------------------------------------------------------------------------
 * Bias from IBED

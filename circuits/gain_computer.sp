@@ -2,7 +2,7 @@
 * gain_computer.sp    translinear power-law gain computer
 * ------------------------------------------------------------------------------
 
-.subckt gain_computer IED IREF ISCL IBGC MODE IGAIN VDD VSS
+.subckt gain_computer IED IREF ISCL IBGC MODE1 MODE0 PD IGAIN VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input diodes
@@ -47,8 +47,8 @@ XMBIAS3  gate3  IBGC   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1  l=8 nf=1 a
 * Mode decode
 * ------------------------------------------------------------------------------
 
-XMINVP   modeb  MODE   VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ static, minimum size
-XMINVN   modeb  MODE   VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ static, minimum size
+XMINVP   modeb  MODE1  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ static, minimum size
+XMINVN   modeb  MODE1  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ static, minimum size
 
 * ------------------------------------------------------------------------------
 * Cell 1
@@ -87,7 +87,7 @@ XMIN1B   cas1   IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 a
 XMIN1C   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1   $ units 3 to 5, switched
 XMIN1D   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
 XMIN1E   part1  IED    src1   src1   sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
-XMPART1  cas1   MODE   part1  VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ on at 4:1
+XMPART1  cas1   MODE1  part1  VSS    sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ on at 4:1
 XMOUT1   drain1 IREF   src1   src1   sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1   $ equals the five input units
 XMCAS1A  ISCL   ISCL   cas1   cas1   sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ wide lvt, small drop
 XMCAS1B  out1   ISCL   drain1 drain1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 m=1   $ twin of XMCAS1A

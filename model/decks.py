@@ -46,9 +46,13 @@ FREQUENCY = 1e3
 # the bias block. Both see the same swept iED through a current copy.
 CONTROL = """
 Vdd     vdd    0      {vdd}
-Vmode   mode   0      {vdd}
+Vmode  mode  0  {vdd*floor(mcode/2)}
+Vmode0 mode0 0  {vdd*(mcode - 2*floor(mcode/2))}
+Vgain1 gain1 0  {vdd*floor(gcode/2)}
+Vgain0 gain0 0  {vdd*(gcode - 2*floor(gcode/2))}
+Vpd    pd    0  0
 
-XBA     vdd    0      imaxa  iscla  ibeda  ibgca  bias
+XBA     vdd    0      imaxa  iscla  ibeda  ibgca  vdd    0      0      bias
 XDIMAXA imaxa  imaxa  0      0      @DIODE_8X8@
 XDIBEDA ibeda  ibeda  0      0      @DIODE_8X8@
 XREFA   vdd    irefa  iref_source
@@ -56,18 +60,18 @@ Ibig    0      mgmaxa 1u
 Vsweep  sweep  0      dc 0
 Bied    0      iedsrc I = @IED_LOW@*exp(@IED_DECADES@*2.302585*v(sweep))
 Vieda   iedsrc ieda   0
-XGCA    ieda   irefa  iscla  ibgca  mode   gca    vdd    0      gain_computer
+XGCA    ieda   irefa  iscla  ibgca  mode   vdd    0      gca    vdd    0      gain_computer
 Vgaina  mga    gca    0
 XMGA    mga    mgmaxa ctla   vdd    0      max_gain
 Vctla   ctla   dctla  0
 XLOADA  dctla  dctla  0      0      @DIODE_8X8@
 
-XBB     vdd    0      imaxb  isclb  ibedb  ibgcb  bias
+XBB     vdd    0      imaxb  isclb  ibedb  ibgcb  vdd    0      0      bias
 Vimaxb  imaxb  mgmaxb 0
 XDIBEDB ibedb  ibedb  0      0      @DIODE_8X8@
 XREFB   vdd    irefb  iref_source
 Fcopy   0      iedb   Vieda  1
-XGCB    iedb   irefb  isclb  ibgcb  mode   gcb    vdd    0      gain_computer
+XGCB    iedb   irefb  isclb  ibgcb  mode   vdd    0      gcb    vdd    0      gain_computer
 Vgainb  mgb    gcb    0
 XMGB    mgb    mgmaxb ctlb   vdd    0      max_gain
 Vctlb   ctlb   dctlb  0
@@ -129,7 +133,7 @@ end
 # drives the detector's inputs through the VGA's load resistance.
 DETECTOR = """
 .subckt detector_drive AMP IED VDD VMID
-XB      VDD    0      imax   iscl   ibed   ibgc   bias
+XB      VDD    0      imax   iscl   ibed   ibgc   VDD    0      0      bias
 XDIMAX  imax   imax   0      0      @DIODE_8X8@
 XDISCL  iscl   iscl   0      0      @DIODE_8X8@
 XDIBGC  ibgc   ibgc   0      0      @DIODE_8X8@
@@ -140,7 +144,7 @@ Rp      srcp   outp   1.5meg
 Rn      srcn   outn   1.5meg
 Cp      outp   0      2p
 Cn      outn   0      2p
-XED     outp   outn   VMID   ibed   IED    VDD    0      envelope_detector
+XED     outp   outn   VMID   ibed   IED    VDD    VDD    0      VDD    0      envelope_detector
 .ends detector_drive
 
 Vdd     vdd    0      {vdd}
@@ -175,7 +179,7 @@ wrdata detector.dat ied_static ied_step
 COUPLING = """
 Vdd     vdd    0      {vdd}
 Vmid    vmid   0      {vdd/2}
-XB      vdd    0      imax   iscl   ibed   ibgc   bias
+XB      vdd    0      imax   iscl   ibed   ibgc   vdd    0      0      bias
 XDIMAX  imax   imax   0      0      @DIODE_8X8@
 XDISCL  iscl   iscl   0      0      @DIODE_8X8@
 XDIBGC  ibgc   ibgc   0      0      @DIODE_8X8@
@@ -186,7 +190,7 @@ Rp      srcp   outp   1.5meg
 Rn      srcn   outn   1.5meg
 Cp      outp   0      2p
 Cn      outn   0      2p
-XED     outp   outn   vmid   ibed   ied    vdd    0      envelope_detector
+XED     outp   outn   vmid   ibed   ied    vdd    vdd    0      vdd    0      envelope_detector
 Vied    ied    ld     0
 XLD     ld     ld     0      0      @DIODE_2X4@
 
