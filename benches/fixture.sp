@@ -25,7 +25,7 @@ Cn  INN  VSS      20p
 * The diode stands for that, so that a pin which takes no current (PD high)
 * leaves the current inside the source instead of lifting the pin to any
 * voltage. At the pin's working level it is reverse biased by over 1 V and
-* passes under 1 fA.
+* passes its saturation current, 1 pA (0.005 % of IREF).
 .subckt iref_source VDD OUT
 Iref   VDD  OUT   DC {iref}
 Rout   VDD  OUT   10G
