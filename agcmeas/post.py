@@ -9,10 +9,13 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .envelope import period_amplitudes, time_to_stay_within
 from .noise import integrate_density
 # The model bench and the step plot import SCHEDULES and STEPS from here.
-from .schedules import CORE_STOP, FREQUENCY, SCHEDULES, STEPS, STIMULI  # noqa: F401
+from .schedules import (CODE_HOLDS, CORE_STOP, EDGE_SETTINGS, EDGE_TIMES, FREQUENCY,  # noqa: F401
+                        SCHEDULES, STEPS, STIMULI, WAKES)
 from .tone import NotSettled, fundamental, settled_level, thd
 from .waveform import MeasurementError, read_wrdata
 
@@ -80,7 +83,7 @@ def levels(folder, bench):
 def ratio(folder, bench):
     stimulus = STIMULI[bench]
     (low, _), (high, _) = stimulus.holds
-    for mode in ("4to1", "2to1"):
+    for mode in ("4to1", "2to1", "3to1"):
         wave = read_wrdata(folder / f"out_{mode}.dat", ["vout"])["vout"]
         outputs = settled(wave, stimulus)
         if None in outputs:
@@ -145,6 +148,67 @@ def step(folder, bench):
         emit("release_ratio", release / attack)
 
 
+def recovery(wave, stimulus, name, event, end):
+    """Time in ms from `event` until the envelope stays within 2 dB of the level
+    settled at `end`, or the failing figure where either is never reached. An
+    envelope of zero (the outputs at VMID in power-down) counts as far outside."""
+    try:
+        final = settled_level(wave, stimulus.frequency, end, stimulus.periods, stimulus.gap)
+        stamps, amplitudes = period_amplitudes(wave, stimulus.frequency, event, end)
+        return 1e3 * time_to_stay_within(stamps, np.maximum(amplitudes, 1e-12), event, final)
+    except NotSettled as reason:
+        note(f"{name}: {reason}")
+    except MeasurementError as reason:
+        note(f"{name}: {reason}")
+    return UNSETTLED
+
+
+def codes(folder, bench):
+    stimulus = STIMULI[bench]
+    wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
+    outputs = settled(wave, stimulus)
+    gains = {}
+    for (name, kind), (amplitude, end), output in zip(CODE_HOLDS, stimulus.holds, outputs):
+        if kind == "gain":
+            gains[name] = -UNSETTLED if output is None else db(output / amplitude)
+            emit(name, gains[name])
+        elif output is None:
+            emit(name, UNSETTLED)
+        else:
+            emit(name, thd(wave, stimulus.frequency, end, periods=stimulus.thd_periods))
+    codes = ("00", "01", "10", "11")
+    for low, high in zip(codes, codes[1:]):
+        emit(f"gain_step_{low}_{high}_db", gains[f"gain_code_{high}_db"] - gains[f"gain_code_{low}_db"])
+
+
+def powerdown(folder, bench):
+    stimulus = STIMULI[bench]
+    wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
+    outputs = settled(wave, stimulus)
+    if outputs[0] is not None:
+        emit("out_before_pd_mvpk", outputs[0] * 1e3)
+    worst = 0.0
+    for name, event, end in WAKES:
+        value = recovery(wave, stimulus, name, event, end)
+        emit(name, value)
+        worst = max(worst, value)
+    emit("wake_up_ms", worst)
+
+
+def mode_edge(folder, bench):
+    stimulus = STIMULI[bench]
+    wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
+    ends = EDGE_TIMES[1:] + (stimulus.holds[-1][1],)
+    worst = 0.0
+    for index, (event, end) in enumerate(zip(EDGE_TIMES, ends)):
+        before, after = EDGE_SETTINGS[index], EDGE_SETTINGS[index + 1]
+        name = f"edge_{before}_{after}_ms" if index else f"edge_in_attack_{before}_{after}_ms"
+        value = recovery(wave, stimulus, name, event, end)
+        emit(name, value)
+        worst = max(worst, value)
+    emit("mode_edge_ms", worst)
+
+
 def core(folder, bench):
     wave = read_wrdata(folder / "core.dat", ["idiff"])["idiff"]
     emit("thd_30mv_pct", thd(wave, FREQUENCY, CORE_STOP, periods=10))
@@ -161,6 +225,7 @@ BENCHES = {
     "levels": levels, "levels_100hz": levels, "levels_8khz": levels,
     "ratio": ratio, "gain": gain, "thd": distortion, "thd_100hz": distortion,
     "step": step, "attack": step, "noise": noise, "core": core,
+    "codes": codes, "powerdown": powerdown, "mode_edge": mode_edge,
 }
 
 

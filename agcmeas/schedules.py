@@ -57,7 +57,44 @@ STIMULI = {
                              gap=10e-3),
     "levels_8khz":  Stimulus(8e3, ((3e-3, 30e-3), (10e-3, 52e-3), (30e-3, 74e-3), (100e-3, 96e-3))),
     "thd_100hz":    Stimulus(100.0, ((30e-3, 200e-3),), gap=10e-3, thd_periods=10),
+    "codes":        Stimulus(1e3, ((0.3e-3, 24e-3), (0.3e-3, 36e-3), (0.3e-3, 48e-3), (0.3e-3, 60e-3),
+                                   (0.3e-3, 72e-3), (0.3e-3, 84e-3), (0.3e-3, 96e-3), (0.3e-3, 108e-3),
+                                   (40e-3, 120e-3), (40e-3, 132e-3), (35e-3, 144e-3), (25e-3, 156e-3)),
+                             thd_periods=10),
+    "powerdown":    Stimulus(1e3, ((100e-3, 30e-3), (30e-3, 61e-3), (30e-3, 108e-3))),
+    "mode_edge":    Stimulus(1e3, ((10e-3, 30e-3),) + tuple((100e-3, 55e-3 + 22e-3 * k) for k in range(13))),
 }
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+# The codes bench steps the GAIN pins at 4:1 and then in the fixed-gain setting,
+# one hold each, and ends with THD in the fixed-gain setting at each code's
+# stated maximum input (40, 40, 35 and 25 mVpk). The pair's third harmonic
+# sets that input up to 26 dB, and the output branch's headroom at slow_cold
+# at 29 dB, where THD passes 0.9 % at 30 mVpk. Each entry names the figure that
+# a hold of its stimulus gives, in the order of the holds.
+CODE_HOLDS = (
+    ("gain_code_00_db", "gain"), ("gain_code_01_db", "gain"),
+    ("gain_code_10_db", "gain"), ("gain_code_11_db", "gain"),
+    ("gain_fixed_11_db", "gain"), ("gain_fixed_10_db", "gain"),
+    ("gain_fixed_01_db", "gain"), ("gain_fixed_00_db", "gain"),
+    ("thd_fixed_00_pct", "thd"), ("thd_fixed_01_pct", "thd"),
+    ("thd_fixed_10_pct", "thd"), ("thd_fixed_11_pct", "thd"),
+)
+
+# PD falls at each wake's edge with 30 mVpk present, entered under 100 mVpk at
+# 2:1 and under silence. Figures as (name, edge, end of the hold that follows).
+WAKES = (
+    ("wake_from_100mv_ms",     36e-3, 61e-3),
+    ("wake_from_silence_ms",   83e-3, 108e-3),
+)
+
+# MODE1 MODE0 at each hold of the mode_edge bench. The first edge falls 1 ms
+# into the attack after the 10 to 100 mVpk step, and the next twelve take every
+# ordered pair of the four settings once (an Euler circuit of the four).
+EDGE_SETTINGS = ("11", "10", "01", "00", "11", "01", "10", "00", "01", "11", "00", "10", "11", "10")
+EDGE_TIMES = (31e-3,) + tuple(55e-3 + 22e-3 * k for k in range(12))
 
 # Holds alone, and the tone of the 1 kHz benches, for readers that need no more
 SCHEDULES = {name: list(stimulus.holds) for name, stimulus in STIMULI.items()}

@@ -1,4 +1,4 @@
-* ratio: compression ratio between 10 and 100 mVpk, both settings
+* ratio: compression ratio between 10 and 100 mVpk at 4:1, 2:1 and 3:1
 .include benches/channel.sp
 
 * ------------------------------------------------------------------------------
@@ -50,5 +50,13 @@ alter vmode dc = 0
 tran 10u 80m 0 10u
 let vout = v(outp) - v(outn)
 wrdata out_2to1.dat vout
+
+* 3:1
+let supply = @vdd[dc]
+alter vmode dc = $&supply
+alter vmode0 dc = 0
+tran 10u 80m 0 10u
+let vout = v(outp) - v(outn)
+wrdata out_3to1.dat vout
 .endc
 .end
