@@ -18,14 +18,17 @@ from agcmeas.post import SCHEDULES, settled_outputs
 from agcmeas.waveform import MeasurementError, read_wrdata
 
 from . import decks
-from .blocks import ModelError
-from .channel import Channel, channel_to_parameters
-from .fit import (fit_coupling, fit_detector, fit_gain_computer, fit_max_gain, fit_noise,
-                  fit_vga)
+from .blocks import FixedGain, ModelError
+from .channel import MODES, Channel, Setting, channel_to_parameters
+from .fit import (fit_bias, fit_coupling, fit_detector, fit_gain_computer, fit_max_gain,
+                  fit_noise, fit_vga)
 from .spice import SimulationError, read_table, run
 
 # gain-law fit ranges in iED, as multiples of iREF
-GC_RANGES = {"4to1": (1.1, 6.0), "2to1": (1.1, 20.0)}
+GC_RANGES = {"4to1": (1.1, 6.0), "3to1": (1.1, 8.0), "2to1": (1.1, 20.0)}
+
+# settings whose settled levels are compared with a transistor level sweep
+COMPARED = {"4to1": "level_error_db", "3to1": "level_error_3to1_db"}
 
 
 def emit(name, value):
@@ -49,10 +52,25 @@ def worst_level_error_db(model_levels, transistor_levels):
 # ------------------------------------------------------------------------------
 # Block decks and fits
 # ------------------------------------------------------------------------------
+def log_points(log, label, fields):
+    """Values of the lines that start with `label` in an ngspice log."""
+    points = []
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith(label):
+            try:
+                values = [float(field) for field in line.split()[1:]]
+            except ValueError:
+                raise SimulationError(f"{log}: unparsed line {line!r}") from None
+            if len(values) != fields:
+                raise SimulationError(f"{log}: expected {fields} values in {line!r}")
+            points.append(values)
+    return points
+
+
 def control_path(header, netlist, folder):
     result = run("control", decks.control_deck(header, netlist), folder)
     columns = ["i(vieda)", "i(vgaina)", "i(vctla)", "i(vctlb)", "i(vimaxb)"]
-    tables = {mode: read_table(result / f"control_{mode}.dat", columns) for mode in ("4to1", "2to1")}
+    tables = {mode: read_table(result / f"control_{mode}.dat", columns) for mode in MODES}
     gain_computer = {}
     for mode, (low, high) in GC_RANGES.items():
         table = tables[mode]
@@ -62,18 +80,22 @@ def control_path(header, netlist, folder):
     ceiling = float(table["i(vctlb)"][0])
     max_gain = fit_max_gain(table["i(vgaina)"], table["i(vctlb)"], ceiling)
     imax = float(np.median(table["i(vimaxb)"]))
-    return gain_computer, max_gain, imax
+    fixed = log_points(result / "control.log", "fixed_point", 1)
+    if len(fixed) != 1:
+        raise SimulationError(f"control: {len(fixed)} fixed-gain points of 1")
+    return gain_computer, max_gain, FixedGain(control=fixed[0][0]), imax
+
+
+def bias_block(header, netlist, folder):
+    result = run("bias", decks.bias_deck(header, netlist), folder)
+    points = log_points(result / "bias.log", "bias_point", 3)
+    return fit_bias([(int(code), imax, iscale) for code, imax, iscale in points],
+                    decks.GAIN_REFERENCE)
 
 
 def vga_block(header, netlist, folder, noise_current):
     result = run("vga", decks.vga_deck(header, netlist, noise_current), folder)
-    points = []
-    for line in (result / "vga.log").read_text().splitlines():
-        if line.startswith("vga_point"):
-            try:
-                points.append([float(field) for field in line.split()[1:3]])
-            except ValueError:
-                raise SimulationError(f"vga: unparsed line {line!r}") from None
+    points = log_points(result / "vga.log", "vga_point", 2)
     if len(points) != len(decks.VGA_CURRENTS):
         raise SimulationError(f"vga: {len(points)} gain points of {len(decks.VGA_CURRENTS)}")
     currents, gains = np.array(points).T
@@ -93,9 +115,12 @@ def coupling_block(header, netlist, folder):
     return fit_coupling(table["scale"], table["gain"], top=decks.COUPLING_FIT_TOP)
 
 
-def detector_block(header, netlist, folder, coupling_corner):
+def detector_run(header, netlist, folder):
     result = run("detector", decks.detector_deck(header, netlist), folder)
-    table = read_table(result / "detector.dat", ["ied_static", "ied_step"])
+    return read_table(result / "detector.dat", ["ied_static", "ied_step"])
+
+
+def detector_block(table, coupling_corner):
     times = table["scale"]
     static = []
     for index, _ in enumerate(decks.ED_LEVELS):
@@ -110,12 +135,13 @@ def detector_block(header, netlist, folder, coupling_corner):
                         frequency=decks.FREQUENCY, release_window=decks.ED_RELEASE_WINDOW)
 
 
-def transistor_levels(header, netlist, folder):
-    result = run("channel", decks.channel_deck(header, netlist), folder)
+def transistor_levels(header, netlist, folder, mode):
+    name = "channel" if mode == "4to1" else f"channel_{mode}"
+    result = run(name, decks.channel_deck(header, netlist, mode), folder)
     wave = read_wrdata(result / "out.dat", ["vout"])["vout"]
     outputs = settled_outputs(wave, SCHEDULES["levels"])
     if None in outputs:
-        raise SimulationError("channel: a level of the 4:1 sweep did not settle")
+        raise SimulationError(f"{name}: a level of the {mode} sweep did not settle")
     return outputs
 
 
@@ -131,19 +157,33 @@ def main():
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
+    # Every deck runs in the pool, two at a time. The four long runs (control,
+    # detector and the two level sweeps) take about as long as one another, so
+    # they go first and pair up. The VGA's noise is read at the ceiling, so its
+    # deck waits for the control deck.
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            sweep = pool.submit(transistor_levels, header, netlist, folder)
-            gain_computer, max_gain, imax = control_path(header, netlist, folder)
-            vga, noise = vga_block(header, netlist, folder, max_gain.ceiling)
-            coupling_corner, coupling_passband, coupling_error = coupling_block(
-                header, netlist, folder)
-            detector, rate_error = detector_block(header, netlist, folder, coupling_corner)
-            measured = sweep.result()
+            control = pool.submit(control_path, header, netlist, folder)
+            sweeps = {"4to1": pool.submit(transistor_levels, header, netlist, folder, "4to1")}
+            detector_table = pool.submit(detector_run, header, netlist, folder)
+            sweeps["3to1"] = pool.submit(transistor_levels, header, netlist, folder, "3to1")
+            vga = pool.submit(lambda: vga_block(header, netlist, folder,
+                                                control.result()[1].ceiling))
+            bias = pool.submit(bias_block, header, netlist, folder)
+            coupling = pool.submit(coupling_block, header, netlist, folder)
+
+            gain_computer, max_gain, fixed_gain, imax = control.result()
+            vga, noise = vga.result()
+            coupling_corner, coupling_passband, coupling_error = coupling.result()
+            detector, rate_error = detector_block(detector_table.result(), coupling_corner)
+            measured = {mode: sweep.result() for mode, sweep in sweeps.items()}
+            bias = bias.result()
         channel = Channel(vga=vga, detector=detector, gain_computer=gain_computer,
-                          max_gain=max_gain, noise=noise)
+                          max_gain=max_gain, fixed_gain=fixed_gain, bias=bias, noise=noise)
         amplitudes = [amplitude for amplitude, _ in SCHEDULES["levels"]]
-        predicted = channel.level_curve(amplitudes, "4to1")
+        predicted = {mode: channel.level_curve(amplitudes, Setting(mode=mode,
+                                                                   gain=decks.GAIN_REFERENCE))
+                     for mode in COMPARED}
     except (SimulationError, MeasurementError, ModelError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
@@ -151,10 +191,12 @@ def main():
     parameters = channel_to_parameters(channel)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
 
-    for amplitude, circuit, model in zip(amplitudes, measured, predicted):
-        emit(f"out_{amplitude * 1e3:g}mv_transistors_mvpk", circuit * 1e3)
-        emit(f"out_{amplitude * 1e3:g}mv_model_mvpk", model * 1e3)
-    emit("level_error_db", worst_level_error_db(list(predicted), measured))
+    for mode, figure in COMPARED.items():
+        suffix = "" if mode == "4to1" else f"_{mode}"
+        for amplitude, circuit, model in zip(amplitudes, measured[mode], predicted[mode]):
+            emit(f"out_{amplitude * 1e3:g}mv{suffix}_transistors_mvpk", circuit * 1e3)
+            emit(f"out_{amplitude * 1e3:g}mv{suffix}_model_mvpk", model * 1e3)
+        emit(figure, worst_level_error_db(list(predicted[mode]), measured[mode]))
 
     emit("vga_gain_15na", vga.gain_ref)
     emit("vga_exponent", vga.exponent)
@@ -173,11 +215,15 @@ def main():
     emit("coupling_corner_hz", coupling_corner)
     emit("coupling_passband_db", 20 * math.log10(coupling_passband))
     emit("coupling_fit_error_db", coupling_error)
-    for mode in ("4to1", "2to1"):
+    for mode in MODES:
         emit(f"gc_exponent_{mode}", gain_computer[mode].exponent)
         emit(f"gc_scale_{mode}_na", gain_computer[mode].scale * 1e9)
         emit(f"gc_floor_{mode}_na", gain_computer[mode].floor * 1e9)
     emit("imax_na", imax * 1e9)
+    emit("fixed_ictl_na", fixed_gain.control * 1e9)
+    for code in range(4):
+        emit(f"imax_{code:02b}_na", bias.max_current[code] * 1e9)
+        emit(f"iscale_{code:02b}_na", bias.scale_current[code] * 1e9)
     emit("mg_ceiling_na", max_gain.ceiling * 1e9)
     emit("mg_ratio", max_gain.ratio)
     emit("mg_sharpness", max_gain.sharpness)

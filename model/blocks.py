@@ -194,6 +194,71 @@ class MaxGain(Parameters):
         return passed / (1 + (passed / self.ceiling) ** self.sharpness) ** (1 / self.sharpness)
 
 
+@dataclass
+class FixedGain(Parameters):
+    """iCTL at MODE 00, where the gain computer drives iGain well above iMAX."""
+
+    control: float             # A, at the GAIN code of the control fit
+
+    def __post_init__(self):
+        _check_positive(self, ["control"])
+
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+GAIN_CODES = (0, 1, 2, 3)
+
+
+@dataclass
+class Bias:
+    """iMAX and iSCALE at each GAIN code.
+
+    The control path is fitted at one code, the reference. At another code
+    the minimum's ceiling scales with iMAX and the gain law's scale with
+    iSCALE, since both enter the cells as plain currents."""
+
+    max_current: list          # A, iMAX at GAIN 00 to 11
+    scale_current: list        # A, iSCALE at GAIN 00 to 11
+    reference: int             # GAIN code of the control fit
+
+    def __post_init__(self):
+        for name in ("max_current", "scale_current"):
+            values = getattr(self, name)
+            if not isinstance(values, (list, tuple)) or len(values) != len(GAIN_CODES):
+                raise ModelError(f"Bias.{name} needs one value per GAIN code, "
+                                 f"{len(GAIN_CODES)} in all")
+            for code, value in zip(GAIN_CODES, values):
+                if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                    raise ModelError(f"Bias.{name} at GAIN {code} = {value!r} "
+                                     "is not a positive number")
+        if type(self.reference) is not int or self.reference not in GAIN_CODES:
+            raise ModelError(f"Bias.reference = {self.reference!r} is not a GAIN code")
+
+    def max_share(self, code):
+        return self.max_current[code] / self.max_current[self.reference]
+
+    def scale_share(self, code):
+        return self.scale_current[code] / self.scale_current[self.reference]
+
+    @classmethod
+    def from_dict(cls, values):
+        missing = {"max_current", "scale_current", "reference"} - set(values)
+        if missing:
+            raise ModelError(f"Bias: missing {', '.join(sorted(missing))}")
+        try:
+            return cls(max_current=[float(value) for value in values["max_current"]],
+                       scale_current=[float(value) for value in values["scale_current"]],
+                       reference=values["reference"])
+        except TypeError:
+            raise ModelError("Bias: the currents are not lists of numbers") from None
+
+    def to_dict(self):
+        return {"max_current": list(self.max_current),
+                "scale_current": list(self.scale_current),
+                "reference": self.reference}
+
+
 # ------------------------------------------------------------------------------
 # Input noise
 # ------------------------------------------------------------------------------

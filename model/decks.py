@@ -33,6 +33,8 @@ IED_DECADES = 2.6
 IED_STEPS = 60
 IREF = 20e-9
 FREQUENCY = 1e3
+GAIN_REFERENCE = 2             # GAIN 10, the code of the control deck
+SWEEP_MODES = {"4to1": 3, "3to1": 2, "2to1": 1}
 
 
 # ------------------------------------------------------------------------------
@@ -43,16 +45,19 @@ FREQUENCY = 1e3
 # would take ten times as long.
 # Chain A gets 1 uA at its iMAX pin, so the minimum passes iGain and the gain
 # law is read clear of the knee. Chain B is the channel's own, with iMAX from
-# the bias block. Both see the same swept iED through a current copy.
+# the bias block. Both see the same swept iED through a current copy. The
+# sweep runs once per setting with a gain law, and one operating point at
+# MODE 00 from the lowest iED gives the fixed-gain control current. The MODE
+# pins follow the fixture's mcode, which takes effect only after a reset, so
+# each alterparam is followed by one.
 CONTROL = """
 Vdd     vdd    0      {vdd}
-Vmode  mode  0  {vdd*floor(mcode/2)}
-Vmode0 mode0 0  {vdd*(mcode - 2*floor(mcode/2))}
-Vgain1 gain1 0  {vdd*floor(gcode/2)}
-Vgain0 gain0 0  {vdd*(gcode - 2*floor(gcode/2))}
-Vpd    pd    0  0
+Vmode1  mode1  0      {vdd*floor(mcode/2)}
+Vmode0  mode0  0      {vdd*(mcode - 2*floor(mcode/2))}
+Vgain1  gain1  0      {vdd*@GAIN1@}
+Vgain0  gain0  0      {vdd*@GAIN0@}
 
-XBA     vdd    0      imaxa  iscla  ibeda  ibgca  vdd    0      0      bias
+XBA     vdd    0      imaxa  iscla  ibeda  ibgca  gain1  gain0  0      bias
 XDIMAXA imaxa  imaxa  0      0      @DIODE_8X8@
 XDIBEDA ibeda  ibeda  0      0      @DIODE_8X8@
 XREFA   vdd    irefa  iref_source
@@ -60,18 +65,18 @@ Ibig    0      mgmaxa 1u
 Vsweep  sweep  0      dc 0
 Bied    0      iedsrc I = @IED_LOW@*exp(@IED_DECADES@*2.302585*v(sweep))
 Vieda   iedsrc ieda   0
-XGCA    ieda   irefa  iscla  ibgca  mode   vdd    0      gca    vdd    0      gain_computer
+XGCA    ieda   irefa  iscla  ibgca  mode1  mode0  0      gca    vdd    0      gain_computer
 Vgaina  mga    gca    0
 XMGA    mga    mgmaxa ctla   vdd    0      max_gain
 Vctla   ctla   dctla  0
 XLOADA  dctla  dctla  0      0      @DIODE_8X8@
 
-XBB     vdd    0      imaxb  isclb  ibedb  ibgcb  vdd    0      0      bias
+XBB     vdd    0      imaxb  isclb  ibedb  ibgcb  gain1  gain0  0      bias
 Vimaxb  imaxb  mgmaxb 0
 XDIBEDB ibedb  ibedb  0      0      @DIODE_8X8@
 XREFB   vdd    irefb  iref_source
 Fcopy   0      iedb   Vieda  1
-XGCB    iedb   irefb  isclb  ibgcb  mode   vdd    0      gcb    vdd    0      gain_computer
+XGCB    iedb   irefb  isclb  ibgcb  mode1  mode0  0      gcb    vdd    0      gain_computer
 Vgainb  mgb    gcb    0
 XMGB    mgb    mgmaxb ctlb   vdd    0      max_gain
 Vctlb   ctlb   dctlb  0
@@ -81,11 +86,27 @@ XLOADB  dctlb  dctlb  0      0      @DIODE_8X8@
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vsweep 0 1 @SWEEP_STEP@
-wrdata control_4to1.dat i(vieda) i(vgaina) i(vctla) i(vgainb) i(vctlb) i(vimaxb)
-alter vmode = 0
-dc Vsweep 0 1 @SWEEP_STEP@
-wrdata control_2to1.dat i(vieda) i(vgaina) i(vctla) i(vgainb) i(vctlb) i(vimaxb)
+@SWEEPS@
+alterparam mcode = 0
+reset
+op
+let fixed = i(vctlb)
+echo "fixed_point $&fixed"
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------
+# Bias at each GAIN code
+# ------------------------------------------------------------------------------
+# One bias block per code, its IMAX and ISCL pins into diodes as in blk_bias.
+BIAS = """
+Vdd     vdd    0      {vdd}
+@INSTANCES@
+
+.control
+op
+@POINTS@
 .endc
 """
 
@@ -222,12 +243,20 @@ def steps():
 # ------------------------------------------------------------------------------
 # Channel level sweep
 # ------------------------------------------------------------------------------
-def channel_levels_body():
-    """The levels bench's own deck, less its title, includes and end."""
+def channel_levels_body(mode_pins=3):
+    """The levels bench's own deck, less its title, includes and end, with the
+    MODE pins set to `mode_pins` (MODE1 MODE0 as 0..3) ahead of its run."""
     lines = (ROOT / "benches" / "levels.sp").read_text().splitlines()[1:]
-    kept = [line for line in lines
-            if not line.lower().startswith((".include", ".end "))
-            and line.strip().lower() != ".end"]
+    kept = []
+    for line in lines:
+        if (line.lower().startswith((".include", ".end "))
+                or line.strip().lower() == ".end"):
+            continue
+        kept.append(line)
+        if line.strip().lower() == ".control":
+            kept += [f"alterparam mcode = {mode_pins}", "reset"]
+    if f"alterparam mcode = {mode_pins}" not in kept:
+        raise ValueError("benches/levels.sp has no .control section to set the MODE pins in")
     return "\n".join(kept)
 
 
@@ -235,9 +264,38 @@ def channel_levels_body():
 # Deck texts
 # ------------------------------------------------------------------------------
 def control_deck(header, netlist):
+    sweeps = []
+    for name, pins in SWEEP_MODES.items():
+        sweeps += [f"alterparam mcode = {pins}", "reset",
+                   f"dc Vsweep 0 1 {1 / IED_STEPS:g}",
+                   f"wrdata control_{name}.dat i(vieda) i(vgaina) i(vctla) i(vgainb) "
+                   "i(vctlb) i(vimaxb)"]
     body = fill(CONTROL, diode_8x8=DIODE_8X8, ied_low=f"{IED_LOW:g}",
-                ied_decades=f"{IED_DECADES:g}", sweep_step=f"{1 / IED_STEPS:g}")
+                ied_decades=f"{IED_DECADES:g}", gain1=GAIN_REFERENCE // 2,
+                gain0=GAIN_REFERENCE % 2, sweeps="\n".join(sweeps))
     return assemble("model control: gain computer and minimum", body, header, netlist)
+
+
+def bias_deck(header, netlist):
+    instances, points = [], []
+    for code in range(4):
+        gain1 = "vdd" if code // 2 else "0"
+        gain0 = "vdd" if code % 2 else "0"
+        instances += [
+            f"XB{code}      vdd    0      imax{code}  iscl{code}  ibed{code}  ibgc{code}  "
+            f"{gain1}  {gain0}  0  bias",
+            f"Vimax{code}   imax{code}  dimax{code} 0",
+            f"Viscl{code}   iscl{code}  discl{code} 0",
+            f"XDIMAX{code}  dimax{code} dimax{code} 0  0  {DIODE_8X8}",
+            f"XDISCL{code}  discl{code} discl{code} 0  0  {DIODE_8X8}",
+            f"XDIBED{code}  ibed{code}  ibed{code}  0  0  {DIODE_8X8}",
+            f"XDIBGC{code}  ibgc{code}  ibgc{code}  0  0  {DIODE_8X8}",
+            ""]
+        points += [f"let imax{code} = i(vimax{code})",
+                   f"let iscl{code} = i(viscl{code})",
+                   f'echo "bias_point {code} $&imax{code} $&iscl{code}"']
+    body = fill(BIAS, instances="\n".join(instances), points="\n".join(points))
+    return assemble("model bias: iMAX and iSCALE at each GAIN code", body, header, netlist)
 
 
 def vga_deck(header, netlist, noise_current):
@@ -270,6 +328,7 @@ def coupling_deck(header, netlist):
     return assemble("model coupling: input high-pass of the detector", body, header, netlist)
 
 
-def channel_deck(header, netlist):
-    return assemble("model channel: 4:1 level sweep on transistors",
-                    channel_levels_body(), header, netlist)
+def channel_deck(header, netlist, mode="4to1"):
+    ratio = mode.replace("to", ":")
+    return assemble(f"model channel: {ratio} level sweep on transistors",
+                    channel_levels_body(SWEEP_MODES[mode]), header, netlist)

@@ -7,7 +7,8 @@ import math
 import numpy as np
 from scipy.optimize import least_squares, minimize
 
-from .blocks import Detector, GainComputer, MaxGain, ModelError, Noise, Vga, high_pass
+from .blocks import (GAIN_CODES, Bias, Detector, GainComputer, MaxGain, ModelError, Noise, Vga,
+                     high_pass)
 
 
 class FitError(ModelError):
@@ -300,6 +301,31 @@ def fit_max_gain(igain, ictl, ceiling):
     if not result.success:
         raise FitError(f"max gain: {result.message}")
     return MaxGain(ceiling=ceiling, ratio=ratio, sharpness=float(result.x[0]))
+
+
+# ------------------------------------------------------------------------------
+# Bias at each GAIN code
+# ------------------------------------------------------------------------------
+def fit_bias(points, reference):
+    """iMAX and iSCALE per GAIN code from (code, iMAX, iSCALE) operating points.
+
+    Every code must appear exactly once, and iMAX must rise with the code,
+    since the code sets the maximum gain."""
+    codes = [point[0] for point in points]
+    if sorted(codes) != list(GAIN_CODES):
+        raise FitError(f"bias: GAIN codes {sorted(codes)}, expected each of "
+                       f"{', '.join(str(code) for code in GAIN_CODES)} once")
+    by_code = {code: (imax, iscale) for code, imax, iscale in points}
+    max_current = np.array([by_code[code][0] for code in GAIN_CODES], dtype=float)
+    scale_current = np.array([by_code[code][1] for code in GAIN_CODES], dtype=float)
+    _finite("bias", max_current, scale_current)
+    if np.any(max_current <= 0) or np.any(scale_current <= 0):
+        raise FitError("bias: a current that is not positive")
+    if np.any(np.diff(max_current) <= 0):
+        raise FitError("bias: iMAX does not rise with the GAIN code")
+    return Bias(max_current=[float(value) for value in max_current],
+                scale_current=[float(value) for value in scale_current],
+                reference=reference)
 
 
 # ------------------------------------------------------------------------------

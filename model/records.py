@@ -21,16 +21,20 @@ import numpy as np
 from scipy.ndimage import maximum_filter1d
 from scipy.optimize import brentq
 
-from .blocks import ModelError
-from .channel import MODES, channel_from_parameters
+from .blocks import GAIN_CODES, ModelError
+from .channel import SETTINGS, Setting, channel_from_parameters
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-RATIOS  = {"4to1": "4:1", "2to1": "2:1"}
+RATIOS  = {"4to1": "4:1", "3to1": "3:1", "2to1": "2:1", "fixed": "fixed"}
 COLORS  = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+MODE_COLORS = {"4to1": "tab:blue", "3to1": "tab:purple", "2to1": "tab:green",
+               "fixed": "tab:gray"}
+CODE_STYLES = {0: ":", 1: "-.", 2: "-", 3: "--"}
+REFERENCE_CODE = 2             # GAIN 10, the code of the locked rows
 
 RATE            = 32e3         # Hz, speech records
 DURATION        = 1.0          # s
@@ -48,6 +52,7 @@ STEADY_LEVEL    = 30e-3        # V, steady voice for the reference offset
 SWEEP_LOW, SWEEP_HIGH = 0.3e-3, 300e-3
 THD_LEVELS  = (3e-3, 10e-3, 30e-3, 60e-3, 100e-3)
 SPEECH_PLOT = ("jump", "tt", "4to1")
+FAMILY_PLOT = "tt"
 
 BAND_FREQUENCIES = (100.0, 250.0, 1e3, 4e3, 8e3)
 BAND_THD_LEVEL   = 30e-3       # V
@@ -132,21 +137,34 @@ def sweep_levels():
     return SWEEP_LOW * 10 ** (np.arange(steps + 1) / 20)
 
 
-def gain_db(channel, amplitude, mode):
-    return db(channel.settled(amplitude, mode)["gain"])
+def every_setting():
+    return [Setting(mode, code) for mode in SETTINGS for code in GAIN_CODES]
 
 
-def static_figures(channel, mode, amplitudes):
-    outputs = np.array([channel.settled(amplitude, mode)["output"] for amplitude in amplitudes])
+def reference_settings():
+    return [Setting(mode, REFERENCE_CODE) for mode in SETTINGS]
+
+
+def setting_label(setting):
+    return f"{RATIOS[setting.mode]}, GAIN {setting.gain:02b}"
+
+
+def gain_db(channel, amplitude, setting):
+    return db(channel.settled(amplitude, setting)["gain"])
+
+
+def static_figures(channel, setting, amplitudes):
+    outputs = np.array([channel.settled(amplitude, setting)["output"]
+                        for amplitude in amplitudes])
     gains = db(outputs / amplitudes)
     figures = {"outputs": outputs}
 
     def output(amplitude):
-        return channel.settled(amplitude, mode)["output"]
+        return channel.settled(amplitude, setting)["output"]
 
     figures["span_db"] = db(output(100e-3) / output(3e-3))
     figures["ratio"] = 20 / db(output(100e-3) / output(10e-3))
-    figures["gain_1mv_db"] = gain_db(channel, 1e-3, mode)
+    figures["gain_1mv_db"] = gain_db(channel, 1e-3, setting)
 
     # knee, refined between the grid points around the 1 dB drop
     maximum = gains.max()
@@ -155,7 +173,7 @@ def static_figures(channel, mode, amplitudes):
     if below.size:
         high = below[0]
         figures["knee"] = math.exp(brentq(
-            lambda log_amplitude: gain_db(channel, math.exp(log_amplitude), mode) - maximum + 1,
+            lambda log_amplitude: gain_db(channel, math.exp(log_amplitude), setting) - maximum + 1,
             math.log(amplitudes[high - 1]), math.log(amplitudes[high]), xtol=1e-6))
     else:
         figures["knee"] = None
@@ -259,16 +277,16 @@ def envelope(samples):
 # ------------------------------------------------------------------------------
 # Speech figures
 # ------------------------------------------------------------------------------
-def crest_table(channel, mode):
+def crest_table(channel, setting):
     """Settled output crest against input crest, both in dB re 1 V."""
     levels = 10 ** (np.arange(-90, -4, 0.25) / 20)
-    crests = [channel.settled(level, mode)["crest"] for level in levels]
+    crests = [channel.settled(level, setting)["crest"] for level in levels]
     return db(levels), db(np.array(crests))
 
 
-def speech_figures(channel, mode, synthesis, table):
+def speech_figures(channel, setting, synthesis, table):
     times, signal, plan, _ = synthesis
-    output, control = channel.simulate(signal, RATE, mode)
+    output, control = channel.simulate(signal, RATE, setting)
     step = int(round(ENVELOPE_STEP * RATE))
     stamps = times[::step]
     envelope_in, envelope_out = envelope(signal), envelope(output)
@@ -301,7 +319,7 @@ def speech_figures(channel, mode, synthesis, table):
 
     # gain regained over the longest pause
     gain = db(channel.vga.gain(control))
-    ceiling = db(float(channel.vga.gain(channel.control(channel.detector.idle, mode))))
+    ceiling = db(float(channel.vga.gain(channel.control(channel.detector.idle, setting))))
     pauses = [(stop, start) for (_, stop), (start, _) in zip(plan, plan[1:]) if start > stop]
     figures["pause"] = None
     if pauses:
@@ -313,14 +331,14 @@ def speech_figures(channel, mode, synthesis, table):
     return figures
 
 
-def steady_offset(channel, mode, table, length=0.3, seed=1000):
+def steady_offset(channel, setting, table, length=0.3, seed=1000):
     """Envelope of a steady voice over the settled sine crest, dB, once settled.
 
     The narrow crests of the harmonic complex charge the holds less than a sine
     does, so the loop settles slightly above the sine's crest."""
     _, samples = voice(np.random.default_rng(seed), int(round(length * RATE)))
     samples *= STEADY_LEVEL / np.max(np.abs(samples))
-    output, _ = channel.simulate(samples, RATE, mode, settled_at=STEADY_LEVEL)
+    output, _ = channel.simulate(samples, RATE, setting, settled_at=STEADY_LEVEL)
     late = slice(int(round(0.1 / ENVELOPE_STEP)), None)
     excess = db(envelope(output)) - np.interp(db(envelope(samples)), *table)
     return float(np.mean(excess[late]))
@@ -329,8 +347,8 @@ def steady_offset(channel, mode, table, length=0.3, seed=1000):
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
-def new_figure():
-    return plt.subplots(figsize=(6, 3.5), dpi=100)
+def new_figure(height=3.5):
+    return plt.subplots(figsize=(6, height), dpi=100)
 
 
 def finish(figure, axes, path, footnote):
@@ -341,19 +359,18 @@ def finish(figure, axes, path, footnote):
     plt.close(figure)
 
 
-def plot_sweep(path, amplitudes, static, footnote):
-    figure, axes = new_figure()
-    for corner in static:
-        for mode, style in (("4to1", "-"), ("2to1", "--")):
-            axes.semilogx(amplitudes * 1e3, static[corner][mode]["outputs"] * 1e3, style,
-                          color=COLORS[corner], linewidth=1.2,
-                          label=f"{corner} {RATIOS[mode]}")
+def plot_sweep(path, amplitudes, static, footnote, corner):
+    figure, axes = new_figure(height=4.5)
+    for setting in every_setting():
+        axes.semilogx(amplitudes * 1e3, static[corner][setting]["outputs"] * 1e3,
+                      CODE_STYLES[setting.gain], color=MODE_COLORS[setting.mode], linewidth=1.1,
+                      label=setting_label(setting))
     axes.set_yscale("log")
     axes.set_xlabel("input level (mVpk, 1 kHz)")
     axes.set_ylabel("output level (mVpk)")
-    axes.set_title("Settled level curve of the model", fontsize=10)
-    axes.legend(fontsize=7, ncol=3, loc="upper left")
-    finish(figure, axes, path, footnote + ", corners " + ", ".join(static))
+    axes.set_title(f"Settled level curves of the model at every setting, {corner}", fontsize=10)
+    axes.legend(fontsize=5.5, ncol=4, loc="upper left")
+    finish(figure, axes, path, footnote + f", corner {corner}")
 
 
 def plot_speech(path, synthesis, figures, footnote, plotted):
@@ -368,8 +385,8 @@ def plot_speech(path, synthesis, figures, footnote, plotted):
     axes.set_xlim(0, DURATION * 1e3)
     axes.set_xlabel("time (ms), syllables shaded")
     axes.set_ylabel("envelope (dB re 1 Vpk)")
-    name, corner, mode = plotted
-    axes.set_title(f"Record {name} through the model, {RATIOS[mode]}", fontsize=10)
+    name, corner, setting = plotted
+    axes.set_title(f"Record {name} through the model, {setting_label(setting)}", fontsize=10)
     axes.legend(fontsize=7, loc="lower right")
     finish(figure, axes, path, footnote + f", corner {corner}")
 
@@ -438,15 +455,19 @@ def table(header, rows):
 def speech_plot(corners):
     """Record, corner and setting of the speech plot, at the first corner if tt is absent."""
     name, corner, mode = SPEECH_PLOT
-    return name, corner if corner in corners else corners[0], mode
+    return name, corner if corner in corners else corners[0], Setting(mode, REFERENCE_CODE)
+
+
+def family_corner(corners):
+    return FAMILY_PLOT if FAMILY_PLOT in corners else corners[0]
 
 
 def speech_results(speech):
-    """Record, setting, corner and figures of every speech run, in table order."""
+    """Record, setting, corner and figures of every speech run at GAIN 10, in table order."""
     for record in RECORDS:
-        for mode in MODES:
+        for setting in reference_settings():
             for corner in speech[record.name]:
-                yield record, mode, corner, speech[record.name][corner][mode]
+                yield record, setting, corner, speech[record.name][corner][setting]
 
 
 def document(sources, amplitudes, static, thd, band, channels, synthesized, speech, offsets):
@@ -463,28 +484,38 @@ def document(sources, amplitudes, static, thd, band, channels, synthesized, spee
                     for corner in corners])
 
     # level curve
-    lines += ["## 1. Level curve", ""]
+    lines += ["## 1. Level curves", ""]
     lines += paragraph(
         f"The settled output of a 1 kHz sine (Channel.settled()) is swept from "
         f"{mv(SWEEP_LOW)} to {mv(SWEEP_HIGH)} mVpk in steps of 1 dB ({len(amplitudes)} "
-        "levels) at both settings. The span is taken from 3 to 100 mVpk, the compression "
-        "ratio from 10 to 100 mVpk, and the knee is the input at which the gain has "
-        "fallen 1 dB below its maximum. The last column gives the input above which the "
-        "output stops rising, if it does within the sweep. The figures of each corner "
-        "are listed below.")
+        "levels) at every setting of the MODE pins (4:1, 3:1, 2:1 and fixed gain) and "
+        "every GAIN code. At the fixed setting the loop is open and the output is the "
+        "VGA's at its maximum gain, tanh transfer included. The span is taken from 3 to "
+        "100 mVpk, the compression ratio from 10 to 100 mVpk, and the knee is the input "
+        "at which the gain has fallen 1 dB below its maximum. The last column gives the "
+        "input above which the output stops rising, if it does within the sweep. The "
+        "figures of each corner are listed below.")
     rows = []
     for corner in corners:
-        for mode in MODES:
-            figures = static[corner][mode]
+        for setting in every_setting():
+            figures = static[corner][setting]
             rows.append([
-                corner, RATIOS[mode], f"{figures['span_db']:.2f}", f"{figures['ratio']:.2f}",
-                f"{figures['gain_1mv_db']:.2f}", f"{figures['max_gain_db']:.2f}",
+                corner, RATIOS[setting.mode], f"{setting.gain:02b}", f"{figures['span_db']:.2f}",
+                f"{figures['ratio']:.2f}", f"{figures['gain_1mv_db']:.2f}",
+                f"{figures['max_gain_db']:.2f}",
                 mv(figures["knee"]) if figures["knee"] else "none",
                 "rises throughout" if figures["turn"] is None else mv(figures["turn"])])
-    lines += table(["corner", "setting", "span 3 to 100 mVpk (dB)", "ratio 10 to 100 mVpk",
-                    "gain at 1 mVpk (dB)", "maximum gain (dB)", "knee (mVpk)",
-                    "output stops rising (mVpk)"], rows)
-    lines += ["![Level curve](model_level_sweep.png)", ""]
+    lines += table(["corner", "setting", "GAIN", "span 3 to 100 mVpk (dB)",
+                    "ratio 10 to 100 mVpk", "gain at 1 mVpk (dB)", "maximum gain (dB)",
+                    "knee (mVpk)", "output stops rising (mVpk)"], rows)
+    lines += paragraph(
+        "Note that the model has no limit on the output swing. At the fixed setting its "
+        "output follows the VGA's tanh transfer to beyond 1 Vpk, where the circuit's "
+        "output branch has long left saturation, so the fixed-gain curves hold only up to "
+        "the stated maximum input of each code.")
+    lines += paragraph(f"The family of level curves at {family_corner(corners)} is shown "
+                       "below.")
+    lines += ["![Level curves](model_level_sweep.png)", ""]
 
     # speech inputs
     lines += ["## 2. Speech records", ""]
@@ -497,8 +528,8 @@ def document(sources, amplitudes, static, thd, band, channels, synthesized, spee
         "in 30 to 60 ms. They come in groups of one or two, with pauses of "
         f"{PAUSE_RANGE[0] * 1e3:g} to {PAUSE_RANGE[1] * 1e3:g} ms between groups, which "
         "gives about four syllables per second. The peak of a syllable is its largest "
-        "sample. Each record runs through Channel.simulate() from silence at both "
-        "settings and every corner, with the detector behind its coupling high-pass.")
+        "sample. Each record runs through Channel.simulate() from silence at every "
+        "setting, GAIN code and corner, with the detector behind its coupling high-pass.")
     lines += paragraph(
         f"The envelope is the running peak over {ENVELOPE_WINDOW * 1e3:g} ms, taken every "
         f"{ENVELOPE_STEP * 1e3:g} ms. Its 10th and 90th percentiles and the spread "
@@ -506,7 +537,7 @@ def document(sources, amplitudes, static, thd, band, channels, synthesized, spee
     rows = []
     for record in RECORDS:
         _, _, plan, peaks = synthesized[record.name]
-        figures = speech[record.name][corners[0]][MODES[0]]
+        figures = speech[record.name][corners[0]][Setting(SETTINGS[0], REFERENCE_CODE)]
         rows.append([record.name, record.seed, len(plan), level_range(peaks),
                      f"{mv(figures['in_p10'])} to {mv(figures['in_p90'])}",
                      f"{figures['in_spread_db']:.1f}", record.about])
@@ -516,12 +547,12 @@ def document(sources, amplitudes, static, thd, band, channels, synthesized, spee
     # speech output levels
     lines += ["### 2.1 Output levels", ""]
     lines += paragraph(
-        "The output levels are listed below. The last column is the input spread over "
-        "the output spread, which a loop that followed every syllable at once would "
-        "bring to the static compression ratio.")
+        "The output levels at GAIN 10 are listed below. The last column is the input "
+        "spread over the output spread, which a loop that followed every syllable at "
+        "once would bring to the static compression ratio.")
     rows = []
-    for record, mode, corner, figures in speech_results(speech):
-        rows.append([record.name, RATIOS[mode], corner,
+    for record, setting, corner, figures in speech_results(speech):
+        rows.append([record.name, RATIOS[setting.mode], corner,
                      level_range(figures["out_peaks"]),
                      f"{mv(figures['out_p10'])} to {mv(figures['out_p90'])}",
                      f"{figures['out_spread_db']:.1f}",
@@ -548,24 +579,42 @@ def document(sources, amplitudes, static, thd, band, channels, synthesized, spee
         f"{RECOVERY_BAND:g} dB of its maximum, or \"not reached\" where the pause ends "
         "first. The figures are listed below.")
     rows = []
-    for record, mode, corner, figures in speech_results(speech):
+    for record, setting, corner, figures in speech_results(speech):
         pause = figures["pause"]
         if pause is None:
             recovery = ["none", "", ""]
         else:
             recovery = [f"{pause[0] * 1e3:.0f}", f"{pause[1]:.1f}",
                         "not reached" if pause[2] is None else f"{pause[2] * 1e3:.0f}"]
-        rows.append([record.name, RATIOS[mode], corner,
+        rows.append([record.name, RATIOS[setting.mode], corner,
                      f"{figures['overshoot_db']:.1f}",
                      f"{figures['overshoot_s'] * 1e3:.0f}",
                      f"{figures['overshoot_at'] * 1e3:.0f}"] + recovery)
     lines += table(["record", "setting", "corner", "overshoot (dB)",
                     f"above {OVERSHOOT_BAND:g} dB (ms)", "onset (ms)", "pause (ms)",
                     "regained (dB)", f"within {RECOVERY_BAND:g} dB of maximum (ms)"], rows)
-    name, corner, mode = speech_plot(corners)
-    lines += paragraph(f"The envelopes of record {name} at {RATIOS[mode]} and {corner} "
-                       "are shown below.")
+    name, corner, setting = speech_plot(corners)
+    lines += paragraph(f"The envelopes of record {name} at {setting_label(setting)} and "
+                       f"{corner} are shown below.")
     lines += ["![Speech record](model_speech.png)", ""]
+
+    # speech at each GAIN code
+    lines += ["### 2.3 GAIN codes", ""]
+    lines += paragraph(
+        "The same records run at every GAIN code. The 90th percentile of the output "
+        "envelope and the overshoot, taken as above, are listed below for each code.")
+    codes = [f"{code:02b}" for code in GAIN_CODES]
+    rows = []
+    for record in RECORDS:
+        for mode in SETTINGS:
+            for corner in corners:
+                runs = [speech[record.name][corner][Setting(mode, code)] for code in GAIN_CODES]
+                rows.append([record.name, RATIOS[mode], corner]
+                            + [mv(figures["out_p90"]) for figures in runs]
+                            + [f"{figures['overshoot_db']:.1f}" for figures in runs])
+    lines += table(["record", "setting", "corner"]
+                   + [f"envelope 90 % at {code} (mVpk)" for code in codes]
+                   + [f"overshoot at {code} (dB)" for code in codes], rows)
 
     # distortion
     lines += ["## 3. Distortion", ""]
@@ -636,26 +685,27 @@ def main(argv=None):
 
     try:
         amplitudes = sweep_levels()
-        static = {corner: {mode: static_figures(channels[corner], mode, amplitudes)
-                           for mode in MODES} for corner in channels}
+        static = {corner: {setting: static_figures(channels[corner], setting, amplitudes)
+                           for setting in every_setting()} for corner in channels}
         thd = {corner: thd_figures(channels[corner]) for corner in channels}
         band = {corner: band_figures(channels[corner]) for corner in channels}
         print(f"model.records: level sweep and THD in {time.monotonic() - started:.1f} s")
 
         synthesized = {record.name: synthesize(record) for record in RECORDS}
-        tables = {corner: {mode: crest_table(channels[corner], mode) for mode in MODES}
-                  for corner in channels}
+        tables = {corner: {setting: crest_table(channels[corner], setting)
+                           for setting in every_setting()} for corner in channels}
         speech = {}
         for record in RECORDS:
             speech[record.name] = {}
             for corner in channels:
                 speech[record.name][corner] = {}
-                for mode in MODES:
-                    speech[record.name][corner][mode] = speech_figures(
-                        channels[corner], mode, synthesized[record.name],
-                        tables[corner][mode])
-        offsets = [steady_offset(channels[corner], mode, tables[corner][mode])
-                   for corner in channels for mode in MODES]
+                for setting in every_setting():
+                    speech[record.name][corner][setting] = speech_figures(
+                        channels[corner], setting, synthesized[record.name],
+                        tables[corner][setting])
+        offsets = [steady_offset(channels[corner], setting, tables[corner][setting])
+                   for corner in channels for setting in reference_settings()
+                   if setting.mode != "fixed"]
         print(f"model.records: speech records in {time.monotonic() - started:.1f} s")
     except (ModelError, ValueError) as failure:
         print(f"model.records: the model failed: {failure}", file=sys.stderr)
@@ -666,10 +716,11 @@ def main(argv=None):
     footnote = f"generated by model/records.py from {os.path.commonpath(folders)}"
 
     out.mkdir(parents=True, exist_ok=True)
-    plot_sweep(out / "model_level_sweep.png", amplitudes, static, footnote)
+    plot_sweep(out / "model_level_sweep.png", amplitudes, static, footnote,
+               family_corner(list(sources)))
     plotted = speech_plot(list(sources))
-    name, corner, mode = plotted
-    plot_speech(out / "model_speech.png", synthesized[name], speech[name][corner][mode],
+    name, corner, setting = plotted
+    plot_speech(out / "model_speech.png", synthesized[name], speech[name][corner][setting],
                 footnote, plotted)
     plot_thd(out / "model_thd.png", thd, footnote)
     plot_band(out / "model_band.png", band, footnote)

@@ -9,10 +9,11 @@ import pytest
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
-from model import bench, fit, spice
-from model.blocks import (Detector, GainComputer, MaxGain, ModelError, Noise, Vga,
-                          tanh_fundamental)
-from model.channel import Channel, channel_from_parameters, channel_to_parameters
+from model import bench, decks, fit, spice
+from model.blocks import (Bias, Detector, FixedGain, GainComputer, MaxGain, ModelError, Noise,
+                          Vga, tanh_fundamental)
+from model.channel import (Channel, Setting, channel_from_parameters, channel_to_parameters,
+                           schedule_of)
 
 IREF = 20e-9
 CEILING = 44e-9
@@ -39,21 +40,39 @@ def linear_detector(attack=4.0, boost=28.0, gap=5.0, release=0.5, corner=CORNER)
                     droop_rate=release, hang=HANG, coupling_corner=corner)
 
 
+# iMAX and iSCALE at GAIN 00 to 11 in units of 1/16 of a 50 nA core, fitted at GAIN 10
+UNIT = 50e-9 / 16
+KNOWN_BIAS = Bias(max_current=[7 * UNIT, 10 * UNIT, 14 * UNIT, 20 * UNIT],
+                  scale_current=[2 * UNIT, 8 * UNIT, 14 * UNIT, 14 * UNIT], reference=2)
+
+
 def known_channel(vga=None, detector=None, sharpness=16.0):
     return Channel(
         vga=vga or ideal_vga(),
         detector=detector or linear_detector(),
         gain_computer={
             "4to1": GainComputer(exponent=3.0, scale=48.6e-9, reference=IREF, floor=1e-12),
+            "3to1": GainComputer(exponent=2.0, scale=55.0e-9, reference=IREF, floor=1e-12),
             "2to1": GainComputer(exponent=1.0, scale=69.2e-9, reference=IREF, floor=1e-12)},
         max_gain=MaxGain(ceiling=CEILING, ratio=1.03, sharpness=sharpness),
+        fixed_gain=FixedGain(control=CEILING * 1.01),
+        bias=KNOWN_BIAS,
         noise=Noise(white=95e-9, corner=90.0))
+
+
+RATE = 64e3
+
+
+def tone(amplitude, duration, frequency=1e3):
+    times = np.arange(int(round(duration * RATE))) / RATE
+    return times, amplitude * np.sin(2 * np.pi * frequency * times)
 
 
 # ------------------------------------------------------------------------------
 # Gain law
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("exponent, scale, floor", [(3.0, 48.6e-9, 8e-9), (1.0, 69.2e-9, 5e-9)])
+@pytest.mark.parametrize("exponent, scale, floor", [(3.0, 48.6e-9, 8e-9), (2.0, 55.0e-9, 6e-9),
+                                                   (1.0, 69.2e-9, 5e-9)])
 def test_gain_law_recovered(exponent, scale, floor):
     rng = np.random.default_rng(SEED)
     ied = 1e-9 * 10 ** np.linspace(0, 2.6, 81)
@@ -78,14 +97,14 @@ def one_db_point(channel, mode, maximum_gain):
     return math.exp(brentq(drop, math.log(1e-5), math.log(0.1), xtol=1e-10))
 
 
-@pytest.mark.parametrize("mode, ratio", [("4to1", 4.0), ("2to1", 2.0)])
+@pytest.mark.parametrize("mode, ratio", [("4to1", 4.0), ("3to1", 3.0), ("2to1", 2.0)])
 def test_compression_ratio_of_ideal_channel(mode, ratio):
     channel = known_channel()
     low, high = channel.level_curve([10e-3, 100e-3], mode)
     assert db(0.1 / 10e-3) / db(high / low) == pytest.approx(ratio, rel=0.01)
 
 
-@pytest.mark.parametrize("mode", ["4to1", "2to1"])
+@pytest.mark.parametrize("mode", ["4to1", "3to1", "2to1"])
 def test_knee_where_the_analysis_puts_it(mode):
     channel = known_channel()
     computer = channel.gain_computer[mode]
@@ -114,7 +133,7 @@ def test_knee_where_the_analysis_puts_it(mode):
     assert channel.settled(1e-5, mode)["gain"] == pytest.approx(maximum_gain, rel=1e-3)
 
 
-@pytest.mark.parametrize("mode", ["4to1", "2to1"])
+@pytest.mark.parametrize("mode", ["4to1", "3to1", "2to1"])
 def test_coupling_scales_the_detector_crest(mode):
     channel = known_channel(detector=linear_detector(corner=100.0))
     near, far = 120.0, 1e3
@@ -137,6 +156,194 @@ def test_coupling_scales_the_detector_crest(mode):
 def test_settled_refuses_zero_frequency():
     with pytest.raises(ModelError):
         known_channel().settled(0.03, "4to1", frequency=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Fixed gain
+# ------------------------------------------------------------------------------
+FIXED = Setting(mode="fixed")
+
+
+def test_fixed_gain_holds_the_control_current_at_every_level():
+    channel = known_channel()
+    for amplitude in (1e-5, 3e-3, 30e-3, 100e-3):
+        assert channel.settled(amplitude, FIXED)["ictl"] == pytest.approx(1.01 * CEILING, rel=1e-12)
+    low, high = channel.level_curve([10e-3, 100e-3], FIXED)
+    assert high / low == pytest.approx(10.0, rel=1e-5)
+    assert low == pytest.approx(21.0 * 1.01 * 10e-3, rel=1e-5)
+
+
+@pytest.mark.parametrize("share", [0.5, 2.0])
+def test_fixed_gain_output_is_the_tanh_fundamental(share):
+    linear_range = 20e-3
+    channel = known_channel(vga=ideal_vga(linear_range))
+    amplitude = share * linear_range
+    gain = 21.0 * 1.01
+    result = channel.settled(amplitude, FIXED)
+    assert result["crest"] == pytest.approx(gain * linear_range * math.tanh(share), rel=1e-9)
+    assert result["output"] == pytest.approx(gain * amplitude * tanh_fundamental(share), rel=1e-9)
+    assert result["output"] < 0.95 * gain * amplitude
+
+
+def test_fixed_gain_simulation_keeps_the_loop_open():
+    channel = known_channel()
+    times, vin = tone(100e-3, 30e-3)
+    output, control = channel.simulate(vin, RATE, FIXED)
+    assert np.all(control == 1.01 * CEILING)
+    assert output == pytest.approx(channel.vga.output(vin, 1.01 * CEILING), rel=1e-12, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# GAIN codes
+# ------------------------------------------------------------------------------
+MAX_UNITS = (7, 10, 14, 20)
+SCALE_UNITS = (2, 8, 14, 14)
+
+
+@pytest.mark.parametrize("code", [0, 1, 2, 3])
+@pytest.mark.parametrize("mode", ["4to1", "3to1", "2to1", "fixed"])
+def test_maximum_gain_follows_imax(mode, code):
+    channel = known_channel()
+    gain = channel.settled(1e-6, Setting(mode, code))["gain"]
+    reference = channel.settled(1e-6, Setting(mode, 2))["gain"]
+    assert db(gain / reference) == pytest.approx(db(MAX_UNITS[code] / 14), abs=0.01)
+
+
+@pytest.mark.parametrize("mode, n", [("4to1", 3), ("3to1", 2), ("2to1", 1)])
+def test_compressed_level_follows_iscale(mode, n):
+    # Far above the knee out^(n+1) goes as iSCALE times the input, whatever iMAX.
+    channel = known_channel()
+    at_00 = channel.settled(0.1, Setting(mode, 0))["output"]
+    at_10 = channel.settled(0.1, Setting(mode, 2))["output"]
+    at_11 = channel.settled(0.1, Setting(mode, 3))["output"]
+    assert db(at_00 / at_10) == pytest.approx(db(2 / 14) / (n + 1), abs=0.05)
+    assert db(at_11 / at_10) == pytest.approx(0.0, abs=0.05)
+
+
+def test_bias_fit_recovered_in_any_order():
+    points = [(code, MAX_UNITS[code] * UNIT, SCALE_UNITS[code] * UNIT) for code in (3, 1, 0, 2)]
+    result = fit.fit_bias(points, 2)
+    assert result.max_current == pytest.approx(KNOWN_BIAS.max_current, rel=1e-12)
+    assert result.scale_current == pytest.approx(KNOWN_BIAS.scale_current, rel=1e-12)
+    assert result.max_share(0) == pytest.approx(0.5, rel=1e-12)
+    assert result.scale_share(0) == pytest.approx(1 / 7, rel=1e-12)
+
+
+def known_bias_points():
+    return [(code, MAX_UNITS[code] * UNIT, SCALE_UNITS[code] * UNIT) for code in range(4)]
+
+
+def bad_bias_points():
+    points = known_bias_points()
+    return {
+        "missing code": points[:3],
+        "repeated code": points[:3] + [(2, points[3][1], points[3][2])],
+        "code out of range": points[:3] + [(4, points[3][1], points[3][2])],
+        "nan": points[:3] + [(3, float("nan"), points[3][2])],
+        "zero": points[:3] + [(3, points[3][1], 0.0)],
+        "negative": [(code, -imax, -iscale) for code, imax, iscale in points],
+        "imax not rising": [(code, points[3 - code][1], iscale) for code, _, iscale in points],
+    }
+
+
+@pytest.mark.parametrize("name", list(bad_bias_points()))
+def test_bad_bias_points_fail(name):
+    with pytest.raises(fit.FitError):
+        fit.fit_bias(bad_bias_points()[name], 2)
+
+
+# ------------------------------------------------------------------------------
+# Power-down and configuration changes
+# ------------------------------------------------------------------------------
+def idling_channel():
+    """Known channel whose detector idles at 0.5 nA, as the circuit's does."""
+    detector = Detector(**dict(linear_detector().to_dict(), idle=0.5e-9))
+    return known_channel(detector=detector)
+
+
+def test_power_down_silences_and_wakes_from_maximum_gain():
+    channel = idling_channel()
+    running, down = Setting("4to1"), Setting("4to1", power_down=True)
+    times, vin = tone(30e-3, 80e-3)
+    output, control = channel.simulate(vin, RATE, [(0.0, running), (20e-3, down), (40e-3, running)],
+                                       settled_at=30e-3)
+    off = (times >= 20e-3) & (times < 40e-3)
+    assert np.all(output[off] == 0.0)
+    assert np.all(control[off] == 0.0)
+
+    settled = channel.settled(30e-3, running)["ictl"]
+    assert settled < CEILING / 4
+    wake = int(round(40e-3 * RATE))
+    assert control[wake:wake + 16] == pytest.approx(CEILING, rel=1e-3)
+    assert output[wake + 4] == pytest.approx(float(channel.vga.output(vin[wake + 4], CEILING)),
+                                             rel=1e-3)
+    assert control[-1] == pytest.approx(settled, rel=0.1)
+
+
+@pytest.mark.parametrize("before, after", [("4to1", "2to1"), ("2to1", "3to1"),
+                                           ("3to1", "fixed"), ("fixed", "4to1")])
+def test_mode_edge_resets_the_holds(before, after):
+    channel = idling_channel()
+    times, vin = tone(100e-3, 40e-3)
+    _, control = channel.simulate(vin, RATE, [(0.0, before), (20e-3, after)], settled_at=100e-3)
+    edge = int(round(20e-3 * RATE))
+    assert control[edge:edge + 16] == pytest.approx(channel.ceiling(after), rel=1e-3)
+    if after != "fixed":
+        assert control[-1] < channel.ceiling(after) / 4
+
+
+def test_mode_edge_resumes_as_from_an_onset():
+    channel = idling_channel()
+    times, vin = tone(30e-3, 40e-3)
+    edge = int(round(20e-3 * RATE))
+    _, changed = channel.simulate(vin, RATE, [(0.0, "2to1"), (20e-3, "4to1")], settled_at=30e-3)
+    _, onset = channel.simulate(vin[edge:], RATE, "4to1")
+    assert db(changed[edge + 64] / onset[64]) == pytest.approx(0.0, abs=0.5)
+    assert db(changed[-1] / onset[-1]) == pytest.approx(0.0, abs=0.1)
+
+
+def test_gain_edge_keeps_the_holds():
+    channel = idling_channel()
+    times, vin = tone(100e-3, 40e-3)
+    _, control = channel.simulate(vin, RATE, [(0.0, Setting("4to1", 2)), (20e-3, Setting("4to1", 3))],
+                                  settled_at=100e-3)
+    edge = int(round(20e-3 * RATE))
+    assert control[edge] == pytest.approx(control[edge - 1], rel=0.02)
+    assert control[edge] < channel.ceiling(Setting("4to1", 3)) / 4
+
+
+def test_one_setting_equals_a_schedule_of_one():
+    channel = idling_channel()
+    _, vin = tone(30e-3, 10e-3)
+    alone = channel.simulate(vin, RATE, "3to1")
+    scheduled = channel.simulate(vin, RATE, [(0.0, Setting("3to1"))])
+    assert np.array_equal(alone[0], scheduled[0])
+    assert np.array_equal(alone[1], scheduled[1])
+
+
+def test_power_down_settles_to_vmid():
+    result = known_channel().settled(30e-3, Setting("4to1", power_down=True))
+    assert result["output"] == 0.0 and result["ictl"] == 0.0
+
+
+@pytest.mark.parametrize("mode, gain, power_down", [("5to1", 2, False), ("4:1", 2, False),
+                                                    ("4to1", 4, False), ("4to1", -1, False),
+                                                    ("4to1", True, False), ("4to1", 2.0, False),
+                                                    ("4to1", 2, 1), ("4to1", 2, "no")])
+def test_bad_setting_fails(mode, gain, power_down):
+    with pytest.raises(ModelError):
+        Setting(mode, gain, power_down)
+
+
+@pytest.mark.parametrize("schedule", [
+    [], [(10e-3, "4to1")], [(0.0, "4to1"), (0.0, "2to1")], [(0.0, "4to1"), (-1e-3, "2to1")],
+    [(0.0, "4to1"), (float("nan"), "2to1")], [(0.0, 3)], ["4to1"], [(0.0,)], 7,
+    [(0.0, "4to1"), (10e-3, "loud")]])
+def test_bad_schedule_fails(schedule):
+    with pytest.raises(ModelError):
+        schedule_of(schedule)
+    with pytest.raises(ModelError):
+        known_channel().simulate(np.zeros(64), RATE, schedule)
 
 
 # ------------------------------------------------------------------------------
@@ -534,11 +741,71 @@ def test_missing_block_fails():
         channel_from_parameters(parameters)
 
 
-def test_missing_mode_fails():
+@pytest.mark.parametrize("mode", ["4to1", "3to1", "2to1"])
+def test_missing_mode_fails(mode):
     parameters = channel_to_parameters(known_channel())
-    del parameters["gain_computer"]["2to1"]
+    del parameters["gain_computer"][mode]
     with pytest.raises(ModelError):
         channel_from_parameters(parameters)
+
+
+@pytest.mark.parametrize("block", ["bias", "fixed_gain"])
+def test_missing_setting_block_fails(block):
+    parameters = channel_to_parameters(known_channel())
+    del parameters[block]
+    with pytest.raises(ModelError):
+        channel_from_parameters(parameters)
+
+
+@pytest.mark.parametrize("change", [
+    {"max_current": KNOWN_BIAS.max_current[:3]},
+    {"scale_current": KNOWN_BIAS.scale_current + [1e-9]},
+    {"max_current": [1e-9, 2e-9, float("nan"), 4e-9]},
+    {"scale_current": [1e-9, 0.0, 3e-9, 4e-9]},
+    {"max_current": [1e-9, 2e-9, -3e-9, 4e-9]},
+    {"max_current": ["a", 2e-9, 3e-9, 4e-9]},
+    {"max_current": 4e-8},
+    {"reference": 4},
+    {"reference": "2"},
+    {"reference": 2.0},
+    {"reference": True}])
+def test_garbled_bias_fails(change):
+    parameters = channel_to_parameters(known_channel())
+    parameters["bias"].update(change)
+    with pytest.raises(ModelError):
+        channel_from_parameters(parameters)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, float("nan"), "big"])
+def test_garbled_fixed_gain_fails(value):
+    parameters = channel_to_parameters(known_channel())
+    parameters["fixed_gain"]["control"] = value
+    with pytest.raises(ModelError):
+        channel_from_parameters(parameters)
+
+
+@pytest.mark.parametrize("line", ["bias_point 0 abc 1e-9", "bias_point 0 1e-9",
+                                  "bias_point 0 1e-9 2e-9 3e-9"])
+def test_garbled_log_point_fails(tmp_path, line):
+    log = tmp_path / "bias.log"
+    log.write_text(f"Note: no compatibility mode selected\n{line}\n")
+    with pytest.raises(spice.SimulationError):
+        bench.log_points(log, "bias_point", 3)
+
+
+def test_control_deck_sweeps_each_setting_and_reads_fixed_gain():
+    deck = decks.control_deck("header.spice", "cells.spice")
+    sweeps = [line for line in deck.splitlines() if line.startswith("alterparam mcode")]
+    assert sweeps == ["alterparam mcode = 3", "alterparam mcode = 2", "alterparam mcode = 1",
+                      "alterparam mcode = 0"]
+    for mode in ("4to1", "3to1", "2to1"):
+        assert f"wrdata control_{mode}.dat" in deck
+    assert "{vdd*1}" in deck and "{vdd*0}" in deck
+
+
+def test_level_sweep_deck_sets_the_mode_pins():
+    assert "alterparam mcode = 2\nreset" in decks.channel_deck("h", "n", "3to1")
+    assert "alterparam mcode = 3\nreset" in decks.channel_deck("h", "n", "4to1")
 
 
 @pytest.mark.parametrize("block, key", [("vga", "exponent"), ("detector", "release_rate"),

@@ -8,29 +8,80 @@ below.
 
 | corner | parameter file | run folder |
 |---|---|---|
-| tt | build/model_fit/tt/spec/model/tt/parameters.json | build/model_fit/tt |
-| slow_cold | build/model_fit/slow_cold/spec/model/slow_cold/parameters.json | build/model_fit/slow_cold |
-| fast_hot | build/model_fit/fast_hot/spec/model/fast_hot/parameters.json | build/model_fit/fast_hot |
+| tt | build/model/new_tt/spec/model/tt/parameters.json | build/model/new_tt |
+| slow_cold | build/model/new_slow_cold/spec/model/slow_cold/parameters.json | build/model/new_slow_cold |
+| fast_hot | build/model/new_fast_hot/spec/model/fast_hot/parameters.json | build/model/new_fast_hot |
 
-## 1. Level curve
+## 1. Level curves
 
 The settled output of a 1 kHz sine (Channel.settled()) is swept from 0.3 to 300
-mVpk in steps of 1 dB (61 levels) at both settings. The span is taken from 3 to
-100 mVpk, the compression ratio from 10 to 100 mVpk, and the knee is the input
-at which the gain has fallen 1 dB below its maximum. The last column gives the
-input above which the output stops rising, if it does within the sweep. The
-figures of each corner are listed below.
+mVpk in steps of 1 dB (61 levels) at every setting of the MODE pins (4:1, 3:1,
+2:1 and fixed gain) and every GAIN code. At the fixed setting the loop is open
+and the output is the VGA's at its maximum gain, tanh transfer included. The
+span is taken from 3 to 100 mVpk, the compression ratio from 10 to 100 mVpk, and
+the knee is the input at which the gain has fallen 1 dB below its maximum. The
+last column gives the input above which the output stops rising, if it does
+within the sweep. The figures of each corner are listed below.
 
-| corner | setting | span 3 to 100 mVpk (dB) | ratio 10 to 100 mVpk | gain at 1 mVpk (dB) | maximum gain (dB) | knee (mVpk) | output stops rising (mVpk) |
-|---|---|---|---|---|---|---|---|
-| tt | 4:1 | 7.99 | 3.82 | 25.97 | 25.97 | 2.17 | rises throughout |
-| tt | 2:1 | 17.76 | 1.90 | 25.97 | 25.97 | 5.91 | rises throughout |
-| slow_cold | 4:1 | 7.95 | 3.82 | 25.58 | 25.58 | 2.89 | rises throughout |
-| slow_cold | 2:1 | 19.21 | 1.87 | 25.58 | 25.58 | 7.99 | rises throughout |
-| fast_hot | 4:1 | 8.21 | 3.72 | 26.14 | 26.14 | 1.65 | rises throughout |
-| fast_hot | 2:1 | 16.73 | 1.91 | 26.14 | 26.14 | 4.6 | rises throughout |
+| corner | setting | GAIN | span 3 to 100 mVpk (dB) | ratio 10 to 100 mVpk | gain at 1 mVpk (dB) | maximum gain (dB) | knee (mVpk) | output stops rising (mVpk) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4:1 | 00 | 7.99 | 3.82 | 20.47 | 20.47 | 2.65 | rises throughout |
+| tt | 4:1 | 01 | 7.98 | 3.82 | 23.19 | 23.19 | 2.77 | rises throughout |
+| tt | 4:1 | 10 | 7.98 | 3.82 | 25.95 | 25.95 | 2.17 | rises throughout |
+| tt | 4:1 | 11 | 7.98 | 3.82 | 28.88 | 28.88 | 1.37 | rises throughout |
+| tt | 3:1 | 00 | 8.01 | 3.81 | 20.47 | 20.47 | 2.64 | rises throughout |
+| tt | 3:1 | 01 | 8.00 | 3.81 | 23.19 | 23.19 | 2.76 | rises throughout |
+| tt | 3:1 | 10 | 8.00 | 3.81 | 25.95 | 25.95 | 2.17 | rises throughout |
+| tt | 3:1 | 11 | 8.00 | 3.81 | 28.88 | 28.88 | 1.37 | rises throughout |
+| tt | 2:1 | 00 | 15.36 | 2.00 | 20.47 | 20.47 | 3.13 | rises throughout |
+| tt | 2:1 | 01 | 17.89 | 1.95 | 23.19 | 23.19 | 6.53 | rises throughout |
+| tt | 2:1 | 10 | 17.78 | 1.90 | 25.95 | 25.95 | 5.94 | rises throughout |
+| tt | 2:1 | 11 | 15.89 | 1.90 | 28.88 | 28.88 | 2.97 | rises throughout |
+| tt | fixed | 00 | 28.50 | 1.11 | 20.47 | 20.47 | 68.1 | rises throughout |
+| tt | fixed | 01 | 28.09 | 1.13 | 23.19 | 23.19 | 60.5 | rises throughout |
+| tt | fixed | 10 | 27.52 | 1.17 | 25.95 | 25.95 | 52.7 | rises throughout |
+| tt | fixed | 11 | 26.69 | 1.23 | 28.88 | 28.88 | 44.4 | rises throughout |
+| slow_cold | 4:1 | 00 | 8.02 | 3.85 | 20.12 | 20.12 | 3.55 | rises throughout |
+| slow_cold | 4:1 | 01 | 8.28 | 3.84 | 22.81 | 22.81 | 3.7 | rises throughout |
+| slow_cold | 4:1 | 10 | 7.95 | 3.82 | 25.56 | 25.56 | 2.9 | rises throughout |
+| slow_cold | 4:1 | 11 | 7.95 | 3.82 | 28.47 | 28.47 | 1.84 | rises throughout |
+| slow_cold | 3:1 | 00 | 8.02 | 3.85 | 20.12 | 20.12 | 3.55 | rises throughout |
+| slow_cold | 3:1 | 01 | 8.28 | 3.84 | 22.81 | 22.81 | 3.7 | rises throughout |
+| slow_cold | 3:1 | 10 | 7.95 | 3.82 | 25.56 | 25.56 | 2.9 | rises throughout |
+| slow_cold | 3:1 | 11 | 7.95 | 3.82 | 28.47 | 28.47 | 1.84 | rises throughout |
+| slow_cold | 2:1 | 00 | 15.81 | 2.00 | 20.12 | 20.12 | 4.27 | rises throughout |
+| slow_cold | 2:1 | 01 | 19.24 | 1.94 | 22.81 | 22.81 | 8.8 | rises throughout |
+| slow_cold | 2:1 | 10 | 19.22 | 1.87 | 25.56 | 25.56 | 8.02 | rises throughout |
+| slow_cold | 2:1 | 11 | 16.32 | 1.87 | 28.47 | 28.47 | 4.02 | rises throughout |
+| slow_cold | fixed | 00 | 28.27 | 1.12 | 20.12 | 20.12 | 63.6 | rises throughout |
+| slow_cold | fixed | 01 | 27.76 | 1.15 | 22.81 | 22.81 | 55.7 | rises throughout |
+| slow_cold | fixed | 10 | 27.06 | 1.20 | 25.56 | 25.56 | 47.7 | rises throughout |
+| slow_cold | fixed | 11 | 26.00 | 1.28 | 28.47 | 28.47 | 39.2 | rises throughout |
+| fast_hot | 4:1 | 00 | 8.29 | 3.69 | 20.62 | 20.62 | 2 | rises throughout |
+| fast_hot | 4:1 | 01 | 8.23 | 3.72 | 23.37 | 23.37 | 2.13 | rises throughout |
+| fast_hot | 4:1 | 10 | 8.21 | 3.72 | 26.12 | 26.12 | 1.68 | rises throughout |
+| fast_hot | 4:1 | 11 | 8.21 | 3.72 | 28.36 | 29.04 | 1.06 | rises throughout |
+| fast_hot | 3:1 | 00 | 8.37 | 3.66 | 20.62 | 20.62 | 1.97 | rises throughout |
+| fast_hot | 3:1 | 01 | 8.30 | 3.69 | 23.37 | 23.37 | 2.11 | rises throughout |
+| fast_hot | 3:1 | 10 | 8.28 | 3.69 | 26.12 | 26.12 | 1.67 | rises throughout |
+| fast_hot | 3:1 | 11 | 8.28 | 3.69 | 28.30 | 29.04 | 1.05 | rises throughout |
+| fast_hot | 2:1 | 00 | 15.66 | 1.97 | 20.56 | 20.56 | 2.4 | rises throughout |
+| fast_hot | 2:1 | 01 | 17.00 | 1.94 | 23.37 | 23.37 | 5.06 | rises throughout |
+| fast_hot | 2:1 | 10 | 16.85 | 1.91 | 26.12 | 26.12 | 4.63 | rises throughout |
+| fast_hot | 2:1 | 11 | 15.94 | 1.91 | 29.03 | 29.04 | 2.3 | rises throughout |
+| fast_hot | fixed | 00 | 28.83 | 1.09 | 20.65 | 20.65 | 75.8 | rises throughout |
+| fast_hot | fixed | 01 | 28.50 | 1.11 | 23.37 | 23.37 | 67.9 | rises throughout |
+| fast_hot | fixed | 10 | 28.06 | 1.13 | 26.12 | 26.12 | 60 | rises throughout |
+| fast_hot | fixed | 11 | 27.42 | 1.18 | 29.04 | 29.04 | 51.6 | rises throughout |
 
-![Level curve](model_level_sweep.png)
+Note that the model has no limit on the output swing. At the fixed setting its
+output follows the VGA's tanh transfer to beyond 1 Vpk, where the circuit's
+output branch has long left saturation, so the fixed-gain curves hold only up to
+the stated maximum input of each code.
+
+The family of level curves at tt is shown below.
+
+![Level curves](model_level_sweep.png)
 
 ## 2. Speech records
 
@@ -40,8 +91,8 @@ fundamental that glides between 100 and 250 Hz. Syllables of 140 to 220 ms rise
 in 10 to 30 ms, decay by 3 to 8 dB and fall in 30 to 60 ms. They come in groups
 of one or two, with pauses of 100 to 300 ms between groups, which gives about
 four syllables per second. The peak of a syllable is its largest sample. Each
-record runs through Channel.simulate() from silence at both settings and every
-corner, with the detector behind its coupling high-pass.
+record runs through Channel.simulate() from silence at every setting, GAIN code
+and corner, with the detector behind its coupling high-pass.
 
 The envelope is the running peak over 10 ms, taken every 1 ms. Its 10th and 90th
 percentiles and the spread between them cover the syllables, not the pauses. The
@@ -57,42 +108,72 @@ inputs are listed below.
 
 ### 2.1 Output levels
 
-The output levels are listed below. The last column is the input spread over the
-output spread, which a loop that followed every syllable at once would bring to
-the static compression ratio.
+The output levels at GAIN 10 are listed below. The last column is the input
+spread over the output spread, which a loop that followed every syllable at once
+would bring to the static compression ratio.
 
 | record | setting | corner | syllable peaks (mVpk) | envelope 10 % to 90 % (mVpk) | spread (dB) | spread in over out |
 |---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 43.6 to 59.6 | 15.3 to 48.5 | 10.0 | 1.01 |
-| speech_3mv | 4:1 | slow_cold | 41.6 to 57 | 14.6 to 46.7 | 10.1 | 1.00 |
-| speech_3mv | 4:1 | fast_hot | 44.4 to 50.4 | 15.6 to 42.5 | 8.7 | 1.16 |
-| speech_3mv | 2:1 | tt | 43.6 to 59.6 | 15.3 to 48.9 | 10.1 | 1.00 |
-| speech_3mv | 2:1 | slow_cold | 41.6 to 57 | 14.6 to 46.7 | 10.1 | 1.00 |
-| speech_3mv | 2:1 | fast_hot | 44.4 to 60.8 | 15.6 to 49.8 | 10.1 | 1.00 |
-| speech_10mv | 4:1 | tt | 67.1 to 85.6 | 28 to 57.5 | 6.3 | 1.87 |
-| speech_10mv | 4:1 | slow_cold | 76.2 to 92.6 | 31.8 to 68.6 | 6.7 | 1.75 |
-| speech_10mv | 4:1 | fast_hot | 52.5 to 63.7 | 25.5 to 49 | 5.7 | 2.07 |
-| speech_10mv | 2:1 | tt | 130 to 175 | 43.7 to 132 | 9.6 | 1.22 |
-| speech_10mv | 2:1 | slow_cold | 128 to 174 | 42.2 to 144 | 10.6 | 1.10 |
-| speech_10mv | 2:1 | fast_hot | 114 to 144 | 42.8 to 119 | 8.9 | 1.32 |
-| speech_30mv | 4:1 | tt | 81.9 to 101 | 42.4 to 81.9 | 5.7 | 2.11 |
-| speech_30mv | 4:1 | slow_cold | 102 to 117 | 47.6 to 98.3 | 6.3 | 1.92 |
-| speech_30mv | 4:1 | fast_hot | 65.2 to 71 | 38.9 to 68.5 | 4.9 | 2.47 |
-| speech_30mv | 2:1 | tt | 238 to 277 | 76.2 to 238 | 9.9 | 1.22 |
-| speech_30mv | 2:1 | slow_cold | 267 to 312 | 83.2 to 267 | 10.1 | 1.20 |
-| speech_30mv | 2:1 | fast_hot | 215 to 243 | 71 to 217 | 9.7 | 1.25 |
-| speech_100mv | 4:1 | tt | 112 to 173 | 56.5 to 108 | 5.7 | 2.24 |
-| speech_100mv | 4:1 | slow_cold | 135 to 215 | 63.9 to 128 | 6.0 | 2.09 |
-| speech_100mv | 4:1 | fast_hot | 94.6 to 126 | 51.2 to 94.6 | 5.3 | 2.37 |
-| speech_100mv | 2:1 | tt | 417 to 509 | 186 to 431 | 7.3 | 1.73 |
-| speech_100mv | 2:1 | slow_cold | 466 to 559 | 207 to 479 | 7.3 | 1.74 |
-| speech_100mv | 2:1 | fast_hot | 376 to 463 | 172 to 394 | 7.2 | 1.75 |
-| jump | 4:1 | tt | 55.8 to 133 | 21.4 to 114 | 14.5 | 2.48 |
-| jump | 4:1 | slow_cold | 57 to 160 | 20.4 to 133 | 16.3 | 2.22 |
-| jump | 4:1 | fast_hot | 44.3 to 114 | 21.8 to 99 | 13.1 | 2.75 |
-| jump | 2:1 | tt | 59.6 to 480 | 26 to 438 | 24.5 | 1.47 |
-| jump | 2:1 | slow_cold | 57 to 532 | 24.9 to 485 | 25.8 | 1.40 |
-| jump | 2:1 | fast_hot | 60.8 to 449 | 26.5 to 404 | 23.7 | 1.53 |
+| speech_3mv | 4:1 | tt | 43.5 to 59.5 | 15.3 to 48.6 | 10.0 | 1.00 |
+| speech_3mv | 4:1 | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
+| speech_3mv | 4:1 | fast_hot | 44.3 to 50.3 | 15.6 to 42.5 | 8.7 | 1.16 |
+| speech_3mv | 3:1 | tt | 43.5 to 59.5 | 15.3 to 48.4 | 10.0 | 1.01 |
+| speech_3mv | 3:1 | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
+| speech_3mv | 3:1 | fast_hot | 44.3 to 50.3 | 15.6 to 42.3 | 8.7 | 1.16 |
+| speech_3mv | 2:1 | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
+| speech_3mv | 2:1 | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
+| speech_3mv | 2:1 | fast_hot | 44.3 to 60.7 | 15.6 to 49.7 | 10.1 | 1.00 |
+| speech_3mv | fixed | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
+| speech_3mv | fixed | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
+| speech_3mv | fixed | fast_hot | 44.3 to 60.7 | 15.6 to 49.7 | 10.1 | 1.00 |
+| speech_10mv | 4:1 | tt | 66.7 to 85.4 | 27.9 to 57.3 | 6.3 | 1.87 |
+| speech_10mv | 4:1 | slow_cold | 76.4 to 95 | 31.8 to 68.1 | 6.6 | 1.77 |
+| speech_10mv | 4:1 | fast_hot | 53.1 to 64.6 | 25.8 to 49.8 | 5.7 | 2.06 |
+| speech_10mv | 3:1 | tt | 67 to 85.4 | 27.9 to 57.3 | 6.2 | 1.88 |
+| speech_10mv | 3:1 | slow_cold | 76.6 to 95 | 31.8 to 68.1 | 6.6 | 1.77 |
+| speech_10mv | 3:1 | fast_hot | 52.9 to 63.9 | 25.7 to 49.7 | 5.7 | 2.04 |
+| speech_10mv | 2:1 | tt | 130 to 172 | 43.6 to 132 | 9.6 | 1.22 |
+| speech_10mv | 2:1 | slow_cold | 128 to 176 | 42.2 to 144 | 10.6 | 1.10 |
+| speech_10mv | 2:1 | fast_hot | 115 to 146 | 42.5 to 120 | 9.0 | 1.30 |
+| speech_10mv | fixed | tt | 134 to 197 | 44.1 to 169 | 11.7 | 1.00 |
+| speech_10mv | fixed | slow_cold | 128 to 188 | 42.2 to 162 | 11.7 | 1.00 |
+| speech_10mv | fixed | fast_hot | 137 to 201 | 45 to 173 | 11.7 | 1.00 |
+| speech_30mv | 4:1 | tt | 81.7 to 101 | 42.4 to 81.7 | 5.7 | 2.12 |
+| speech_30mv | 4:1 | slow_cold | 101 to 123 | 47.6 to 98 | 6.3 | 1.93 |
+| speech_30mv | 4:1 | fast_hot | 64.9 to 71.5 | 39.2 to 69.3 | 4.9 | 2.45 |
+| speech_30mv | 3:1 | tt | 81.8 to 96.7 | 42.3 to 81.8 | 5.7 | 2.11 |
+| speech_30mv | 3:1 | slow_cold | 101 to 123 | 47.6 to 98 | 6.3 | 1.93 |
+| speech_30mv | 3:1 | fast_hot | 65.7 to 71.7 | 39.1 to 69.5 | 5.0 | 2.43 |
+| speech_30mv | 2:1 | tt | 238 to 274 | 76.2 to 238 | 9.9 | 1.23 |
+| speech_30mv | 2:1 | slow_cold | 266 to 311 | 83.2 to 266 | 10.1 | 1.20 |
+| speech_30mv | 2:1 | fast_hot | 217 to 244 | 71.5 to 218 | 9.7 | 1.25 |
+| speech_30mv | fixed | tt | 394 to 564 | 124 to 482 | 11.8 | 1.03 |
+| speech_30mv | fixed | slow_cold | 375 to 534 | 118 to 457 | 11.7 | 1.03 |
+| speech_30mv | fixed | fast_hot | 405 to 582 | 127 to 496 | 11.9 | 1.02 |
+| speech_100mv | 4:1 | tt | 112 to 172 | 56.6 to 110 | 5.7 | 2.20 |
+| speech_100mv | 4:1 | slow_cold | 134 to 214 | 64 to 128 | 6.0 | 2.11 |
+| speech_100mv | 4:1 | fast_hot | 95.4 to 126 | 51.9 to 95.4 | 5.3 | 2.39 |
+| speech_100mv | 3:1 | tt | 112 to 171 | 56.5 to 109 | 5.7 | 2.22 |
+| speech_100mv | 3:1 | slow_cold | 133 to 214 | 63.9 to 128 | 6.0 | 2.10 |
+| speech_100mv | 3:1 | fast_hot | 97.2 to 126 | 51.8 to 96.3 | 5.4 | 2.35 |
+| speech_100mv | 2:1 | tt | 417 to 508 | 186 to 431 | 7.3 | 1.73 |
+| speech_100mv | 2:1 | slow_cold | 464 to 557 | 207 to 479 | 7.3 | 1.74 |
+| speech_100mv | 2:1 | fast_hot | 379 to 467 | 173 to 397 | 7.2 | 1.75 |
+| speech_100mv | fixed | tt | 1.01e+03 to 1.28e+03 | 399 to 1.22e+03 | 9.7 | 1.30 |
+| speech_100mv | fixed | slow_cold | 931 to 1.15e+03 | 379 to 1.1e+03 | 9.3 | 1.37 |
+| speech_100mv | fixed | fast_hot | 1.08e+03 to 1.41e+03 | 409 to 1.33e+03 | 10.3 | 1.23 |
+| jump | 4:1 | tt | 55.6 to 132 | 21.3 to 114 | 14.6 | 2.48 |
+| jump | 4:1 | slow_cold | 56.9 to 158 | 20.4 to 133 | 16.3 | 2.22 |
+| jump | 4:1 | fast_hot | 44.1 to 115 | 21.7 to 100 | 13.3 | 2.72 |
+| jump | 3:1 | tt | 55.6 to 133 | 21.3 to 114 | 14.6 | 2.48 |
+| jump | 3:1 | slow_cold | 56.9 to 158 | 20.4 to 133 | 16.3 | 2.22 |
+| jump | 3:1 | fast_hot | 44.1 to 116 | 21.7 to 101 | 13.3 | 2.71 |
+| jump | 2:1 | tt | 59.5 to 480 | 26 to 438 | 24.5 | 1.47 |
+| jump | 2:1 | slow_cold | 56.9 to 532 | 24.8 to 485 | 25.8 | 1.40 |
+| jump | 2:1 | fast_hot | 60.7 to 452 | 26.4 to 407 | 23.8 | 1.52 |
+| jump | fixed | tt | 59.5 to 1.28e+03 | 26 to 1.19e+03 | 33.2 | 1.09 |
+| jump | fixed | slow_cold | 56.9 to 1.15e+03 | 24.8 to 1.08e+03 | 32.7 | 1.10 |
+| jump | fixed | fast_hot | 60.7 to 1.41e+03 | 26.5 to 1.29e+03 | 33.8 | 1.07 |
 
 ### 2.2 Overshoot and recovery
 
@@ -112,39 +193,137 @@ below.
 | record | setting | corner | overshoot (dB) | above 2 dB (ms) | onset (ms) | pause (ms) | regained (dB) | within 1 dB of maximum (ms) |
 |---|---|---|---|---|---|---|---|---|
 | speech_3mv | 4:1 | tt | 3.1 | 27 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 4:1 | slow_cold | 1.2 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 4:1 | fast_hot | 3.6 | 19 | 571 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | slow_cold | 1.2 | 0 | 207 | 213 | -0.0 | 0 |
+| speech_3mv | 4:1 | fast_hot | 3.4 | 19 | 571 | 213 | 0.0 | 0 |
+| speech_3mv | 3:1 | tt | 3.1 | 27 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 3:1 | slow_cold | 1.2 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 3:1 | fast_hot | 3.5 | 19 | 571 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | tt | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | fast_hot | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_10mv | 4:1 | tt | 5.4 | 11 | 20 | 152 | 2.3 | 9 |
-| speech_10mv | 4:1 | slow_cold | 4.2 | 10 | 492 | 152 | 1.3 | 3 |
-| speech_10mv | 4:1 | fast_hot | 4.3 | 12 | 20 | 152 | 2.4 | 8 |
-| speech_10mv | 2:1 | tt | 2.6 | 10 | 20 | 152 | 0.0 | 0 |
+| speech_3mv | fixed | tt | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | fixed | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | fixed | fast_hot | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_10mv | 4:1 | tt | 5.4 | 10 | 20 | 152 | 2.3 | 9 |
+| speech_10mv | 4:1 | slow_cold | 4.5 | 10 | 492 | 152 | 1.3 | 2 |
+| speech_10mv | 4:1 | fast_hot | 4.3 | 12 | 20 | 152 | 2.3 | 8 |
+| speech_10mv | 3:1 | tt | 5.4 | 10 | 20 | 152 | 2.3 | 9 |
+| speech_10mv | 3:1 | slow_cold | 4.5 | 10 | 492 | 152 | 1.3 | 3 |
+| speech_10mv | 3:1 | fast_hot | 4.2 | 12 | 20 | 152 | 2.4 | 8 |
+| speech_10mv | 2:1 | tt | 2.5 | 3 | 20 | 152 | 0.0 | 0 |
 | speech_10mv | 2:1 | slow_cold | 1.4 | 0 | 20 | 152 | 0.0 | 0 |
-| speech_10mv | 2:1 | fast_hot | 2.0 | 0 | 20 | 152 | 0.1 | 0 |
-| speech_30mv | 4:1 | tt | 5.4 | 10 | 598 | 253 | 6.4 | 39 |
-| speech_30mv | 4:1 | slow_cold | 4.9 | 11 | 20 | 253 | 5.8 | 42 |
-| speech_30mv | 4:1 | fast_hot | 5.2 | 8 | 20 | 253 | 6.2 | 29 |
-| speech_30mv | 2:1 | tt | 3.8 | 8 | 20 | 253 | 2.3 | 29 |
-| speech_30mv | 2:1 | slow_cold | 2.7 | 3 | 20 | 253 | 1.5 | 12 |
-| speech_30mv | 2:1 | fast_hot | 3.7 | 8 | 20 | 253 | 2.6 | 27 |
-| speech_100mv | 4:1 | tt | 9.3 | 16 | 20 | 190 | 16.3 | 111 |
+| speech_10mv | 2:1 | fast_hot | 1.9 | 0 | 20 | 152 | 0.2 | 0 |
+| speech_10mv | fixed | tt | 0.0 | 0 | 20 | 152 | 0.0 | 0 |
+| speech_10mv | fixed | slow_cold | 0.0 | 0 | 20 | 152 | 0.0 | 0 |
+| speech_10mv | fixed | fast_hot | 0.0 | 0 | 20 | 152 | 0.0 | 0 |
+| speech_30mv | 4:1 | tt | 5.3 | 10 | 598 | 253 | 6.4 | 39 |
+| speech_30mv | 4:1 | slow_cold | 5.1 | 13 | 598 | 253 | 5.8 | 43 |
+| speech_30mv | 4:1 | fast_hot | 4.8 | 5 | 20 | 253 | 6.0 | 29 |
+| speech_30mv | 3:1 | tt | 4.9 | 10 | 598 | 253 | 6.4 | 39 |
+| speech_30mv | 3:1 | slow_cold | 5.1 | 13 | 598 | 253 | 5.7 | 42 |
+| speech_30mv | 3:1 | fast_hot | 4.8 | 5 | 20 | 253 | 6.1 | 30 |
+| speech_30mv | 2:1 | tt | 3.8 | 8 | 20 | 253 | 2.3 | 28 |
+| speech_30mv | 2:1 | slow_cold | 2.7 | 3 | 20 | 253 | 1.4 | 12 |
+| speech_30mv | 2:1 | fast_hot | 3.2 | 3 | 598 | 253 | 2.6 | 27 |
+| speech_30mv | fixed | tt | 0.0 | 0 | 20 | 253 | 0.0 | 0 |
+| speech_30mv | fixed | slow_cold | 0.0 | 0 | 20 | 253 | 0.0 | 0 |
+| speech_30mv | fixed | fast_hot | 0.0 | 0 | 20 | 253 | 0.0 | 0 |
+| speech_100mv | 4:1 | tt | 9.2 | 10 | 20 | 190 | 16.3 | 111 |
 | speech_100mv | 4:1 | slow_cold | 9.7 | 11 | 20 | 190 | 15.1 | 126 |
-| speech_100mv | 4:1 | fast_hot | 6.9 | 8 | 367 | 190 | 16.7 | 87 |
-| speech_100mv | 2:1 | tt | 5.6 | 10 | 20 | 190 | 7.6 | 141 |
-| speech_100mv | 2:1 | slow_cold | 4.5 | 6 | 20 | 190 | 6.4 | 142 |
-| speech_100mv | 2:1 | fast_hot | 4.1 | 6 | 20 | 190 | 8.3 | 119 |
+| speech_100mv | 4:1 | fast_hot | 6.7 | 8 | 367 | 190 | 16.6 | 87 |
+| speech_100mv | 3:1 | tt | 9.2 | 10 | 20 | 190 | 16.3 | 112 |
+| speech_100mv | 3:1 | slow_cold | 9.7 | 11 | 20 | 190 | 15.1 | 125 |
+| speech_100mv | 3:1 | fast_hot | 6.7 | 8 | 367 | 190 | 16.6 | 88 |
+| speech_100mv | 2:1 | tt | 5.3 | 9 | 20 | 190 | 7.6 | 141 |
+| speech_100mv | 2:1 | slow_cold | 4.5 | 6 | 20 | 190 | 6.4 | 141 |
+| speech_100mv | 2:1 | fast_hot | 4.1 | 6 | 20 | 190 | 8.2 | 119 |
+| speech_100mv | fixed | tt | 0.0 | 0 | 367 | 190 | 0.0 | 0 |
+| speech_100mv | fixed | slow_cold | 0.0 | 0 | 367 | 190 | 0.0 | 0 |
+| speech_100mv | fixed | fast_hot | 0.0 | 0 | 367 | 190 | 0.0 | 0 |
 | jump | 4:1 | tt | 7.4 | 13 | 20 | 196 | 16.1 | 110 |
 | jump | 4:1 | slow_cold | 5.5 | 2 | 20 | 196 | 15.1 | 126 |
-| jump | 4:1 | fast_hot | 5.1 | 13 | 20 | 196 | 16.4 | 85 |
-| jump | 2:1 | tt | 3.3 | 12 | 219 | 196 | 7.6 | 142 |
-| jump | 2:1 | slow_cold | 2.9 | 12 | 219 | 196 | 6.4 | 143 |
-| jump | 2:1 | fast_hot | 2.9 | 1 | 20 | 196 | 8.2 | 118 |
+| jump | 4:1 | fast_hot | 4.3 | 13 | 20 | 196 | 16.2 | 85 |
+| jump | 3:1 | tt | 7.4 | 13 | 20 | 196 | 16.1 | 110 |
+| jump | 3:1 | slow_cold | 5.5 | 2 | 20 | 196 | 15.1 | 126 |
+| jump | 3:1 | fast_hot | 4.3 | 13 | 20 | 196 | 16.3 | 86 |
+| jump | 2:1 | tt | 3.3 | 12 | 219 | 196 | 7.6 | 141 |
+| jump | 2:1 | slow_cold | 3.0 | 12 | 219 | 196 | 6.4 | 143 |
+| jump | 2:1 | fast_hot | 2.8 | 1 | 20 | 196 | 8.1 | 118 |
+| jump | fixed | tt | 0.0 | 0 | 219 | 196 | 0.0 | 0 |
+| jump | fixed | slow_cold | 0.0 | 0 | 219 | 196 | 0.0 | 0 |
+| jump | fixed | fast_hot | 0.0 | 0 | 219 | 196 | 0.0 | 0 |
 
-The envelopes of record jump at 4:1 and tt are shown below.
+The envelopes of record jump at 4:1, GAIN 10 and tt are shown below.
 
 ![Speech record](model_speech.png)
+
+### 2.3 GAIN codes
+
+The same records run at every GAIN code. The 90th percentile of the output
+envelope and the overshoot, taken as above, are listed below for each code.
+
+| record | setting | corner | envelope 90 % at 00 (mVpk) | envelope 90 % at 01 (mVpk) | envelope 90 % at 10 (mVpk) | envelope 90 % at 11 (mVpk) | overshoot at 00 (dB) | overshoot at 01 (dB) | overshoot at 10 (dB) | overshoot at 11 (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| speech_3mv | 4:1 | tt | 26 | 35.5 | 48.6 | 49.5 | 1.8 | 1.5 | 3.1 | 4.8 |
+| speech_3mv | 4:1 | slow_cold | 24.9 | 34 | 46.6 | 59.9 | 0.0 | 0.0 | 1.2 | 3.7 |
+| speech_3mv | 4:1 | fast_hot | 25.4 | 35.6 | 42.5 | 41.5 | 3.4 | 3.1 | 3.4 | 4.5 |
+| speech_3mv | 3:1 | tt | 26 | 35.5 | 48.4 | 49.3 | 1.8 | 1.5 | 3.1 | 4.8 |
+| speech_3mv | 3:1 | slow_cold | 24.9 | 34 | 46.6 | 59.9 | 0.0 | 0.0 | 1.2 | 3.7 |
+| speech_3mv | 3:1 | fast_hot | 25.2 | 35.6 | 42.3 | 41.4 | 3.5 | 3.2 | 3.5 | 4.5 |
+| speech_3mv | 2:1 | tt | 26 | 35.5 | 48.8 | 68.3 | 0.8 | 0.0 | 0.0 | 1.0 |
+| speech_3mv | 2:1 | slow_cold | 24.9 | 34 | 46.6 | 65.2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_3mv | 2:1 | fast_hot | 26 | 36.2 | 49.7 | 68.3 | 1.9 | 0.0 | 0.0 | 2.0 |
+| speech_3mv | fixed | tt | 26 | 35.5 | 48.8 | 68.3 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_3mv | fixed | slow_cold | 24.9 | 34 | 46.6 | 65.2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_3mv | fixed | fast_hot | 26.5 | 36.2 | 49.7 | 69.6 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_10mv | 4:1 | tt | 35.7 | 50.4 | 57.3 | 57.6 | 4.5 | 4.5 | 5.4 | 5.5 |
+| speech_10mv | 4:1 | slow_cold | 42.2 | 59.2 | 68.1 | 69.1 | 3.9 | 3.6 | 4.5 | 6.4 |
+| speech_10mv | 4:1 | fast_hot | 30.2 | 42.9 | 49.8 | 49.8 | 4.4 | 4.7 | 4.3 | 5.0 |
+| speech_10mv | 3:1 | tt | 35.5 | 50.3 | 57.3 | 58 | 4.5 | 4.5 | 5.4 | 5.5 |
+| speech_10mv | 3:1 | slow_cold | 42.2 | 59.2 | 68.1 | 69.1 | 3.9 | 3.6 | 4.5 | 6.4 |
+| speech_10mv | 3:1 | fast_hot | 29.9 | 42.8 | 49.7 | 49.7 | 4.4 | 4.7 | 4.2 | 5.1 |
+| speech_10mv | 2:1 | tt | 51.2 | 100 | 132 | 131 | 2.7 | 2.3 | 2.5 | 2.7 |
+| speech_10mv | 2:1 | slow_cold | 57 | 108 | 144 | 146 | 2.6 | 1.5 | 1.4 | 2.3 |
+| speech_10mv | 2:1 | fast_hot | 46.2 | 91.1 | 120 | 119 | 2.9 | 1.9 | 1.9 | 2.9 |
+| speech_10mv | fixed | tt | 90.2 | 123 | 169 | 237 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_10mv | fixed | slow_cold | 86.6 | 118 | 162 | 225 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_10mv | fixed | fast_hot | 92.1 | 126 | 173 | 241 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_30mv | 4:1 | tt | 50.7 | 71.3 | 81.7 | 81.4 | 5.0 | 5.3 | 5.3 | 6.0 |
+| speech_30mv | 4:1 | slow_cold | 61.2 | 85.5 | 98 | 95.3 | 5.1 | 5.2 | 5.1 | 4.6 |
+| speech_30mv | 4:1 | fast_hot | 42.6 | 60.5 | 69.3 | 69.2 | 4.0 | 3.6 | 4.8 | 5.3 |
+| speech_30mv | 3:1 | tt | 50.7 | 71.1 | 81.8 | 81.4 | 5.0 | 5.3 | 4.9 | 6.0 |
+| speech_30mv | 3:1 | slow_cold | 61.2 | 85.5 | 98 | 95.4 | 5.0 | 5.1 | 5.1 | 4.6 |
+| speech_30mv | 3:1 | fast_hot | 42.2 | 60.3 | 69.5 | 69.4 | 4.1 | 3.7 | 4.8 | 5.3 |
+| speech_30mv | 2:1 | tt | 92.9 | 182 | 238 | 238 | 3.6 | 3.4 | 3.8 | 3.7 |
+| speech_30mv | 2:1 | slow_cold | 104 | 204 | 266 | 266 | 3.3 | 2.3 | 2.7 | 3.3 |
+| speech_30mv | 2:1 | fast_hot | 84 | 166 | 218 | 218 | 3.1 | 3.6 | 3.2 | 3.0 |
+| speech_30mv | fixed | tt | 261 | 354 | 482 | 666 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_30mv | fixed | slow_cold | 249 | 337 | 457 | 626 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_30mv | fixed | fast_hot | 267 | 364 | 496 | 687 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_100mv | 4:1 | tt | 67.2 | 95 | 110 | 108 | 8.0 | 7.7 | 9.2 | 7.1 |
+| speech_100mv | 4:1 | slow_cold | 79.6 | 111 | 128 | 130 | 8.5 | 8.2 | 9.7 | 10.3 |
+| speech_100mv | 4:1 | fast_hot | 58.6 | 83.4 | 95.4 | 94.6 | 5.9 | 5.6 | 6.7 | 6.6 |
+| speech_100mv | 3:1 | tt | 67.1 | 94.3 | 109 | 109 | 8.0 | 7.7 | 9.2 | 7.1 |
+| speech_100mv | 3:1 | slow_cold | 79.5 | 111 | 128 | 129 | 8.5 | 8.2 | 9.7 | 10.3 |
+| speech_100mv | 3:1 | fast_hot | 59 | 83.7 | 96.3 | 94.8 | 5.9 | 5.6 | 6.7 | 6.3 |
+| speech_100mv | 2:1 | tt | 164 | 322 | 431 | 431 | 4.3 | 5.4 | 5.3 | 4.4 |
+| speech_100mv | 2:1 | slow_cold | 180 | 356 | 479 | 479 | 5.7 | 4.2 | 4.5 | 5.8 |
+| speech_100mv | 2:1 | fast_hot | 151 | 298 | 397 | 397 | 3.6 | 4.2 | 4.1 | 3.6 |
+| speech_100mv | fixed | tt | 735 | 954 | 1.22e+03 | 1.54e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_100mv | fixed | slow_cold | 686 | 877 | 1.1e+03 | 1.35e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
+| speech_100mv | fixed | fast_hot | 781 | 1.02e+03 | 1.33e+03 | 1.72e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
+| jump | 4:1 | tt | 70.6 | 99.4 | 114 | 114 | 6.1 | 5.9 | 7.4 | 5.3 |
+| jump | 4:1 | slow_cold | 82.7 | 116 | 133 | 133 | 5.6 | 5.4 | 5.5 | 5.6 |
+| jump | 4:1 | fast_hot | 62 | 87.2 | 100 | 100 | 5.7 | 6.3 | 4.3 | 4.2 |
+| jump | 3:1 | tt | 70.7 | 99.4 | 114 | 114 | 6.1 | 5.9 | 7.4 | 5.3 |
+| jump | 3:1 | slow_cold | 82.7 | 116 | 133 | 133 | 5.6 | 5.4 | 5.5 | 5.6 |
+| jump | 3:1 | fast_hot | 61.7 | 87.6 | 101 | 101 | 5.6 | 6.3 | 4.3 | 4.2 |
+| jump | 2:1 | tt | 166 | 327 | 438 | 438 | 4.3 | 3.3 | 3.3 | 4.1 |
+| jump | 2:1 | slow_cold | 183 | 361 | 485 | 485 | 3.3 | 2.9 | 3.0 | 3.5 |
+| jump | 2:1 | fast_hot | 155 | 306 | 407 | 407 | 4.1 | 2.9 | 2.8 | 4.1 |
+| jump | fixed | tt | 711 | 926 | 1.19e+03 | 1.51e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
+| jump | fixed | slow_cold | 665 | 854 | 1.08e+03 | 1.33e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
+| jump | fixed | fast_hot | 754 | 992 | 1.29e+03 | 1.68e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## 3. Distortion
 
@@ -154,8 +333,8 @@ taken at 1 kHz and 4:1 at each corner. The figures in percent are listed below.
 | corner | 3 mVpk | 10 mVpk | 30 mVpk | 60 mVpk | 100 mVpk |
 |---|---|---|---|---|---|
 | tt | 0.234 | 0.252 | 0.469 | 1.2 | 2.67 |
-| slow_cold | 0.192 | 0.217 | 0.499 | 1.35 | 2.99 |
-| fast_hot | 0.302 | 0.315 | 0.465 | 1.03 | 2.24 |
+| slow_cold | 0.192 | 0.218 | 0.499 | 1.35 | 2.99 |
+| fast_hot | 0.302 | 0.316 | 0.466 | 1.04 | 2.25 |
 
 ![THD](model_thd.png)
 
@@ -173,9 +352,9 @@ and rates are listed below, with the droop over one period at 100 Hz.
 
 | corner | coupling corner (Hz) | droop (dB/ms) | hang (ms) | release (dB/ms) | droop in 10 ms (dB) |
 |---|---|---|---|---|---|
-| tt | 17.2 | 0.0477 | 1.0 | 0.0477 | 0.477 |
+| tt | 17.3 | 0.0477 | 1.0 | 0.0477 | 0.477 |
 | slow_cold | 13.4 | 0.0385 | 1.0 | 0.0385 | 0.385 |
-| fast_hot | 22.3 | 0.0641 | 22.8 | 0.0643 | 0.641 |
+| fast_hot | 22.3 | 0.0641 | 22.7 | 0.0643 | 0.641 |
 
 The span from 3 to 100 mVpk is taken from the settled level (Channel.settled()),
 in which the high-pass scales the crest that the detector sees. The THD at 30
@@ -185,19 +364,19 @@ mVpk comes from Channel.thd(), whose holds droop between crests. Both are at
 | corner | frequency (Hz) | high-pass (dB) | span 3 to 100 mVpk (dB) | THD at 30 mVpk (%) |
 |---|---|---|---|---|
 | tt | 100 | -0.13 | 7.98 | 2.19 |
-| tt | 250 | -0.02 | 7.99 | 1.1 |
-| tt | 1000 | 0.00 | 7.99 | 0.469 |
-| tt | 4000 | 0.00 | 7.99 | 0.354 |
-| tt | 8000 | 0.00 | 7.99 | 0.354 |
+| tt | 250 | -0.02 | 7.98 | 1.1 |
+| tt | 1000 | 0.00 | 7.98 | 0.469 |
+| tt | 4000 | 0.00 | 7.98 | 0.354 |
+| tt | 8000 | 0.00 | 7.98 | 0.354 |
 | slow_cold | 100 | -0.08 | 7.95 | 1.94 |
-| slow_cold | 250 | -0.01 | 7.95 | 0.993 |
+| slow_cold | 250 | -0.01 | 7.95 | 0.992 |
 | slow_cold | 1000 | 0.00 | 7.95 | 0.499 |
 | slow_cold | 4000 | 0.00 | 7.95 | 0.42 |
 | slow_cold | 8000 | 0.00 | 7.95 | 0.42 |
-| fast_hot | 100 | -0.21 | 8.21 | 2.55 |
+| fast_hot | 100 | -0.21 | 8.21 | 2.56 |
 | fast_hot | 250 | -0.03 | 8.21 | 1.29 |
-| fast_hot | 1000 | 0.00 | 8.21 | 0.465 |
-| fast_hot | 4000 | 0.00 | 8.21 | 0.283 |
-| fast_hot | 8000 | 0.00 | 8.21 | 0.28 |
+| fast_hot | 1000 | 0.00 | 8.21 | 0.466 |
+| fast_hot | 4000 | 0.00 | 8.21 | 0.285 |
+| fast_hot | 8000 | 0.00 | 8.21 | 0.281 |
 
 ![THD across the speech band](model_band.png)
