@@ -25,10 +25,11 @@ Cn  INN  VSS      20p
 * The diode stands for that, so that a pin which takes no current (PD high)
 * leaves the current inside the source instead of lifting the pin to any
 * voltage. At the pin's working level it is reverse biased by over 1 V and
-* passes its saturation current, 1 pA (0.005 % of IREF).
+* passes its saturation current, 10 fA. Its temperature terms are off, because
+* a real junction's would pass 0.3 nA at 70 C and move IREF by 1.6 %.
 .subckt iref_source VDD OUT
 Iref   VDD  OUT   DC {iref}
 Rout   VDD  OUT   10G
 Dsat   OUT  VDD   dsat
-.model dsat D(is=1e-12 n=1)
+.model dsat D(is=1e-14 n=1 xti=0 eg=0.01)
 .ends iref_source

@@ -15,12 +15,13 @@ Vhigh    high   0      {vdd}
 Vquiet   quiet  0      0
 
 * ------------------------------------------------------------------------------
-* Channels in four control states
+* Channels in six control states
 * ------------------------------------------------------------------------------
 * Each channel has no signal, so the AGC loop carries no small signal and every
-* local loop can be taken on its own. Two channels run in silence. The other
-* two get a bench current into the detector output net, trimmed after a first
-* operating point so that iED equals the delivered iREF.
+* local loop can be taken on its own. Four channels run in silence: s4 at 4:1,
+* s2 at 2:1, s3 at 3:1 and s9 at 4:1 with 29 dB of maximum gain (GAIN 11). The
+* other two get a bench current into the detector output net, trimmed after a
+* first operating point so that iED equals the delivered iREF.
 
 Xmics4   quiet  vmid   s4inp  s4inn  0      mic_source
 Xrefs4   vdd    s4ref  iref_source
@@ -33,6 +34,18 @@ Xrefs2   vdd    s2ref  iref_source
 Xs2      vdd 0 vmid s2inp s2inn s2outp s2outn s2ref 0     high  high  quiet quiet agc_channel
 Cs2p     s2outp 0      2p
 Cs2n     s2outn 0      2p
+
+Xmics3   quiet  vmid   s3inp  s3inn  0      mic_source
+Xrefs3   vdd    s3ref  iref_source
+Xs3      vdd 0 vmid s3inp s3inn s3outp s3outn s3ref high  quiet high  quiet quiet agc_channel
+Cs3p     s3outp 0      2p
+Cs3n     s3outn 0      2p
+
+Xmics9   quiet  vmid   s9inp  s9inn  0      mic_source
+Xrefs9   vdd    s9ref  iref_source
+Xs9      vdd 0 vmid s9inp s9inn s9outp s9outn s9ref high  high  high  high  quiet agc_channel
+Cs9p     s9outp 0      2p
+Cs9n     s9outn 0      2p
 
 Xmicr4   quiet  vmid   r4inp  r4inn  0      mic_source
 Xrefr4   vdd    r4ref  iref_source
@@ -119,6 +132,10 @@ Iwilr4   xr4.xmg.sense   0  DC 0 AC 0
 Cwilr4   xr4.xmg.diode   0  1e-18
 Iwilb    xmgb.sense      0  DC 0 AC 0
 Cwilb    xmgb.diode      0  1e-18
+Iwils3   xs3.xmg.sense   0  DC 0 AC 0
+Cwils3   xs3.xmg.diode   0  1e-18
+Iwils9   xs9.xmg.sense   0  DC 0 AC 0
+Cwils9   xs9.xmg.diode   0  1e-18
 
 * translinear cells: port ISCL, in2 and in3 (tail loop nodes), null gate1 to gate3 (follower outputs)
 Icel1s4  xs4.iscl        0  DC 0 AC 0
@@ -145,6 +162,18 @@ Icel2r2  xr2.xgc.in2     0  DC 0 AC 0
 Ccel2r2  xr2.xgc.gate2   0  1e-18
 Icel3r2  xr2.xgc.in3     0  DC 0 AC 0
 Ccel3r2  xr2.xgc.gate3   0  1e-18
+Icel1s3  xs3.iscl        0  DC 0 AC 0
+Ccel1s3  xs3.xgc.gate1   0  1e-18
+Icel2s3  xs3.xgc.in2     0  DC 0 AC 0
+Ccel2s3  xs3.xgc.gate2   0  1e-18
+Icel3s3  xs3.xgc.in3     0  DC 0 AC 0
+Ccel3s3  xs3.xgc.gate3   0  1e-18
+Icel1s9  xs9.iscl        0  DC 0 AC 0
+Ccel1s9  xs9.xgc.gate1   0  1e-18
+Icel2s9  xs9.xgc.in2     0  DC 0 AC 0
+Ccel2s9  xs9.xgc.gate2   0  1e-18
+Icel3s9  xs9.xgc.in3     0  DC 0 AC 0
+Ccel3s9  xs9.xgc.gate3   0  1e-18
 
 * input floor: port floor, null IED (input diode net)
 Iflrs4   xs4.xgc.floor   0  DC 0 AC 0
@@ -155,6 +184,10 @@ Iflrs2   xs2.xgc.floor   0  DC 0 AC 0
 Cflrs2   xs2.ied         0  1e-18
 Iflrr2   xr2.xgc.floor   0  DC 0 AC 0
 Cflrr2   xr2.ied         0  1e-18
+Iflrs3   xs3.xgc.floor   0  DC 0 AC 0
+Cflrs3   xs3.ied         0  1e-18
+Iflrs9   xs9.xgc.floor   0  DC 0 AC 0
+Cflrs9   xs9.ied         0  1e-18
 
 * beta multiplier: port NGATE, null PGATE
 Ibias    xs4.xbias.ngate 0  DC 0 AC 0
@@ -169,7 +202,8 @@ save v(vdd) v(r4ref) v(r2ref) v(xeda.x) v(xedb.hp) v(xedb.hn)
 + v(xs4.xmg.sense) v(xr4.xmg.sense) v(xmgb.sense) v(xs4.iscl) v(xs4.xgc.in2) v(xs4.xgc.in3)
 + v(xs4.xgc.floor) v(xr4.iscl) v(xr4.xgc.in2) v(xr4.xgc.in3) v(xr4.xgc.floor) v(xs2.iscl)
 + v(xs2.xgc.in2) v(xs2.xgc.in3) v(xs2.xgc.floor) v(xr2.iscl) v(xr2.xgc.in2) v(xr2.xgc.in3)
-+ v(xr2.xgc.floor) v(xs4.xbias.ngate)
++ v(xr2.xgc.floor) v(xs4.xbias.ngate) v(xs3.xmg.sense) v(xs3.iscl) v(xs3.xgc.in2) v(xs3.xgc.in3)
++ v(xs3.xgc.floor) v(xs9.xmg.sense) v(xs9.iscl) v(xs9.xgc.in2) v(xs9.xgc.in3) v(xs9.xgc.floor)
 
 * ------------------------------------------------------------------------------
 * iED at iREF
@@ -206,13 +240,13 @@ destroy all
 * source at slow_cold. Nearer that limit the source's cascode puts a pole pair
 * into T, and a single-crossing margin no longer describes the loop.
 
-set names = ( ed_servo_n ed_servo_p ed_servo_n_small ed_servo_p_small ed_servo_zero ed_hold_p_idle ed_hold_p_attack ed_hold_n_idle ed_hold_n_attack mg_wilson_regulating mg_wilson_knee mg_wilson_below gc_cell1_silence_4to1 gc_cell2_silence_4to1 gc_cell3_silence_4to1 gc_floor_silence_4to1 gc_cell1_iref_4to1 gc_cell2_iref_4to1 gc_cell3_iref_4to1 gc_floor_iref_4to1 gc_cell1_silence_2to1 gc_cell2_silence_2to1 gc_cell3_silence_2to1 gc_floor_silence_2to1 gc_cell1_iref_2to1 gc_cell2_iref_2to1 gc_cell3_iref_2to1 gc_floor_iref_2to1 bias )
-set probes = ( iservo iservo iservo iservo iservo iholdp iholdp iholdn iholdn iwils4 iwilr4 iwilb icel1s4 icel2s4 icel3s4 iflrs4 icel1r4 icel2r4 icel3r4 iflrr4 icel1s2 icel2s2 icel3s2 iflrs2 icel1r2 icel2r2 icel3r2 iflrr2 ibias )
-set nulls = ( cservo cservo cservo cservo cservo choldp choldp choldn choldn cwils4 cwilr4 cwilb ccel1s4 ccel2s4 ccel3s4 cflrs4 ccel1r4 ccel2r4 ccel3r4 cflrr4 ccel1s2 ccel2s2 ccel3s2 cflrs2 ccel1r2 ccel2r2 ccel3r2 cflrr2 cbias )
-set ports = ( xeda.x xeda.x xeda.x xeda.x xeda.x xedb.hp xedb.hp xedb.hn xedb.hn xs4.xmg.sense xr4.xmg.sense xmgb.sense xs4.iscl xs4.xgc.in2 xs4.xgc.in3 xs4.xgc.floor xr4.iscl xr4.xgc.in2 xr4.xgc.in3 xr4.xgc.floor xs2.iscl xs2.xgc.in2 xs2.xgc.in3 xs2.xgc.floor xr2.iscl xr2.xgc.in2 xr2.xgc.in3 xr2.xgc.floor xs4.xbias.ngate )
-set currents = ( 2n -2n 0.5n -0.5n 0 0 0.17n 0 0.17n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
-set kinds = ( 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 0 1 0 0 1 1 0 0 0 2 )
-set slots = ( 1 2 3 4 5 1 2 3 4 1 1 1 2 3 4 5 2 3 4 5 1 2 3 4 1 2 3 4 6 )
+set names = ( ed_servo_n ed_servo_p ed_servo_n_small ed_servo_p_small ed_servo_zero ed_hold_p_idle ed_hold_p_attack ed_hold_n_idle ed_hold_n_attack mg_wilson_regulating mg_wilson_knee mg_wilson_below gc_cell1_silence_4to1 gc_cell2_silence_4to1 gc_cell3_silence_4to1 gc_floor_silence_4to1 gc_cell1_iref_4to1 gc_cell2_iref_4to1 gc_cell3_iref_4to1 gc_floor_iref_4to1 gc_cell1_silence_2to1 gc_cell2_silence_2to1 gc_cell3_silence_2to1 gc_floor_silence_2to1 gc_cell1_iref_2to1 gc_cell2_iref_2to1 gc_cell3_iref_2to1 gc_floor_iref_2to1 mg_wilson_regulating_3to1 gc_cell1_silence_3to1 gc_cell2_silence_3to1 gc_cell3_silence_3to1 gc_floor_silence_3to1 mg_wilson_regulating_29db gc_cell1_silence_29db gc_cell2_silence_29db gc_cell3_silence_29db gc_floor_silence_29db bias )
+set probes = ( iservo iservo iservo iservo iservo iholdp iholdp iholdn iholdn iwils4 iwilr4 iwilb icel1s4 icel2s4 icel3s4 iflrs4 icel1r4 icel2r4 icel3r4 iflrr4 icel1s2 icel2s2 icel3s2 iflrs2 icel1r2 icel2r2 icel3r2 iflrr2 iwils3 icel1s3 icel2s3 icel3s3 iflrs3 iwils9 icel1s9 icel2s9 icel3s9 iflrs9 ibias )
+set nulls = ( cservo cservo cservo cservo cservo choldp choldp choldn choldn cwils4 cwilr4 cwilb ccel1s4 ccel2s4 ccel3s4 cflrs4 ccel1r4 ccel2r4 ccel3r4 cflrr4 ccel1s2 ccel2s2 ccel3s2 cflrs2 ccel1r2 ccel2r2 ccel3r2 cflrr2 cwils3 ccel1s3 ccel2s3 ccel3s3 cflrs3 cwils9 ccel1s9 ccel2s9 ccel3s9 cflrs9 cbias )
+set ports = ( xeda.x xeda.x xeda.x xeda.x xeda.x xedb.hp xedb.hp xedb.hn xedb.hn xs4.xmg.sense xr4.xmg.sense xmgb.sense xs4.iscl xs4.xgc.in2 xs4.xgc.in3 xs4.xgc.floor xr4.iscl xr4.xgc.in2 xr4.xgc.in3 xr4.xgc.floor xs2.iscl xs2.xgc.in2 xs2.xgc.in3 xs2.xgc.floor xr2.iscl xr2.xgc.in2 xr2.xgc.in3 xr2.xgc.floor xs3.xmg.sense xs3.iscl xs3.xgc.in2 xs3.xgc.in3 xs3.xgc.floor xs9.xmg.sense xs9.iscl xs9.xgc.in2 xs9.xgc.in3 xs9.xgc.floor xs4.xbias.ngate )
+set currents = ( 2n -2n 0.5n -0.5n 0 0 0.17n 0 0.17n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set kinds = ( 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 0 1 0 0 1 1 0 0 0 1 1 1 0 1 1 1 1 1 1 2 )
+set slots = ( 1 2 3 4 5 1 2 3 4 1 1 1 2 3 4 5 2 3 4 5 1 2 3 4 1 2 3 4 1 2 3 4 5 1 2 3 4 5 6 )
 
 * ------------------------------------------------------------------------------
 * Phase margins
@@ -223,7 +257,7 @@ set bias_return_ratio = 1e9
 foreach slot 1 2 3 4 5 6
 
   * closed run
-  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
     if $slots[$index] = $slot
       set probe = $probes[$index]
       set current = $currents[$index]
@@ -233,7 +267,7 @@ foreach slot 1 2 3 4 5 6
   end
   ac dec 10 10m 100meg
   set closed = $curplot
-  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
     if $slots[$index] = $slot
       set port = $ports[$index]
       let zclosed{$index} = v($port)
@@ -244,7 +278,7 @@ foreach slot 1 2 3 4 5 6
 
   * open run
   ac dec 10 10m 100meg
-  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
     if $slots[$index] = $slot
       set name = $names[$index]
       set probe = $probes[$index]
