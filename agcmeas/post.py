@@ -149,18 +149,28 @@ def step(folder, bench):
 
 
 def recovery(wave, stimulus, name, event, end):
-    """Time in ms from `event` until the envelope stays within 2 dB of the level
-    settled at `end`, or the failing figure where either is never reached. An
-    envelope of zero (the outputs at VMID in power-down) counts as far outside."""
+    """Time in ms from `event` until the envelope stays within 1 dB of its mean
+    over the last periods before `end`, and the change in dB of that mean over
+    the last `gap`, or the failing figure and None where either cannot be read.
+    After a reset the holds overshoot a little and release for longer than the
+    holds of these benches, so the level at `end` still creeps and no settling
+    test is applied. The 1 dB band, half of the rows' 2 dB, leaves room for that
+    creep. The envelope stands in for the fundamental, because the fixed-gain
+    setting clips at 100 mVpk. An envelope of zero (the outputs at VMID in
+    power-down) counts as far outside."""
+    window = stimulus.periods / stimulus.frequency
     try:
-        final = settled_level(wave, stimulus.frequency, end, stimulus.periods, stimulus.gap)
         stamps, amplitudes = period_amplitudes(wave, stimulus.frequency, event, end)
-        return 1e3 * time_to_stay_within(stamps, np.maximum(amplitudes, 1e-12), event, final)
-    except NotSettled as reason:
-        note(f"{name}: {reason}")
+        late = amplitudes[stamps >= end - window]
+        early = amplitudes[(stamps >= end - stimulus.gap - window) & (stamps < end - stimulus.gap)]
+        if late.size == 0 or early.size == 0 or early.mean() <= 0 or late.mean() <= 0:
+            raise MeasurementError("no output at the hold's end")
+        final = late.mean()
+        time = time_to_stay_within(stamps, np.maximum(amplitudes, 1e-12), event, final, tolerance_db=1.0)
+        return 1e3 * time, abs(db(final / early.mean()))
     except MeasurementError as reason:
         note(f"{name}: {reason}")
-    return UNSETTLED
+    return UNSETTLED, None
 
 
 def codes(folder, bench):
@@ -187,26 +197,32 @@ def powerdown(folder, bench):
     outputs = settled(wave, stimulus)
     if outputs[0] is not None:
         emit("out_before_pd_mvpk", outputs[0] * 1e3)
-    worst = 0.0
+    times, drifts = [], []
     for name, event, end in WAKES:
-        value = recovery(wave, stimulus, name, event, end)
-        emit(name, value)
-        worst = max(worst, value)
-    emit("wake_up_ms", worst)
+        time, drift = recovery(wave, stimulus, name, event, end)
+        emit(name, time)
+        times.append(time)
+        drifts.append(drift)
+    emit("wake_up_ms", max(times))
+    if None not in drifts:
+        emit("wake_drift_db", max(drifts))
 
 
 def mode_edge(folder, bench):
     stimulus = STIMULI[bench]
     wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
     ends = EDGE_TIMES[1:] + (stimulus.holds[-1][1],)
-    worst = 0.0
+    times, drifts = [], []
     for index, (event, end) in enumerate(zip(EDGE_TIMES, ends)):
         before, after = EDGE_SETTINGS[index], EDGE_SETTINGS[index + 1]
         name = f"edge_{before}_{after}_ms" if index else f"edge_in_attack_{before}_{after}_ms"
-        value = recovery(wave, stimulus, name, event, end)
-        emit(name, value)
-        worst = max(worst, value)
-    emit("mode_edge_ms", worst)
+        time, drift = recovery(wave, stimulus, name, event, end)
+        emit(name, time)
+        times.append(time)
+        drifts.append(drift)
+    emit("mode_edge_ms", max(times))
+    if None not in drifts:
+        emit("mode_edge_drift_db", max(drifts))
 
 
 def core(folder, bench):

@@ -102,3 +102,26 @@ def test_mode_edge_takes_the_worst_edge(tmp_path, monkeypatch, capsys):
     assert figures["mode_edge_ms"] == pytest.approx(12.0, abs=0.6)
     assert figures["edge_in_attack_11_10_ms"] == pytest.approx(3.0, abs=0.6)
     assert sum(value > 6 for name, value in figures.items() if name.startswith("edge_")) == 1
+
+
+def test_mode_edge_prints_the_creep_at_a_holds_end(tmp_path, monkeypatch, capsys):
+    stop = STIMULI["mode_edge"].holds[-1][1]
+    last = EDGE_TIMES[-1]
+
+    # after the last edge the level creeps up 0.4 dB over the last 10 ms
+    def envelope(time):
+        creep = 10 ** (0.04 * np.clip(time - (stop - 10e-3), 0, None) / 1e-3 / 20)
+        return np.where(time < last + 2e-3, 0.05, 0.1 * creep)
+
+    write_envelope(tmp_path, stop, envelope)
+    figures = run("mode_edge", tmp_path, monkeypatch, capsys)
+    assert figures["mode_edge_drift_db"] == pytest.approx(0.2, abs=0.03)
+    assert figures["edge_11_10_ms"] == pytest.approx(2.0, abs=0.6)
+
+
+def test_mode_edge_fails_where_the_output_is_missing(tmp_path, monkeypatch, capsys):
+    stop = STIMULI["mode_edge"].holds[-1][1]
+    write_envelope(tmp_path, stop, lambda time: np.where(time < EDGE_TIMES[-1], 0.1, 0.0))
+    figures = run("mode_edge", tmp_path, monkeypatch, capsys)
+    assert figures["edge_11_10_ms"] == post.UNSETTLED
+    assert figures["mode_edge_ms"] == post.UNSETTLED
