@@ -12,7 +12,7 @@ blk_ed envelope detector block bench
 Vdd   vdd   0 {vdd}
 Vmid  vmid  0 {vdd/2}
 Iba   0 ibeda 100n
-Ibb   0 ibedb 100n
+Ibb   0 ibedb PWL(0 100n 100m 100n 100.005m 0 140m 0 140.005m 100n)
 
 * ------------------------------------------------------------------------------
 * Instance A: 10x step up at 25 ms, 10x step down at 50 ms, AC at its input
@@ -36,6 +36,8 @@ XMDA  ida ida 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 p
 * ------------------------------------------------------------------------------
 * Instance B: 20, 36.8, 100, 331 mVpk, 2 mV offset step at 35 ms
 * ------------------------------------------------------------------------------
+* After 95 ms, with 331 mVpk still present, PD is high from 100 to 140 ms with
+* IBED off, and MODE0 falls at 155 ms and rises at 165 ms.
 
 Vpb0  spb1 vmid SIN(0  10m   1k 0)
 Vpb1  spb2 spb1 SIN(0  8.4m  1k 20m)
@@ -52,14 +54,17 @@ Rnb   snb outnb 1.5meg
 Cpb   outpb 0 2p
 Cnb   outnb 0 2p
 
-Xedb  outpb outnb vmid ibedb iedb vddb vddb 0    vddb 0    envelope_detector
+Vm0b  m0b 0 PWL(0 {vdd} 155m {vdd} 155.005m 0 165m 0 165.005m {vdd})
+Vpdb  pdb 0 PWL(0 0 100m 0 100.005m {vdd} 140m {vdd} 140.005m 0)
+Xedb  outpb outnb vmidb ibedb iedb vddb m0b pdb vddb 0    envelope_detector
 Vsb   iedb idb 0
 XMDB  idb idb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
-* supply current of instance B alone
+* supply currents of instance B alone
 Vddb  vdd vddb 0
+Vmidb vmid vmidb 0
 
-.save i(vsa) i(vsb) i(vddb) v(vdd) v(xeda.hp) v(xeda.hn) v(outpa) v(outna) v(xeda.ap) v(xeda.an)
+.save i(vsa) i(vsb) i(vddb) i(vmidb) v(xedb.rst) v(xedb.hp) v(xedb.hn) v(vdd) v(xeda.hp) v(xeda.hn) v(outpa) v(outna) v(xeda.ap) v(xeda.an)
 .save @m.xeda.xmrp1.msky130_fd_pr__nfet_01v8[id] @m.xeda.xmrn1.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -200,6 +205,48 @@ meas tran ivdd20  avg i(vddb) from=18m to=20m
 meas tran ivdd331 avg i(vddb) from=93m to=95m
 let ed_power_uw = 1e6*mean(v(vdd))*max(abs(ivdd20), abs(ivdd331))
 echo "ed_power_uw = $&ed_power_uw"
+
+* power-down current of instance B from VDD and VMID, late in PD
+let ed_pd_na = 1e9
+meas tran ipdvdd  avg i(vddb)  from=130m to=140m
+meas tran ipdvmid avg i(vmidb) from=130m to=140m
+let ed_pd_na = 1e9*(abs(ipdvdd) + abs(ipdvmid))
+echo "ed_pd_na = $&ed_pd_na"
+
+* reset pulse on the fall and the rise of MODE0, the shorter, and the hold
+* farther from VSS at the end of the first pulse
+let reset_pulse_us = 0
+let reset_hold_mv = 1e9
+let half = mean(v(vdd))/2
+let tfr = 0
+let tff = 0
+let trr = 0
+let trf = 0
+meas tran tfr when v(xedb.rst)=half rise=1 from=154m to=160m
+meas tran tff when v(xedb.rst)=half fall=1 from=154m to=160m
+meas tran trr when v(xedb.rst)=half rise=1 from=164m to=170m
+meas tran trf when v(xedb.rst)=half fall=1 from=164m to=170m
+if tff > tfr
+  if trf > trr
+    let reset_pulse_us = 1e6*min(tff - tfr, trf - trr)
+  end
+  meas tran hpend find v(xedb.hp) at=tff
+  meas tran hnend find v(xedb.hn) at=tff
+  let reset_hold_mv = 1000*max(abs(hpend), abs(hnend))
+end
+echo "reset_pulse_us = $&reset_pulse_us"
+echo "reset_hold_mv = $&reset_hold_mv"
+
+* wake-up of instance B with 331 mVpk present, PD falling at 140 ms, to within
+* 2 dB of its level before PD
+let ed_wake_ms = 1e9
+let wthr = ib331*0.7943
+let twake = 0
+meas tran twake when i(vsb)=wthr rise=1 from=140m to=155m
+if twake > 140m
+  let ed_wake_ms = (twake - 140m)*1000
+end
+echo "ed_wake_ms = $&ed_wake_ms"
 * ------------------------------------------------------------------------------
 * Coupling corner
 * ------------------------------------------------------------------------------

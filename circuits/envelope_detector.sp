@@ -16,6 +16,7 @@ XMOTP  OTP  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 XMOTN  OTN  IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XMQN1  GB   IBED QN   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ 1 nA level-shift sink
 XMQN2  QN   IBED VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ second half of L=40
+XMBOFF IBED PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ every tail off in power-down, whatever the pin still carries
 
 * series-parallel divider, first stage 1:25 to 4 nA
 XMS1A  VP1  IBED S1A  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ five units in series
@@ -145,15 +146,22 @@ XMHP   KP   OPG  HP   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 
 * Between crests the clamp holds OPG near 0.3 V, so the tail stays in saturation. Without it
 * OTP collapses to VSS and its 0.4 V swing couples about 1.7 mV into the hold through XMOP2.
 XMCLP  VDD  HP   OPG  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ output clamp, a gate drop below the hold
+* Reset. RST takes the release gates from VN2 to VDD, and each stack then empties
+* its hold to within 10 mV in 8 to 12 us. No device is added on HP, whose leakage
+* would double, or on the comparator output, whose slew sets the attack.
 XCHP   HP   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1  $ 14.8 pF hold, MIM total under 40 pF
-XMRP1  HP   VN2  RP1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ release, eight units in series, L=32
-XMRP2  RP1  VN2  RP2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP3  RP2  VN2  RP3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP4  RP3  VN2  RP4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP5  RP4  VN2  RP5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP6  RP5  VN2  RP6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP7  RP6  VN2  RP7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRP8  RP7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP1  HP   RG   RP1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1  $ release, eight units in series, L=32
+XMRP2  RP1  RG   RP2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP3  RP2  RG   RP3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP4  RP3  RG   RP4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP5  RP4  RG   RP5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP6  RP5  RG   RP6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP7  RP6  RG   RP7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRP8  RP7  RG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* release gates, at VN2 except in reset
+XMRGS  RG   RSTB VN2  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ pass, VGS = -VN2 when open
+XMRGP  RG   RSTB VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ 0.55 pF of gates in about 1 us, L=4 against leakage into VN2
 
 * negative peak hold
 XMON1  OND  HNI  OTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
@@ -163,14 +171,14 @@ XMON4  ONG  OND  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 XMHN   KN   ONG  HN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
 XMCLN  VDD  HN   ONG  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1
 XCHN   HN   VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86 m=1
-XMRN1  HN   VN2  RN1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN2  RN1  VN2  RN2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN3  RN2  VN2  RN3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN4  RN3  VN2  RN4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN5  RN4  VN2  RN5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN6  RN5  VN2  RN6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN7  RN6  VN2  RN7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMRN8  RN7  VN2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN1  HN   RG   RN1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN2  RN1  RG   RN2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN3  RN2  RG   RN3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN4  RN3  RG   RN4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN5  RN4  RG   RN5  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN6  RN5  RG   RN6  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN7  RN6  RG   RN7  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMRN8  RN7  RG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * ------------------------------------------------------------------------------
 * Attack boost
@@ -237,6 +245,106 @@ XMRO4  RS2  RS2  VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 
 XMPO0  RD   RD   VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMPO1  IED  RD   VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ 1:2 output mirror
 XMPO2  IED  RD   VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+
+* ------------------------------------------------------------------------------
+* Hold reset
+* ------------------------------------------------------------------------------
+
+* Each pin is compared with a copy of itself delayed by a starved inverter on
+* MOS gate capacitance, and Y falls for the delay after every edge. RST is high
+* while any Y is low, while PD is high, and while MODE1 = MODE0 = 0. The logic
+* is static and draws leakage only.
+
+* MODE1
+XMM1IN  M1B  MODE1  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ static, L=1 against leakage
+XMM1IP  M1B  MODE1  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ static, L=1 against leakage
+XMM1BN  M1A  M1B  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ buffer, sharp edges from a slow pin
+XMM1BP  M1A  M1B  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ buffer
+XMM1DP  M1D  M1A  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ starved pull-up, a 9 to 13 us pulse
+XMM1DN1 M1D  M1A  M1S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ four in series, about as slow as the PMOS
+XMM1DN2 M1S1 M1A  M1S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ second quarter of L=80
+XMM1DN3 M1S2 M1A  M1S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ third quarter
+XMM1DN4 M1S3 M1A  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ last quarter
+XMM1CN  VSS  M1D  VSS  VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1  $ 6.6 pF of gate on D
+XMM1CP  VDD  M1D  VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1  $ 6.6 pF, evens the load over the swing
+XMM1EN  M1E  M1D  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ restores a sharp edge
+XMM1EP  M1E  M1D  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ restores a sharp edge
+XMM1FN  M1F  M1E  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ complement for the comparison
+XMM1FP  M1F  M1E  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ complement for the comparison
+XMM1Y1  M1Y  M1A  M1Y1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ XNOR of the pin and its copy, low between them
+XMM1Y2  M1Y1 M1F  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMM1Y3  M1Y  M1B  M1Y2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMM1Y4  M1Y2 M1E  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMM1Y5  M1Y3 M1A  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMM1Y6  M1Y3 M1F  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMM1Y7  M1Y  M1B  M1Y3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMM1Y8  M1Y  M1E  M1Y3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+
+* MODE0
+XMM0IN  M0B  MODE0  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1IN
+XMM0IP  M0B  MODE0  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1IP
+XMM0BN  M0A  M0B  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1BN
+XMM0BP  M0A  M0B  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1BP
+XMM0DP  M0D  M0A  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1DP
+XMM0DN1 M0D  M0A  M0S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN1
+XMM0DN2 M0S1 M0A  M0S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN2
+XMM0DN3 M0S2 M0A  M0S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN3
+XMM0DN4 M0S3 M0A  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN4
+XMM0CN  VSS  M0D  VSS  VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1  $ as XMM1CN
+XMM0CP  VDD  M0D  VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1  $ as XMM1CP
+XMM0EN  M0E  M0D  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1EN
+XMM0EP  M0E  M0D  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1EP
+XMM0FN  M0F  M0E  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1FN
+XMM0FP  M0F  M0E  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1FP
+XMM0Y1  M0Y  M0A  M0Y1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y1
+XMM0Y2  M0Y1 M0F  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y2
+XMM0Y3  M0Y  M0B  M0Y2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y3
+XMM0Y4  M0Y2 M0E  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y4
+XMM0Y5  M0Y3 M0A  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y5
+XMM0Y6  M0Y3 M0F  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y6
+XMM0Y7  M0Y  M0B  M0Y3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y7
+XMM0Y8  M0Y  M0E  M0Y3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y8
+
+* PD
+XMPDIN  PDB  PD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1IN
+XMPDIP  PDB  PD  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1IP
+XMPDBN  PDA  PDB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1BN
+XMPDBP  PDA  PDB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1BP
+XMPDDP  PDD  PDA  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1DP
+XMPDDN1 PDD  PDA  PDS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN1
+XMPDDN2 PDS1 PDA  PDS2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN2
+XMPDDN3 PDS2 PDA  PDS3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN3
+XMPDDN4 PDS3 PDA  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=1  $ as XMM1DN4
+XMPDCN  VSS  PDD  VSS  VSS sky130_fd_pr__nfet_01v8 w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1  $ as XMM1CN
+XMPDCP  VDD  PDD  VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1  $ as XMM1CP
+XMPDEN  PDE  PDD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1EN
+XMPDEP  PDE  PDD  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1EP
+XMPDFN  PDF  PDE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1FN
+XMPDFP  PDF  PDE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1FP
+XMPDY1  PDY  PDA  PDY1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y1
+XMPDY2  PDY1 PDF  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y2
+XMPDY3  PDY  PDB  PDY2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y3
+XMPDY4  PDY2 PDE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y4
+XMPDY5  PDY3 PDA  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y5
+XMPDY6  PDY3 PDF  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y6
+XMPDY7  PDY  PDB  PDY3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y7
+XMPDY8  PDY  PDE  PDY3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ as XMM1Y8
+
+* RST = not(M1Y.M0Y.PDY.PDB.(M1A + M0A))
+XMRSN1 RST   M1Y  RSN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ static, L=1 against leakage
+XMRSN2 RSN1  M0Y  RSN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSN3 RSN2  PDY  RSN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSN4 RSN3  PDB  RSN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSN5 RSN4  M1A  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSN6 RSN4  M0A  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSP1 RST   M1Y  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSP2 RST   M0Y  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSP3 RST   PDY  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSP4 RST   PDB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSP5 RSP1  M1A  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSP6 RST   M0A  RSP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ minimum size
+XMRSIN RSTB  RST  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ drives the release-gate switches
+XMRSIP RSTB  RST  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1  $ drives the release-gate switches
 
 * ------------------------------------------------------------------------------
 * Wire loads
