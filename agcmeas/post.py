@@ -238,9 +238,9 @@ def noise(folder, bench):
 
 
 BENCHES = {
-    "levels": levels, "levels_100hz": levels, "levels_8khz": levels,
+    "levels": levels, "levels_100hz": levels, "levels_8khz": levels, "levels_codes": levels,
     "ratio": ratio, "gain": gain, "thd": distortion, "thd_100hz": distortion,
-    "step": step, "attack": step, "noise": noise, "core": core,
+    "step": step, "attack": step, "step_settings": step, "noise": noise, "core": core,
     "codes": codes, "powerdown": powerdown, "mode_edge": mode_edge,
 }
 

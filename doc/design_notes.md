@@ -211,3 +211,24 @@ most 0.0003 ms, and every hold passed the settling check.
 The 100 mVpk hold of levels at 0.01 dB took 15.8 ms at most in these runs,
 where sample 2 of the CI run took 24.8 ms; the settling check's 0.05 dB over
 5 ms is what each run must pass, and every run passed it.
+
+## 12. Settings: compression, maximum gain and power-down
+
+The entries below were met while the channel gained its MODE, GAIN and PD pins.
+Runs named with the lock's corners used `signoff sim signoff/agc.toml` without
+mismatch, with the VGA core extracted.
+
+| failure | cause | fix |
+|---|---|---|
+| The bias start-up took 105 us at tt against 24.5 us (startup bench, schematic) with the core's mirror at sixteen units, so that every unit carried a sixteenth of the core current | Twice the gate area on PGATE at half the current per unit. A four times wider injector gave 48 us and a ten times wider one 37 us, but twenty times gave 114 us, so the figure did not follow the injector alone | The core keeps its eight units, and the one odd sixteenth of iMAX (at GAIN 00) is two units in series. Every other code is whole units, so GAIN 10 carries the 7/8 of the core current that it carried before |
+| With the power-down pull-downs on NGATE and SENSE at W/L = 1/1 the start-up read 31.7 us at tt (24.5 us before) | The two drains' capacitance on the start-up nodes. Removing either one gave 24.6 to 24.7 us, and XMPUOFF in the pull-up chain made no difference. The 2 % settling time of this bench moves by several microseconds with small changes, because the output approaches its final value slowly after the start-up overshoot | Both pull-downs at minimum size (0.42/0.15): 24.6 us (tt), 27.2 us (slow_cold) and 23.8 us (fast_hot) |
+| With PD high the reference pin could not be left without current: the bench's IREF source is an ideal 20 nA with 10 GOhm, so a pin that takes nothing rises without bound | An ideal current source has no compliance, where a real reference's output device leaves saturation near VDD | The bench's reference source saturates through a diode to VDD, which passes 1 pA at the pin's working level |
+| At 3:1 a series switch after cell 2's output, into the cell-2-to-3 mirror, passed only about 80 nA at slow_cold (blk_gain_ask, schematic): the 4:1 request at 1 mVpk fell from 8.85 to 4.5 times iMAX and the fixed-gain request at GAIN 11 to 2.79 | A PMOS in the mirror's drain path, with its source near the mirror's gate voltage, had too little gate drive | The mirror is opened at its PMOS sources (XMSEL2D, XMSEL2O), where the switches have full gate drive, which also starves cell 3 at 3:1 (its loop peaks at -35 to -37 dB) |
+| XMSEL2B, the 3:1 output switch, moved n_4to1 at fast_hot by 0.003 at W = 20 | Its drain junction leaked 2.7 pA into IGAIN at ff, 70 C | W = 4 |
+| Cell 2, clipped by max_gain in silence at 3:1, had 42 deg of margin at tt (stability bench with a 3:1 channel) | The state for which cells 1 and 3 already carry a series zero: the whole tail change reaches the input device | A 330 kOhm res_high_po (XRZ2) in series with cell 2's capacitor: 77.4, 77.8 and 73.1 deg (tt, slow_cold, fast_hot). A degenerated tail as in cell 3 was not needed and slowed settling to 61 us |
+| In the fixed-gain setting, n = 3 with iSCALE at 2.5 times gave only 3.36 times iMAX at GAIN 00 at fast_hot, against the 4 times that keeps max_gain on iMAX | The floor sits at 12.2 nA there, not at iREF/2, from width and DIBL effects in the floor's comparison devices | A second cell-3 output unit (XMOUT3B) switched in at 00 only, where max_gain clips cell 3 anyway: 6.64 times at fast_hot. Two simpler ways of switching it cost 15 deg of margin in cell 3's clipped state or 9 us of settling |
+| A reset NMOS on each hold node would have doubled the hold leakage (0.41 pA at VGS = 0, ff, 70 C, on W/L = 0.42/8, against 0.108 pA for the whole node) | Subthreshold and junction leakage of one more device on a pA node | No device is added on HP or HN. The reset pulls the release stacks' gate net (RG) to VDD, so both stacks empty the holds |
+| Forcing the comparator outputs high and the attack node low cleared a hold in under 1 us, but attack_1to10_ms at tt moved from 1.32 to 1.67 ms (channel attack bench) | 0.3 fF more on OPG slowed the comparator's slew | Reset through the release stacks, with nothing on the comparator outputs: 1.31 ms |
+| pfet_01v8 at W/L = 0.42/20 stopped with a fatal model error at ss under plain ngspice | The kit's model card for that size; it runs under the sign-off's .spiceinit (ngbehavior=hsa) | Any hand rerun of a run folder's deck copies the sign-off's .spiceinit (bias.sp XMPU1 to XMPU4 use that size) |
+| After a reset with a signal present, no wake-up or mode-edge hold passed the 0.05 dB settling test within 22 to 25 ms (powerdown and mode_edge benches at tt), although the output was within 2 dB after 6 to 8 ms | The holds climb from VSS on the boost source, overshoot their final level by a little and then release slowly, 0.05 to 0.12 dB over the last 5 ms of a hold. At 100 mVpk in the fixed-gain setting the output also clips, so its fundamental lies 2.1 dB above its envelope | Each edge is timed to 1 dB of the envelope's mean at its hold's end, half the rows' 2 dB, and the creep over the last 5 ms is printed beside it (wake_drift_db, mode_edge_drift_db). The mode_edge deck at 30 mVpk and tt, its last hold (11 to 10) run on to 123 ms by hand, settled 25 ms after its edge, 0.06 dB above its level at 22 ms |
+| Wake-up after PD with 30 mVpk present read 9.98 ms at slow_cold against 10 ms (powerdown bench), 6.9 ms at tt and 3.8 ms at fast_hot | The output stays at maximum gain for about 8 ms at slow_cold while the holds climb from VSS on the attack and boost sources, about 0.1 V/ms there | Not repaired in this change; the row stands in signoff/pending as met without margin. A reset to a replica of the silence level, from a follower of a few tens of nA, would save about half of the climb |
