@@ -12,12 +12,14 @@ Analog Bionic Ear Processor with Zero-Crossing Detection", ISSCC, Fig. 4.2.1).
 A subthreshold transconductor with diode-degenerated lvt inputs drives two
 res_high_po loads returned to the bench mid-rail. A class-AB envelope detector
 senses the output through a 17 Hz high-pass and delivers iED. A
-translinear gain computer forms iGain = iSCALE (iREF/iED)^n, with n = 3 (4:1)
-or n = 1 (2:1) chosen by the static MODE pin and iSCALE 2.5 times larger at
+translinear gain computer forms iGain = iSCALE (iREF/iED)^n, with n = 3 (4:1),
+2 (3:1) or 1 (2:1) chosen by the static MODE pins and iSCALE 2.5 times larger at
 2:1, and a Wilson-derived minimum passes the smaller of iGain and
 iMAX to the VGA tail. A PTAT core on the same poly as the loads biases every
 block, so the maximum gain is a ratio in which UT and the sheet resistance
-cancel.
+cancel. The GAIN pins set iMAX, and with it the maximum gain, in four steps of
+about 3 dB, and a fixed-gain setting opens the loop. PD turns every current
+off.
 
 ```
             +-----------------------------------------------+
@@ -26,8 +28,8 @@ cancel.
             |        |                                       v
             |    max_gain  <-- iGain --  gain_computer  <-- envelope_detector
             |    min(iGain, iMAX)        iSCALE (iREF/iED)^n      (iED)
-            |        ^ IMAX                 ^ ISCL, IREF, MODE
-            |        +------------ bias ----+ (PTAT core, IBED, IBGC)
+            |        ^ IMAX                 ^ ISCL, IREF, MODE1, MODE0
+            |        +------------ bias ----+ (PTAT core, IBED, IBGC; GAIN1, GAIN0)
             +-----------------------------------------------+
 ```
 
@@ -42,7 +44,14 @@ The channel pins are listed below.
 | INP, INN | input | differential audio input from the microphone |
 | OUTP, OUTN | output | differential output, 2 pF load each |
 | IREF | input | 20 nA reference current, sets the knee |
-| MODE | input | static, VDD selects 4:1, VSS selects 2:1 |
+| MODE1, MODE0 | input | static compression setting: 00 fixed gain, 01 2:1, 10 3:1, 11 4:1 |
+| GAIN1, GAIN0 | input | static maximum gain: 00 20 dB, 01 23 dB, 10 26 dB, 11 29 dB |
+| PD | input | power-down when high: every current off, both outputs at VMID |
+
+The specification's rows hold at MODE 11 (4:1) and 01 (2:1) with GAIN 10
+(26 dB) and PD low, the settings of the former MODE pin, which is MODE1 with
+MODE0 high. Every edge of MODE1, MODE0 or PD resets the detector's holds, so
+the channel resumes from maximum gain as after an onset.
 
 ## 2. Results
 

@@ -9,7 +9,9 @@ The channel compresses a microphone signal of 3 to 100 mVpk into at most 10 dB
 of output at 4:1, with 26 dB of gain below its knee, from a 1.62 to 1.98 V
 supply at 0 to 70 C. It holds the same span limit from 100 Hz to 8 kHz, the
 band of a voice and of the noise row. THD at 30 mVpk is within 1 % at 1 kHz,
-but not at 100 Hz (section 11). A static MODE pin selects 4:1 or 2:1 compression.
+but not at 100 Hz (section 11). Static pins select 4:1, 3:1 or 2:1 compression
+or a fixed gain, a maximum gain of 20, 23, 26 or 29 dB, and a power-down
+(section 11).
 
 It is a feedback AGC. A subthreshold transconductor with diode-degenerated lvt
 inputs in isolated p-wells drives two res_high_po loads returned to the
@@ -19,8 +21,9 @@ negative peak holds into iED. The coupling to the detector is a high-pass at
 about 17 Hz, well below a voice's fundamental. Each hold charges at a bounded
 rate in dB, with a boost while the crest leads it by more than about 46 mV, and
 falls at a slow release rate. A translinear gain computer forms iGain = iSCALE (iREF/iED)^n,
-with n = 3 at 4:1 and n = 1 at 2:1, and a Wilson-derived minimum passes the
-smaller of iGain and iMAX to the VGA's tail. A PTAT core on the same poly as
+with n = 3 at 4:1, 2 at 3:1 and 1 at 2:1, and a Wilson-derived minimum passes
+the smaller of iGain and iMAX to the VGA's tail. The GAIN pins set iMAX, and
+with it the maximum gain, in steps of about 3 dB. A PTAT core on the same poly as
 the loads biases every block, so the maximum gain is a ratio in which UT and
 the sheet resistance cancel. The knee is set by the 20 nA reference at IREF.
 
@@ -36,8 +39,8 @@ iCTL.
             |        |                                       v
             |    max_gain  <-- iGain --  gain_computer  <-- envelope_detector
             |    min(iGain, iMAX)        iSCALE (iREF/iED)^n      (iED)
-            |        ^ IMAX                 ^ ISCL, IREF, MODE
-            |        +------------ bias ----+ (PTAT core, IBED, IBGC)
+            |        ^ IMAX                 ^ ISCL, IREF, MODE1, MODE0
+            |        +------------ bias ----+ (PTAT core, IBED, IBGC; GAIN1, GAIN0)
             +-----------------------------------------------+
 ```
 
@@ -52,8 +55,15 @@ The channel's pins are listed below.
 | VMID | input | mid-rail reference at VDD/2, return of the loads and DC level of the inputs |
 | INP, INN | input | differential audio input |
 | OUTP, OUTN | output | differential output |
-| IREF | input | reference current into the pin, sets the knee |
-| MODE | input | static; VDD selects 4:1 (n = 3), VSS selects 2:1 (n = 1) |
+| IREF | input | reference current into the pin, sets the knee; takes no current in power-down |
+| MODE1, MODE0 | input | static compression setting: 00 fixed gain, 01 2:1 (n = 1), 10 3:1 (n = 2), 11 4:1 (n = 3) |
+| GAIN1, GAIN0 | input | static maximum gain: 00 20 dB, 01 23 dB, 10 26 dB, 11 29 dB |
+| PD | input | power-down when high: every current off, both outputs at VMID |
+
+Every input is a static CMOS level, decoded by a few gates inside the block
+that it steers. Every edge of MODE1, MODE0 or PD resets the detector's holds,
+so that the channel resumes as from an onset at maximum gain. The rows of the
+specification hold at MODE 11 and 01 with GAIN 10 and PD low.
 
 ## 4. Operating conditions
 
