@@ -7,6 +7,7 @@ bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
 import json
 import math
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,7 +26,9 @@ from .fit import (fit_bias, fit_coupling, fit_detector, fit_gain_computer, fit_m
 from .spice import SimulationError, read_table, run
 
 # gain-law fit ranges in iED, as multiples of iREF
-GC_RANGES = {"4to1": (1.1, 6.0), "3to1": (1.1, 8.0), "2to1": (1.1, 20.0)}
+# The 3:1 range is that of blk_gc, 24 to 120 nA. Below it the floor at iREF/2
+# still rounds the law, and the loop at 3:1 stays under 120 nA up to 100 mVpk.
+GC_RANGES = {"4to1": (1.1, 6.0), "3to1": (1.2, 6.0), "2to1": (1.1, 20.0)}
 
 # settings whose settled levels are compared with a transistor level sweep
 COMPARED = {"4to1": "level_error_db", "3to1": "level_error_3to1_db"}
@@ -145,6 +148,21 @@ def transistor_levels(header, netlist, folder, mode):
     return outputs
 
 
+def source_state(root=decks.ROOT):
+    """Commit of the tree the fit ran on, and the tracked files changed since it."""
+    def git(*arguments):
+        return subprocess.run(["git", "-C", str(root), *arguments], capture_output=True,
+                              text=True, check=True).stdout
+
+    try:
+        commit = git("rev-parse", "--short", "HEAD").strip()
+        changed = [line[3:] for line in git("status", "--porcelain",
+                                            "--untracked-files=no").splitlines()]
+    except (OSError, subprocess.CalledProcessError):
+        return {"commit": None, "changed": []}
+    return {"commit": commit, "changed": changed}
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -156,6 +174,7 @@ def main():
         print(f"model: {missing} is not set", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    source = source_state()
 
     # Every deck runs in the pool, two at a time. The four long runs (control,
     # detector and the two level sweeps) take about as long as one another, so
@@ -190,6 +209,7 @@ def main():
 
     parameters = channel_to_parameters(channel)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+    (folder / "source.json").write_text(json.dumps(source, indent=2) + "\n")
 
     for mode, figure in COMPARED.items():
         suffix = "" if mode == "4to1" else f"_{mode}"

@@ -54,6 +54,15 @@ THD_LEVELS  = (3e-3, 10e-3, 30e-3, 60e-3, 100e-3)
 SPEECH_PLOT = ("jump", "tt", "4to1")
 FAMILY_PLOT = "tt"
 
+SUMMARY_SETTINGS = (Setting("4to1", 2), Setting("3to1", 2), Setting("2to1", 2),
+                    Setting("4to1", 0), Setting("4to1", 1), Setting("4to1", 3),
+                    Setting("fixed", 0), Setting("fixed", 1), Setting("fixed", 2),
+                    Setting("fixed", 3))
+QUIET_LEVEL   = 0.3e-3         # V, maximum gain
+KNEE_DROP     = 1.0            # dB below the maximum-gain line
+RATIO_LEVELS  = (10e-3, 100e-3)
+OUTPUT_LEVEL  = 30e-3          # V
+
 BAND_FREQUENCIES = (100.0, 250.0, 1e3, 4e3, 8e3)
 BAND_THD_LEVEL   = 30e-3       # V
 BAND_SPAN        = (3e-3, 100e-3)
@@ -112,6 +121,18 @@ def run_folder(path, corner):
     if parts[-4:-1] == ("spec", "model", corner):
         return Path(*parts[:-4])
     return path.parent
+
+
+def load_source(path):
+    """Commit and changed files of the fit that wrote `path`, from its source.json."""
+    try:
+        source = json.loads((path.parent / "source.json").read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        return None
+    if not isinstance(source, dict) or not source.get("commit"):
+        return None
+    return {"commit": str(source["commit"]),
+            "changed": [str(name) for name in source.get("changed") or []]}
 
 
 def load_channel(path):
@@ -181,6 +202,35 @@ def static_figures(channel, setting, amplitudes):
 
     falling = np.nonzero(np.diff(outputs) <= 0)[0]
     figures["turn"] = amplitudes[falling[0]] if falling.size else None
+    return figures
+
+
+def setting_figures(channel, setting, amplitudes):
+    """Maximum gain, knee, ratio and output at 30 mVpk of one setting.
+
+    The knee is where the settled output falls 1 dB below the line of the
+    gain at 0.3 mVpk. The fixed setting has no knee or ratio."""
+    def gain(amplitude):
+        return gain_db(channel, amplitude, setting)
+
+    maximum = gain(QUIET_LEVEL)
+    low, high = RATIO_LEVELS
+    figures = {"max_gain_db": maximum, "knee": None, "ratio": None,
+               "output_30mv": channel.settled(OUTPUT_LEVEL, setting)["output"]}
+    if setting.mode == "fixed":
+        return figures
+
+    figures["ratio"] = db(high / low) / db(channel.settled(high, setting)["output"]
+                                           / channel.settled(low, setting)["output"])
+    grid = amplitudes[amplitudes > QUIET_LEVEL]
+    drops = np.array([maximum - gain(amplitude) for amplitude in grid])
+    past = np.nonzero(drops >= KNEE_DROP)[0]
+    if past.size:
+        index = past[0]
+        start = grid[index - 1] if index else QUIET_LEVEL
+        figures["knee"] = math.exp(brentq(
+            lambda log_amplitude: maximum - gain(math.exp(log_amplitude)) - KNEE_DROP,
+            math.log(start), math.log(grid[index]), xtol=1e-6))
     return figures
 
 
@@ -470,7 +520,32 @@ def speech_results(speech):
                 yield record, setting, corner, speech[record.name][corner][setting]
 
 
-def document(sources, amplitudes, static, thd, band, channels, synthesized, speech, offsets):
+def listing(names):
+    return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+
+
+def runs_text(sources, source_states):
+    """Sentences naming the run folders of the fits and the tree each ran on."""
+    groups = {}
+    for corner, path in sources.items():
+        state = source_states.get(corner)
+        key = (state["commit"], tuple(state["changed"])) if state else None
+        groups.setdefault(key, []).append(str(run_folder(path, corner)))
+    sentences = []
+    for key, folders in groups.items():
+        fits = f"The fits in {listing(folders)}"
+        if key is None:
+            sentences.append(f"{fits} did not record their commit.")
+        elif not key[1]:
+            sentences.append(f"{fits} were made on commit {key[0]} with a clean tree.")
+        else:
+            sentences.append(f"{fits} were made on commit {key[0]} with uncommitted changes "
+                             f"to {listing(list(key[1]))}.")
+    return " ".join(sentences)
+
+
+def document(sources, amplitudes, static, thd, band, channels, synthesized, speech, offsets,
+             summary, source_states):
     corners = list(sources)
     lines = ["# Model records of the AGC channel", ""]
     lines += paragraph(
@@ -516,6 +591,34 @@ def document(sources, amplitudes, static, thd, band, channels, synthesized, spee
     lines += paragraph(f"The family of level curves at {family_corner(corners)} is shown "
                        "below.")
     lines += ["![Level curves](model_level_sweep.png)", ""]
+
+    # settings summary
+    lines += ["### 1.1 Settings", ""]
+    lines += paragraph(
+        f"The figures of each setting below are model figures, not transistor figures. "
+        f"{runs_text(sources, source_states)} The maximum gain is the settled gain at "
+        f"{mv(QUIET_LEVEL)} mVpk. The knee is the input at "
+        f"which the settled output falls {KNEE_DROP:g} dB below the maximum-gain line, "
+        f"the output that the maximum gain would give at the same input. The compression "
+        f"ratio is the change of the input over the change of the output, both in dB, "
+        f"from {mv(RATIO_LEVELS[0])} to {mv(RATIO_LEVELS[1])} mVpk. At the fixed setting "
+        f"the loop is open, so the knee and the ratio do not apply. The figures at "
+        f"every corner are listed below.")
+    rows = []
+    for setting in SUMMARY_SETTINGS:
+        for corner in corners:
+            figures = summary[corner][setting]
+            if setting.mode == "fixed":
+                knee = ratio = "n/a"
+            else:
+                knee = mv(figures["knee"]) if figures["knee"] else f"above {mv(SWEEP_HIGH)}"
+                ratio = f"{figures['ratio']:.2f}"
+            rows.append([RATIOS[setting.mode], f"{setting.gain:02b}", corner,
+                         f"{figures['max_gain_db']:.2f}", knee, ratio,
+                         f"{figures['output_30mv'] * 1e3:.1f}"])
+    lines += table(["setting", "GAIN", "corner", f"maximum gain at {mv(QUIET_LEVEL)} mVpk (dB)",
+                    "knee (mVpk)", f"ratio {mv(RATIO_LEVELS[0])} to {mv(RATIO_LEVELS[1])} mVpk",
+                    f"output at {mv(OUTPUT_LEVEL)} mVpk (mVpk)"], rows)
 
     # speech inputs
     lines += ["## 2. Speech records", ""]
@@ -679,6 +782,7 @@ def main(argv=None):
     try:
         sources, out = parameter_paths(arguments)
         channels = {corner: load_channel(sources[corner]) for corner in sources}
+        source_states = {corner: load_source(sources[corner]) for corner in sources}
     except RecordsError as failure:
         print(f"model.records: {failure}", file=sys.stderr)
         return 2
@@ -687,6 +791,8 @@ def main(argv=None):
         amplitudes = sweep_levels()
         static = {corner: {setting: static_figures(channels[corner], setting, amplitudes)
                            for setting in every_setting()} for corner in channels}
+        summary = {corner: {setting: setting_figures(channels[corner], setting, amplitudes)
+                            for setting in SUMMARY_SETTINGS} for corner in channels}
         thd = {corner: thd_figures(channels[corner]) for corner in channels}
         band = {corner: band_figures(channels[corner]) for corner in channels}
         print(f"model.records: level sweep and THD in {time.monotonic() - started:.1f} s")
@@ -725,7 +831,7 @@ def main(argv=None):
     plot_thd(out / "model_thd.png", thd, footnote)
     plot_band(out / "model_band.png", band, footnote)
     text = document(sources, amplitudes, static, thd, band, channels, synthesized, speech,
-                    offsets)
+                    offsets, summary, source_states)
     (out / "model_records.md").write_text(text)
     print(f"model.records: wrote {out / 'model_records.md'} and four plots "
           f"in {time.monotonic() - started:.1f} s")

@@ -9,7 +9,7 @@ import pytest
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
-from model import bench, decks, fit, spice
+from model import bench, decks, fit, records, spice
 from model.blocks import (Bias, Detector, FixedGain, GainComputer, MaxGain, ModelError, Noise,
                           Vga, tanh_fundamental)
 from model.channel import (Channel, Setting, channel_from_parameters, channel_to_parameters,
@@ -903,3 +903,50 @@ def test_detector_static_fit_ignores_data_order():
     forward = fit.fit_detector_static(CRESTS, static_currents(CRESTS))
     backward = fit.fit_detector_static(CRESTS[::-1], static_currents(CRESTS[::-1]))
     assert backward == pytest.approx(forward, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Settings table of the records
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("mode, ratio", [("4to1", 4.0), ("3to1", 3.0), ("2to1", 2.0)])
+def test_setting_figures_of_ideal_channel(mode, ratio):
+    channel = known_channel()
+    setting = Setting(mode)
+    figures = records.setting_figures(channel, setting, records.sweep_levels())
+
+    maximum = channel.settled(0.3e-3, setting)["gain"]
+    assert figures["max_gain_db"] == pytest.approx(db(maximum), abs=1e-9)
+    assert figures["ratio"] == pytest.approx(ratio, rel=0.01)
+    assert db(figures["knee"] / one_db_point(channel, mode, maximum)) == pytest.approx(0, abs=0.01)
+    assert figures["output_30mv"] == pytest.approx(channel.settled(30e-3, setting)["output"])
+
+
+def test_setting_figures_of_fixed_gain_have_no_knee_or_ratio():
+    channel = known_channel()
+    figures = records.setting_figures(channel, Setting("fixed", 3), records.sweep_levels())
+    assert figures["knee"] is None and figures["ratio"] is None
+    assert figures["output_30mv"] == pytest.approx(
+        channel.settled(30e-3, Setting("fixed", 3))["output"])
+
+
+def test_runs_text_names_each_commit_and_change(tmp_path):
+    sources = {corner: tmp_path / corner / "spec" / "model" / corner / "parameters.json"
+               for corner in ("tt", "slow_cold", "fast_hot")}
+    states = {"tt": {"commit": "abc1234", "changed": ["model/bench.py"]},
+              "slow_cold": {"commit": "abc1234", "changed": ["model/bench.py"]},
+              "fast_hot": None}
+    text = records.runs_text(sources, states)
+    assert (f"The fits in {tmp_path / 'tt'} and {tmp_path / 'slow_cold'} were made on commit "
+            "abc1234 with uncommitted changes to model/bench.py.") in text
+    assert f"The fits in {tmp_path / 'fast_hot'} did not record their commit." in text
+
+
+def test_source_state_outside_a_repository(tmp_path):
+    assert bench.source_state(tmp_path) == {"commit": None, "changed": []}
+
+
+def test_source_state_read_back(tmp_path):
+    path = tmp_path / "parameters.json"
+    assert records.load_source(path) is None
+    (tmp_path / "source.json").write_text('{"commit": "abc1234", "changed": ["README.md"]}')
+    assert records.load_source(path) == {"commit": "abc1234", "changed": ["README.md"]}

@@ -8,9 +8,9 @@ below.
 
 | corner | parameter file | run folder |
 |---|---|---|
-| tt | build/model/new_tt/spec/model/tt/parameters.json | build/model/new_tt |
-| slow_cold | build/model/new_slow_cold/spec/model/slow_cold/parameters.json | build/model/new_slow_cold |
-| fast_hot | build/model/new_fast_hot/spec/model/fast_hot/parameters.json | build/model/new_fast_hot |
+| tt | build/model2/tt/spec/model/tt/parameters.json | build/model2/tt |
+| slow_cold | build/model2/slow_cold/spec/model/slow_cold/parameters.json | build/model2/slow_cold |
+| fast_hot | build/model2/fast_hot/spec/model/fast_hot/parameters.json | build/model2/fast_hot |
 
 ## 1. Level curves
 
@@ -29,14 +29,14 @@ within the sweep. The figures of each corner are listed below.
 | tt | 4:1 | 01 | 7.98 | 3.82 | 23.19 | 23.19 | 2.77 | rises throughout |
 | tt | 4:1 | 10 | 7.98 | 3.82 | 25.95 | 25.95 | 2.17 | rises throughout |
 | tt | 4:1 | 11 | 7.98 | 3.82 | 28.88 | 28.88 | 1.37 | rises throughout |
-| tt | 3:1 | 00 | 8.01 | 3.81 | 20.47 | 20.47 | 2.64 | rises throughout |
-| tt | 3:1 | 01 | 8.00 | 3.81 | 23.19 | 23.19 | 2.76 | rises throughout |
-| tt | 3:1 | 10 | 8.00 | 3.81 | 25.95 | 25.95 | 2.17 | rises throughout |
-| tt | 3:1 | 11 | 8.00 | 3.81 | 28.88 | 28.88 | 1.37 | rises throughout |
+| tt | 3:1 | 00 | 10.56 | 2.90 | 20.47 | 20.47 | 3.46 | rises throughout |
+| tt | 3:1 | 01 | 11.65 | 2.88 | 23.19 | 23.19 | 4.33 | rises throughout |
+| tt | 3:1 | 10 | 10.67 | 2.86 | 25.95 | 25.95 | 3.52 | rises throughout |
+| tt | 3:1 | 11 | 10.64 | 2.86 | 28.88 | 28.88 | 2.1 | rises throughout |
 | tt | 2:1 | 00 | 15.36 | 2.00 | 20.47 | 20.47 | 3.13 | rises throughout |
 | tt | 2:1 | 01 | 17.89 | 1.95 | 23.19 | 23.19 | 6.53 | rises throughout |
-| tt | 2:1 | 10 | 17.78 | 1.90 | 25.95 | 25.95 | 5.94 | rises throughout |
-| tt | 2:1 | 11 | 15.89 | 1.90 | 28.88 | 28.88 | 2.97 | rises throughout |
+| tt | 2:1 | 10 | 17.78 | 1.90 | 25.95 | 25.95 | 5.93 | rises throughout |
+| tt | 2:1 | 11 | 15.88 | 1.90 | 28.88 | 28.88 | 2.97 | rises throughout |
 | tt | fixed | 00 | 28.50 | 1.11 | 20.47 | 20.47 | 68.1 | rises throughout |
 | tt | fixed | 01 | 28.09 | 1.13 | 23.19 | 23.19 | 60.5 | rises throughout |
 | tt | fixed | 10 | 27.52 | 1.17 | 25.95 | 25.95 | 52.7 | rises throughout |
@@ -45,10 +45,10 @@ within the sweep. The figures of each corner are listed below.
 | slow_cold | 4:1 | 01 | 8.28 | 3.84 | 22.81 | 22.81 | 3.7 | rises throughout |
 | slow_cold | 4:1 | 10 | 7.95 | 3.82 | 25.56 | 25.56 | 2.9 | rises throughout |
 | slow_cold | 4:1 | 11 | 7.95 | 3.82 | 28.47 | 28.47 | 1.84 | rises throughout |
-| slow_cold | 3:1 | 00 | 8.02 | 3.85 | 20.12 | 20.12 | 3.55 | rises throughout |
-| slow_cold | 3:1 | 01 | 8.28 | 3.84 | 22.81 | 22.81 | 3.7 | rises throughout |
-| slow_cold | 3:1 | 10 | 7.95 | 3.82 | 25.56 | 25.56 | 2.9 | rises throughout |
-| slow_cold | 3:1 | 11 | 7.95 | 3.82 | 28.47 | 28.47 | 1.84 | rises throughout |
+| slow_cold | 3:1 | 00 | 11.98 | 2.91 | 20.12 | 20.12 | 4.65 | rises throughout |
+| slow_cold | 3:1 | 01 | 13.31 | 2.87 | 22.81 | 22.81 | 5.77 | rises throughout |
+| slow_cold | 3:1 | 10 | 12.25 | 2.84 | 25.56 | 25.56 | 4.7 | rises throughout |
+| slow_cold | 3:1 | 11 | 10.69 | 2.84 | 28.47 | 28.47 | 2.81 | rises throughout |
 | slow_cold | 2:1 | 00 | 15.81 | 2.00 | 20.12 | 20.12 | 4.27 | rises throughout |
 | slow_cold | 2:1 | 01 | 19.24 | 1.94 | 22.81 | 22.81 | 8.8 | rises throughout |
 | slow_cold | 2:1 | 10 | 19.22 | 1.87 | 25.56 | 25.56 | 8.02 | rises throughout |
@@ -57,18 +57,18 @@ within the sweep. The figures of each corner are listed below.
 | slow_cold | fixed | 01 | 27.76 | 1.15 | 22.81 | 22.81 | 55.7 | rises throughout |
 | slow_cold | fixed | 10 | 27.06 | 1.20 | 25.56 | 25.56 | 47.7 | rises throughout |
 | slow_cold | fixed | 11 | 26.00 | 1.28 | 28.47 | 28.47 | 39.2 | rises throughout |
-| fast_hot | 4:1 | 00 | 8.29 | 3.69 | 20.62 | 20.62 | 2 | rises throughout |
-| fast_hot | 4:1 | 01 | 8.23 | 3.72 | 23.37 | 23.37 | 2.13 | rises throughout |
-| fast_hot | 4:1 | 10 | 8.21 | 3.72 | 26.12 | 26.12 | 1.68 | rises throughout |
-| fast_hot | 4:1 | 11 | 8.21 | 3.72 | 28.36 | 29.04 | 1.06 | rises throughout |
-| fast_hot | 3:1 | 00 | 8.37 | 3.66 | 20.62 | 20.62 | 1.97 | rises throughout |
-| fast_hot | 3:1 | 01 | 8.30 | 3.69 | 23.37 | 23.37 | 2.11 | rises throughout |
-| fast_hot | 3:1 | 10 | 8.28 | 3.69 | 26.12 | 26.12 | 1.67 | rises throughout |
-| fast_hot | 3:1 | 11 | 8.28 | 3.69 | 28.30 | 29.04 | 1.05 | rises throughout |
-| fast_hot | 2:1 | 00 | 15.66 | 1.97 | 20.56 | 20.56 | 2.4 | rises throughout |
-| fast_hot | 2:1 | 01 | 17.00 | 1.94 | 23.37 | 23.37 | 5.06 | rises throughout |
-| fast_hot | 2:1 | 10 | 16.85 | 1.91 | 26.12 | 26.12 | 4.63 | rises throughout |
-| fast_hot | 2:1 | 11 | 15.94 | 1.91 | 29.03 | 29.04 | 2.3 | rises throughout |
+| fast_hot | 4:1 | 00 | 8.30 | 3.69 | 20.65 | 20.65 | 1.97 | rises throughout |
+| fast_hot | 4:1 | 01 | 8.23 | 3.72 | 23.37 | 23.37 | 2.1 | rises throughout |
+| fast_hot | 4:1 | 10 | 8.21 | 3.72 | 26.12 | 26.12 | 1.66 | rises throughout |
+| fast_hot | 4:1 | 11 | 8.21 | 3.72 | 28.30 | 29.04 | 1.04 | rises throughout |
+| fast_hot | 3:1 | 00 | 10.81 | 2.84 | 20.65 | 20.65 | 2.61 | rises throughout |
+| fast_hot | 3:1 | 01 | 10.82 | 2.84 | 23.37 | 23.37 | 3.34 | rises throughout |
+| fast_hot | 3:1 | 10 | 10.79 | 2.83 | 26.12 | 26.12 | 2.73 | rises throughout |
+| fast_hot | 3:1 | 11 | 10.78 | 2.83 | 29.04 | 29.04 | 1.62 | rises throughout |
+| fast_hot | 2:1 | 00 | 15.64 | 1.97 | 20.63 | 20.63 | 2.34 | rises throughout |
+| fast_hot | 2:1 | 01 | 16.92 | 1.94 | 23.37 | 23.37 | 5.05 | rises throughout |
+| fast_hot | 2:1 | 10 | 16.75 | 1.91 | 26.12 | 26.12 | 4.61 | rises throughout |
+| fast_hot | 2:1 | 11 | 15.92 | 1.91 | 29.04 | 29.04 | 2.3 | rises throughout |
 | fast_hot | fixed | 00 | 28.83 | 1.09 | 20.65 | 20.65 | 75.8 | rises throughout |
 | fast_hot | fixed | 01 | 28.50 | 1.11 | 23.37 | 23.37 | 67.9 | rises throughout |
 | fast_hot | fixed | 10 | 28.06 | 1.13 | 26.12 | 26.12 | 60 | rises throughout |
@@ -82,6 +82,54 @@ the stated maximum input of each code.
 The family of level curves at tt is shown below.
 
 ![Level curves](model_level_sweep.png)
+
+### 1.1 Settings
+
+The figures of each setting below are model figures, not transistor figures. The
+fits in build/model2/tt were made on commit eb27214 with uncommitted changes to
+model/bench.py, model/records.py and tests/test_model.py. The fits in
+build/model2/slow_cold and build/model2/fast_hot were made on commit 62e1add
+with uncommitted changes to README.md, doc/datasheet.md, model/bench.py,
+model/records.py and tests/test_model.py. The maximum gain is the settled gain
+at 0.3 mVpk. The knee is the input at which the settled output falls 1 dB below
+the maximum-gain line, the output that the maximum gain would give at the same
+input. The compression ratio is the change of the input over the change of the
+output, both in dB, from 10 to 100 mVpk. At the fixed setting the loop is open,
+so the knee and the ratio do not apply. The figures at every corner are listed
+below.
+
+| setting | GAIN | corner | maximum gain at 0.3 mVpk (dB) | knee (mVpk) | ratio 10 to 100 mVpk | output at 30 mVpk (mVpk) |
+|---|---|---|---|---|---|---|
+| 4:1 | 10 | tt | 25.95 | 2.17 | 3.82 | 76.5 |
+| 4:1 | 10 | slow_cold | 25.56 | 2.9 | 3.82 | 90.1 |
+| 4:1 | 10 | fast_hot | 26.12 | 1.66 | 3.72 | 65.6 |
+| 3:1 | 10 | tt | 25.95 | 3.52 | 2.86 | 131.7 |
+| 3:1 | 10 | slow_cold | 25.56 | 4.7 | 2.84 | 152.4 |
+| 3:1 | 10 | fast_hot | 26.12 | 2.73 | 2.83 | 115.6 |
+| 2:1 | 10 | tt | 25.95 | 5.93 | 1.90 | 244.2 |
+| 2:1 | 10 | slow_cold | 25.56 | 8.02 | 1.87 | 272.1 |
+| 2:1 | 10 | fast_hot | 26.12 | 4.61 | 1.91 | 221.9 |
+| 4:1 | 00 | tt | 20.47 | 2.65 | 3.82 | 47.2 |
+| 4:1 | 00 | slow_cold | 20.12 | 3.55 | 3.85 | 55.9 |
+| 4:1 | 00 | fast_hot | 20.65 | 1.97 | 3.69 | 40.0 |
+| 4:1 | 01 | tt | 23.19 | 2.77 | 3.82 | 66.5 |
+| 4:1 | 01 | slow_cold | 22.81 | 3.7 | 3.84 | 78.5 |
+| 4:1 | 01 | fast_hot | 23.37 | 2.1 | 3.72 | 56.9 |
+| 4:1 | 11 | tt | 28.88 | 1.37 | 3.82 | 76.5 |
+| 4:1 | 11 | slow_cold | 28.47 | 1.84 | 3.82 | 90.1 |
+| 4:1 | 11 | fast_hot | 29.04 | 1.04 | 3.72 | 65.6 |
+| fixed | 00 | tt | 20.47 | n/a | n/a | 309.3 |
+| fixed | 00 | slow_cold | 20.12 | n/a | n/a | 295.9 |
+| fixed | 00 | fast_hot | 20.65 | n/a | n/a | 317.2 |
+| fixed | 01 | tt | 23.19 | n/a | n/a | 420.0 |
+| fixed | 01 | slow_cold | 22.81 | n/a | n/a | 400.2 |
+| fixed | 01 | fast_hot | 23.37 | n/a | n/a | 431.5 |
+| fixed | 10 | tt | 25.95 | n/a | n/a | 571.9 |
+| fixed | 10 | slow_cold | 25.56 | n/a | n/a | 542.2 |
+| fixed | 10 | fast_hot | 26.12 | n/a | n/a | 588.4 |
+| fixed | 11 | tt | 28.88 | n/a | n/a | 789.0 |
+| fixed | 11 | slow_cold | 28.47 | n/a | n/a | 741.8 |
+| fixed | 11 | fast_hot | 29.04 | n/a | n/a | 814.5 |
 
 ## 2. Speech records
 
@@ -114,63 +162,63 @@ would bring to the static compression ratio.
 
 | record | setting | corner | syllable peaks (mVpk) | envelope 10 % to 90 % (mVpk) | spread (dB) | spread in over out |
 |---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 43.5 to 59.5 | 15.3 to 48.6 | 10.0 | 1.00 |
+| speech_3mv | 4:1 | tt | 43.5 to 59.5 | 15.3 to 48.5 | 10.0 | 1.00 |
 | speech_3mv | 4:1 | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
-| speech_3mv | 4:1 | fast_hot | 44.3 to 50.3 | 15.6 to 42.5 | 8.7 | 1.16 |
-| speech_3mv | 3:1 | tt | 43.5 to 59.5 | 15.3 to 48.4 | 10.0 | 1.01 |
+| speech_3mv | 4:1 | fast_hot | 44.3 to 51.6 | 15.6 to 42.8 | 8.8 | 1.15 |
+| speech_3mv | 3:1 | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
 | speech_3mv | 3:1 | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
-| speech_3mv | 3:1 | fast_hot | 44.3 to 50.3 | 15.6 to 42.3 | 8.7 | 1.16 |
+| speech_3mv | 3:1 | fast_hot | 44.3 to 60.7 | 15.6 to 49.7 | 10.1 | 1.00 |
 | speech_3mv | 2:1 | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
 | speech_3mv | 2:1 | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
 | speech_3mv | 2:1 | fast_hot | 44.3 to 60.7 | 15.6 to 49.7 | 10.1 | 1.00 |
 | speech_3mv | fixed | tt | 43.5 to 59.5 | 15.3 to 48.8 | 10.1 | 1.00 |
 | speech_3mv | fixed | slow_cold | 41.6 to 56.9 | 14.6 to 46.6 | 10.1 | 1.00 |
 | speech_3mv | fixed | fast_hot | 44.3 to 60.7 | 15.6 to 49.7 | 10.1 | 1.00 |
-| speech_10mv | 4:1 | tt | 66.7 to 85.4 | 27.9 to 57.3 | 6.3 | 1.87 |
-| speech_10mv | 4:1 | slow_cold | 76.4 to 95 | 31.8 to 68.1 | 6.6 | 1.77 |
-| speech_10mv | 4:1 | fast_hot | 53.1 to 64.6 | 25.8 to 49.8 | 5.7 | 2.06 |
-| speech_10mv | 3:1 | tt | 67 to 85.4 | 27.9 to 57.3 | 6.2 | 1.88 |
-| speech_10mv | 3:1 | slow_cold | 76.6 to 95 | 31.8 to 68.1 | 6.6 | 1.77 |
-| speech_10mv | 3:1 | fast_hot | 52.9 to 63.9 | 25.7 to 49.7 | 5.7 | 2.04 |
+| speech_10mv | 4:1 | tt | 66.9 to 85.4 | 27.9 to 57.3 | 6.2 | 1.87 |
+| speech_10mv | 4:1 | slow_cold | 75.8 to 92.8 | 31.8 to 68.2 | 6.6 | 1.76 |
+| speech_10mv | 4:1 | fast_hot | 55.4 to 70 | 25.5 to 49.1 | 5.7 | 2.06 |
+| speech_10mv | 3:1 | tt | 95.3 to 116 | 38.3 to 90.6 | 7.5 | 1.57 |
+| speech_10mv | 3:1 | slow_cold | 112 to 128 | 40.6 to 103 | 8.1 | 1.45 |
+| speech_10mv | 3:1 | fast_hot | 86.9 to 94.5 | 35.4 to 77.7 | 6.8 | 1.71 |
 | speech_10mv | 2:1 | tt | 130 to 172 | 43.6 to 132 | 9.6 | 1.22 |
-| speech_10mv | 2:1 | slow_cold | 128 to 176 | 42.2 to 144 | 10.6 | 1.10 |
-| speech_10mv | 2:1 | fast_hot | 115 to 146 | 42.5 to 120 | 9.0 | 1.30 |
+| speech_10mv | 2:1 | slow_cold | 128 to 176 | 42.2 to 144 | 10.7 | 1.10 |
+| speech_10mv | 2:1 | fast_hot | 118 to 147 | 42.7 to 119 | 8.9 | 1.31 |
 | speech_10mv | fixed | tt | 134 to 197 | 44.1 to 169 | 11.7 | 1.00 |
 | speech_10mv | fixed | slow_cold | 128 to 188 | 42.2 to 162 | 11.7 | 1.00 |
 | speech_10mv | fixed | fast_hot | 137 to 201 | 45 to 173 | 11.7 | 1.00 |
-| speech_30mv | 4:1 | tt | 81.7 to 101 | 42.4 to 81.7 | 5.7 | 2.12 |
-| speech_30mv | 4:1 | slow_cold | 101 to 123 | 47.6 to 98 | 6.3 | 1.93 |
-| speech_30mv | 4:1 | fast_hot | 64.9 to 71.5 | 39.2 to 69.3 | 4.9 | 2.45 |
-| speech_30mv | 3:1 | tt | 81.8 to 96.7 | 42.3 to 81.8 | 5.7 | 2.11 |
-| speech_30mv | 3:1 | slow_cold | 101 to 123 | 47.6 to 98 | 6.3 | 1.93 |
-| speech_30mv | 3:1 | fast_hot | 65.7 to 71.7 | 39.1 to 69.5 | 5.0 | 2.43 |
-| speech_30mv | 2:1 | tt | 238 to 274 | 76.2 to 238 | 9.9 | 1.23 |
-| speech_30mv | 2:1 | slow_cold | 266 to 311 | 83.2 to 266 | 10.1 | 1.20 |
-| speech_30mv | 2:1 | fast_hot | 217 to 244 | 71.5 to 218 | 9.7 | 1.25 |
+| speech_30mv | 4:1 | tt | 81.7 to 96.7 | 42.4 to 81.7 | 5.7 | 2.13 |
+| speech_30mv | 4:1 | slow_cold | 106 to 122 | 47.8 to 99.8 | 6.4 | 1.89 |
+| speech_30mv | 4:1 | fast_hot | 68.9 to 72.9 | 38.9 to 68.9 | 5.0 | 2.44 |
+| speech_30mv | 3:1 | tt | 141 to 160 | 56.7 to 141 | 7.9 | 1.53 |
+| speech_30mv | 3:1 | slow_cold | 171 to 186 | 61.6 to 159 | 8.3 | 1.47 |
+| speech_30mv | 3:1 | fast_hot | 124 to 126 | 57.8 to 122 | 6.5 | 1.87 |
+| speech_30mv | 2:1 | tt | 238 to 273 | 76.2 to 238 | 9.9 | 1.23 |
+| speech_30mv | 2:1 | slow_cold | 269 to 316 | 83.4 to 269 | 10.2 | 1.19 |
+| speech_30mv | 2:1 | fast_hot | 217 to 244 | 71 to 217 | 9.7 | 1.25 |
 | speech_30mv | fixed | tt | 394 to 564 | 124 to 482 | 11.8 | 1.03 |
 | speech_30mv | fixed | slow_cold | 375 to 534 | 118 to 457 | 11.7 | 1.03 |
 | speech_30mv | fixed | fast_hot | 405 to 582 | 127 to 496 | 11.9 | 1.02 |
-| speech_100mv | 4:1 | tt | 112 to 172 | 56.6 to 110 | 5.7 | 2.20 |
-| speech_100mv | 4:1 | slow_cold | 134 to 214 | 64 to 128 | 6.0 | 2.11 |
-| speech_100mv | 4:1 | fast_hot | 95.4 to 126 | 51.9 to 95.4 | 5.3 | 2.39 |
-| speech_100mv | 3:1 | tt | 112 to 171 | 56.5 to 109 | 5.7 | 2.22 |
-| speech_100mv | 3:1 | slow_cold | 133 to 214 | 63.9 to 128 | 6.0 | 2.10 |
-| speech_100mv | 3:1 | fast_hot | 97.2 to 126 | 51.8 to 96.3 | 5.4 | 2.35 |
+| speech_100mv | 4:1 | tt | 112 to 172 | 56.4 to 109 | 5.7 | 2.21 |
+| speech_100mv | 4:1 | slow_cold | 139 to 214 | 63.7 to 130 | 6.2 | 2.04 |
+| speech_100mv | 4:1 | fast_hot | 96.3 to 127 | 51.1 to 94.8 | 5.4 | 2.36 |
+| speech_100mv | 3:1 | tt | 204 to 239 | 95.4 to 201 | 6.5 | 1.95 |
+| speech_100mv | 3:1 | slow_cold | 249 to 359 | 108 to 235 | 6.8 | 1.86 |
+| speech_100mv | 3:1 | fast_hot | 182 to 208 | 88 to 180 | 6.2 | 2.04 |
 | speech_100mv | 2:1 | tt | 417 to 508 | 186 to 431 | 7.3 | 1.73 |
-| speech_100mv | 2:1 | slow_cold | 464 to 557 | 207 to 479 | 7.3 | 1.74 |
-| speech_100mv | 2:1 | fast_hot | 379 to 467 | 173 to 397 | 7.2 | 1.75 |
+| speech_100mv | 2:1 | slow_cold | 468 to 567 | 208 to 480 | 7.3 | 1.74 |
+| speech_100mv | 2:1 | fast_hot | 382 to 465 | 172 to 394 | 7.2 | 1.75 |
 | speech_100mv | fixed | tt | 1.01e+03 to 1.28e+03 | 399 to 1.22e+03 | 9.7 | 1.30 |
 | speech_100mv | fixed | slow_cold | 931 to 1.15e+03 | 379 to 1.1e+03 | 9.3 | 1.37 |
 | speech_100mv | fixed | fast_hot | 1.08e+03 to 1.41e+03 | 409 to 1.33e+03 | 10.3 | 1.23 |
-| jump | 4:1 | tt | 55.6 to 132 | 21.3 to 114 | 14.6 | 2.48 |
-| jump | 4:1 | slow_cold | 56.9 to 158 | 20.4 to 133 | 16.3 | 2.22 |
-| jump | 4:1 | fast_hot | 44.1 to 115 | 21.7 to 100 | 13.3 | 2.72 |
-| jump | 3:1 | tt | 55.6 to 133 | 21.3 to 114 | 14.6 | 2.48 |
-| jump | 3:1 | slow_cold | 56.9 to 158 | 20.4 to 133 | 16.3 | 2.22 |
-| jump | 3:1 | fast_hot | 44.1 to 116 | 21.7 to 101 | 13.3 | 2.71 |
+| jump | 4:1 | tt | 55.6 to 133 | 21.3 to 114 | 14.6 | 2.48 |
+| jump | 4:1 | slow_cold | 56.9 to 161 | 20.4 to 133 | 16.3 | 2.22 |
+| jump | 4:1 | fast_hot | 44.1 to 114 | 21.8 to 98.9 | 13.2 | 2.75 |
+| jump | 3:1 | tt | 59.5 to 235 | 23.9 to 208 | 18.8 | 1.92 |
+| jump | 3:1 | slow_cold | 56.9 to 277 | 23.7 to 238 | 20.0 | 1.80 |
+| jump | 3:1 | fast_hot | 60.6 to 210 | 24.2 to 186 | 17.7 | 2.04 |
 | jump | 2:1 | tt | 59.5 to 480 | 26 to 438 | 24.5 | 1.47 |
-| jump | 2:1 | slow_cold | 56.9 to 532 | 24.8 to 485 | 25.8 | 1.40 |
-| jump | 2:1 | fast_hot | 60.7 to 452 | 26.4 to 407 | 23.8 | 1.52 |
+| jump | 2:1 | slow_cold | 56.9 to 538 | 24.8 to 485 | 25.8 | 1.40 |
+| jump | 2:1 | fast_hot | 60.7 to 449 | 26.4 to 404 | 23.7 | 1.52 |
 | jump | fixed | tt | 59.5 to 1.28e+03 | 26 to 1.19e+03 | 33.2 | 1.09 |
 | jump | fixed | slow_cold | 56.9 to 1.15e+03 | 24.8 to 1.08e+03 | 32.7 | 1.10 |
 | jump | fixed | fast_hot | 60.7 to 1.41e+03 | 26.5 to 1.29e+03 | 33.8 | 1.07 |
@@ -193,11 +241,11 @@ below.
 | record | setting | corner | overshoot (dB) | above 2 dB (ms) | onset (ms) | pause (ms) | regained (dB) | within 1 dB of maximum (ms) |
 |---|---|---|---|---|---|---|---|---|
 | speech_3mv | 4:1 | tt | 3.1 | 27 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 4:1 | slow_cold | 1.2 | 0 | 207 | 213 | -0.0 | 0 |
-| speech_3mv | 4:1 | fast_hot | 3.4 | 19 | 571 | 213 | 0.0 | 0 |
-| speech_3mv | 3:1 | tt | 3.1 | 27 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 3:1 | slow_cold | 1.2 | 0 | 207 | 213 | 0.0 | 0 |
-| speech_3mv | 3:1 | fast_hot | 3.5 | 19 | 571 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | slow_cold | 1.2 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 4:1 | fast_hot | 3.6 | 24 | 20 | 213 | 0.0 | 0 |
+| speech_3mv | 3:1 | tt | 0.1 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 3:1 | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
+| speech_3mv | 3:1 | fast_hot | 1.5 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | tt | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | 2:1 | fast_hot | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
@@ -205,50 +253,50 @@ below.
 | speech_3mv | fixed | slow_cold | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_3mv | fixed | fast_hot | 0.0 | 0 | 207 | 213 | 0.0 | 0 |
 | speech_10mv | 4:1 | tt | 5.4 | 10 | 20 | 152 | 2.3 | 9 |
-| speech_10mv | 4:1 | slow_cold | 4.5 | 10 | 492 | 152 | 1.3 | 2 |
-| speech_10mv | 4:1 | fast_hot | 4.3 | 12 | 20 | 152 | 2.3 | 8 |
-| speech_10mv | 3:1 | tt | 5.4 | 10 | 20 | 152 | 2.3 | 9 |
-| speech_10mv | 3:1 | slow_cold | 4.5 | 10 | 492 | 152 | 1.3 | 3 |
-| speech_10mv | 3:1 | fast_hot | 4.2 | 12 | 20 | 152 | 2.4 | 8 |
-| speech_10mv | 2:1 | tt | 2.5 | 3 | 20 | 152 | 0.0 | 0 |
+| speech_10mv | 4:1 | slow_cold | 4.2 | 10 | 492 | 152 | 1.3 | 3 |
+| speech_10mv | 4:1 | fast_hot | 5.1 | 12 | 20 | 152 | 2.4 | 8 |
+| speech_10mv | 3:1 | tt | 3.4 | 15 | 20 | 152 | 0.4 | 0 |
+| speech_10mv | 3:1 | slow_cold | 3.1 | 6 | 20 | 152 | 0.0 | 0 |
+| speech_10mv | 3:1 | fast_hot | 3.6 | 8 | 183 | 152 | 0.8 | 0 |
+| speech_10mv | 2:1 | tt | 2.4 | 3 | 20 | 152 | 0.0 | 0 |
 | speech_10mv | 2:1 | slow_cold | 1.4 | 0 | 20 | 152 | 0.0 | 0 |
-| speech_10mv | 2:1 | fast_hot | 1.9 | 0 | 20 | 152 | 0.2 | 0 |
+| speech_10mv | 2:1 | fast_hot | 2.3 | 3 | 20 | 152 | 0.1 | 0 |
 | speech_10mv | fixed | tt | 0.0 | 0 | 20 | 152 | 0.0 | 0 |
 | speech_10mv | fixed | slow_cold | 0.0 | 0 | 20 | 152 | 0.0 | 0 |
 | speech_10mv | fixed | fast_hot | 0.0 | 0 | 20 | 152 | 0.0 | 0 |
-| speech_30mv | 4:1 | tt | 5.3 | 10 | 598 | 253 | 6.4 | 39 |
-| speech_30mv | 4:1 | slow_cold | 5.1 | 13 | 598 | 253 | 5.8 | 43 |
-| speech_30mv | 4:1 | fast_hot | 4.8 | 5 | 20 | 253 | 6.0 | 29 |
-| speech_30mv | 3:1 | tt | 4.9 | 10 | 598 | 253 | 6.4 | 39 |
-| speech_30mv | 3:1 | slow_cold | 5.1 | 13 | 598 | 253 | 5.7 | 42 |
-| speech_30mv | 3:1 | fast_hot | 4.8 | 5 | 20 | 253 | 6.1 | 30 |
+| speech_30mv | 4:1 | tt | 4.9 | 10 | 598 | 253 | 6.4 | 39 |
+| speech_30mv | 4:1 | slow_cold | 5.2 | 13 | 598 | 253 | 5.7 | 42 |
+| speech_30mv | 4:1 | fast_hot | 5.2 | 8 | 20 | 253 | 6.1 | 29 |
+| speech_30mv | 3:1 | tt | 5.1 | 10 | 598 | 253 | 4.4 | 37 |
+| speech_30mv | 3:1 | slow_cold | 4.7 | 10 | 20 | 253 | 3.6 | 34 |
+| speech_30mv | 3:1 | fast_hot | 4.2 | 6 | 598 | 253 | 4.4 | 28 |
 | speech_30mv | 2:1 | tt | 3.8 | 8 | 20 | 253 | 2.3 | 28 |
 | speech_30mv | 2:1 | slow_cold | 2.7 | 3 | 20 | 253 | 1.4 | 12 |
-| speech_30mv | 2:1 | fast_hot | 3.2 | 3 | 598 | 253 | 2.6 | 27 |
+| speech_30mv | 2:1 | fast_hot | 3.8 | 8 | 20 | 253 | 2.6 | 27 |
 | speech_30mv | fixed | tt | 0.0 | 0 | 20 | 253 | 0.0 | 0 |
 | speech_30mv | fixed | slow_cold | 0.0 | 0 | 20 | 253 | 0.0 | 0 |
 | speech_30mv | fixed | fast_hot | 0.0 | 0 | 20 | 253 | 0.0 | 0 |
 | speech_100mv | 4:1 | tt | 9.2 | 10 | 20 | 190 | 16.3 | 111 |
-| speech_100mv | 4:1 | slow_cold | 9.7 | 11 | 20 | 190 | 15.1 | 126 |
-| speech_100mv | 4:1 | fast_hot | 6.7 | 8 | 367 | 190 | 16.6 | 87 |
-| speech_100mv | 3:1 | tt | 9.2 | 10 | 20 | 190 | 16.3 | 112 |
-| speech_100mv | 3:1 | slow_cold | 9.7 | 11 | 20 | 190 | 15.1 | 125 |
-| speech_100mv | 3:1 | fast_hot | 6.7 | 8 | 367 | 190 | 16.6 | 88 |
+| speech_100mv | 4:1 | slow_cold | 9.7 | 15 | 20 | 190 | 15.1 | 126 |
+| speech_100mv | 4:1 | fast_hot | 6.9 | 8 | 367 | 190 | 16.7 | 87 |
+| speech_100mv | 3:1 | tt | 6.6 | 10 | 20 | 190 | 12.4 | 125 |
+| speech_100mv | 3:1 | slow_cold | 8.8 | 20 | 20 | 190 | 11.2 | 137 |
+| speech_100mv | 3:1 | fast_hot | 6.3 | 10 | 20 | 190 | 13.0 | 100 |
 | speech_100mv | 2:1 | tt | 5.3 | 9 | 20 | 190 | 7.6 | 141 |
 | speech_100mv | 2:1 | slow_cold | 4.5 | 6 | 20 | 190 | 6.4 | 141 |
-| speech_100mv | 2:1 | fast_hot | 4.1 | 6 | 20 | 190 | 8.2 | 119 |
+| speech_100mv | 2:1 | fast_hot | 4.1 | 9 | 20 | 190 | 8.3 | 119 |
 | speech_100mv | fixed | tt | 0.0 | 0 | 367 | 190 | 0.0 | 0 |
 | speech_100mv | fixed | slow_cold | 0.0 | 0 | 367 | 190 | 0.0 | 0 |
 | speech_100mv | fixed | fast_hot | 0.0 | 0 | 367 | 190 | 0.0 | 0 |
 | jump | 4:1 | tt | 7.4 | 13 | 20 | 196 | 16.1 | 110 |
 | jump | 4:1 | slow_cold | 5.5 | 2 | 20 | 196 | 15.1 | 126 |
-| jump | 4:1 | fast_hot | 4.3 | 13 | 20 | 196 | 16.2 | 85 |
-| jump | 3:1 | tt | 7.4 | 13 | 20 | 196 | 16.1 | 110 |
-| jump | 3:1 | slow_cold | 5.5 | 2 | 20 | 196 | 15.1 | 126 |
-| jump | 3:1 | fast_hot | 4.3 | 13 | 20 | 196 | 16.3 | 86 |
+| jump | 4:1 | fast_hot | 5.2 | 14 | 20 | 196 | 16.4 | 85 |
+| jump | 3:1 | tt | 5.1 | 2 | 20 | 196 | 12.4 | 124 |
+| jump | 3:1 | slow_cold | 3.5 | 2 | 20 | 196 | 11.2 | 137 |
+| jump | 3:1 | fast_hot | 5.3 | 2 | 20 | 196 | 12.9 | 99 |
 | jump | 2:1 | tt | 3.3 | 12 | 219 | 196 | 7.6 | 141 |
-| jump | 2:1 | slow_cold | 3.0 | 12 | 219 | 196 | 6.4 | 143 |
-| jump | 2:1 | fast_hot | 2.8 | 1 | 20 | 196 | 8.1 | 118 |
+| jump | 2:1 | slow_cold | 2.8 | 12 | 219 | 196 | 6.4 | 142 |
+| jump | 2:1 | fast_hot | 2.9 | 13 | 219 | 196 | 8.2 | 118 |
 | jump | fixed | tt | 0.0 | 0 | 219 | 196 | 0.0 | 0 |
 | jump | fixed | slow_cold | 0.0 | 0 | 219 | 196 | 0.0 | 0 |
 | jump | fixed | fast_hot | 0.0 | 0 | 219 | 196 | 0.0 | 0 |
@@ -264,63 +312,63 @@ envelope and the overshoot, taken as above, are listed below for each code.
 
 | record | setting | corner | envelope 90 % at 00 (mVpk) | envelope 90 % at 01 (mVpk) | envelope 90 % at 10 (mVpk) | envelope 90 % at 11 (mVpk) | overshoot at 00 (dB) | overshoot at 01 (dB) | overshoot at 10 (dB) | overshoot at 11 (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| speech_3mv | 4:1 | tt | 26 | 35.5 | 48.6 | 49.5 | 1.8 | 1.5 | 3.1 | 4.8 |
-| speech_3mv | 4:1 | slow_cold | 24.9 | 34 | 46.6 | 59.9 | 0.0 | 0.0 | 1.2 | 3.7 |
-| speech_3mv | 4:1 | fast_hot | 25.4 | 35.6 | 42.5 | 41.5 | 3.4 | 3.1 | 3.4 | 4.5 |
-| speech_3mv | 3:1 | tt | 26 | 35.5 | 48.4 | 49.3 | 1.8 | 1.5 | 3.1 | 4.8 |
-| speech_3mv | 3:1 | slow_cold | 24.9 | 34 | 46.6 | 59.9 | 0.0 | 0.0 | 1.2 | 3.7 |
-| speech_3mv | 3:1 | fast_hot | 25.2 | 35.6 | 42.3 | 41.4 | 3.5 | 3.2 | 3.5 | 4.5 |
+| speech_3mv | 4:1 | tt | 26 | 35.5 | 48.5 | 49.5 | 1.8 | 1.5 | 3.1 | 4.8 |
+| speech_3mv | 4:1 | slow_cold | 24.9 | 34 | 46.6 | 59.8 | 0.0 | 0.0 | 1.2 | 3.5 |
+| speech_3mv | 4:1 | fast_hot | 25.1 | 35.6 | 42.8 | 41.3 | 3.6 | 3.2 | 3.6 | 4.9 |
+| speech_3mv | 3:1 | tt | 26 | 35.5 | 48.8 | 67 | 0.2 | 0.0 | 0.1 | 3.0 |
+| speech_3mv | 3:1 | slow_cold | 24.9 | 34 | 46.6 | 65.2 | 0.0 | 0.0 | 0.0 | 1.4 |
+| speech_3mv | 3:1 | fast_hot | 26.5 | 36.2 | 49.7 | 59.2 | 1.8 | 0.4 | 1.5 | 3.4 |
 | speech_3mv | 2:1 | tt | 26 | 35.5 | 48.8 | 68.3 | 0.8 | 0.0 | 0.0 | 1.0 |
 | speech_3mv | 2:1 | slow_cold | 24.9 | 34 | 46.6 | 65.2 | 0.0 | 0.0 | 0.0 | 0.0 |
-| speech_3mv | 2:1 | fast_hot | 26 | 36.2 | 49.7 | 68.3 | 1.9 | 0.0 | 0.0 | 2.0 |
+| speech_3mv | 2:1 | fast_hot | 26.1 | 36.2 | 49.7 | 68.4 | 2.0 | 0.0 | 0.0 | 2.1 |
 | speech_3mv | fixed | tt | 26 | 35.5 | 48.8 | 68.3 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_3mv | fixed | slow_cold | 24.9 | 34 | 46.6 | 65.2 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_3mv | fixed | fast_hot | 26.5 | 36.2 | 49.7 | 69.6 | 0.0 | 0.0 | 0.0 | 0.0 |
-| speech_10mv | 4:1 | tt | 35.7 | 50.4 | 57.3 | 57.6 | 4.5 | 4.5 | 5.4 | 5.5 |
-| speech_10mv | 4:1 | slow_cold | 42.2 | 59.2 | 68.1 | 69.1 | 3.9 | 3.6 | 4.5 | 6.4 |
-| speech_10mv | 4:1 | fast_hot | 30.2 | 42.9 | 49.8 | 49.8 | 4.4 | 4.7 | 4.3 | 5.0 |
-| speech_10mv | 3:1 | tt | 35.5 | 50.3 | 57.3 | 58 | 4.5 | 4.5 | 5.4 | 5.5 |
-| speech_10mv | 3:1 | slow_cold | 42.2 | 59.2 | 68.1 | 69.1 | 3.9 | 3.6 | 4.5 | 6.4 |
-| speech_10mv | 3:1 | fast_hot | 29.9 | 42.8 | 49.7 | 49.7 | 4.4 | 4.7 | 4.2 | 5.1 |
-| speech_10mv | 2:1 | tt | 51.2 | 100 | 132 | 131 | 2.7 | 2.3 | 2.5 | 2.7 |
-| speech_10mv | 2:1 | slow_cold | 57 | 108 | 144 | 146 | 2.6 | 1.5 | 1.4 | 2.3 |
-| speech_10mv | 2:1 | fast_hot | 46.2 | 91.1 | 120 | 119 | 2.9 | 1.9 | 1.9 | 2.9 |
+| speech_10mv | 4:1 | tt | 35.7 | 50.4 | 57.3 | 57.9 | 4.5 | 4.5 | 5.4 | 6.1 |
+| speech_10mv | 4:1 | slow_cold | 42.5 | 59.8 | 68.2 | 69.1 | 3.9 | 3.6 | 4.2 | 6.4 |
+| speech_10mv | 4:1 | fast_hot | 29.9 | 42.6 | 49.1 | 49.1 | 5.1 | 5.0 | 5.1 | 5.2 |
+| speech_10mv | 3:1 | tt | 47.6 | 74 | 90.6 | 90.6 | 3.4 | 3.5 | 3.4 | 5.1 |
+| speech_10mv | 3:1 | slow_cold | 54.3 | 86.3 | 103 | 104 | 3.1 | 2.5 | 3.1 | 3.6 |
+| speech_10mv | 3:1 | fast_hot | 40.8 | 64.7 | 77.7 | 78 | 3.8 | 3.4 | 3.6 | 4.3 |
+| speech_10mv | 2:1 | tt | 51.2 | 100 | 132 | 131 | 2.7 | 2.3 | 2.4 | 2.7 |
+| speech_10mv | 2:1 | slow_cold | 57.1 | 109 | 144 | 145 | 2.3 | 1.3 | 1.4 | 2.2 |
+| speech_10mv | 2:1 | fast_hot | 45.9 | 90.3 | 119 | 119 | 3.1 | 2.2 | 2.3 | 3.3 |
 | speech_10mv | fixed | tt | 90.2 | 123 | 169 | 237 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_10mv | fixed | slow_cold | 86.6 | 118 | 162 | 225 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_10mv | fixed | fast_hot | 92.1 | 126 | 173 | 241 | 0.0 | 0.0 | 0.0 | 0.0 |
-| speech_30mv | 4:1 | tt | 50.7 | 71.3 | 81.7 | 81.4 | 5.0 | 5.3 | 5.3 | 6.0 |
-| speech_30mv | 4:1 | slow_cold | 61.2 | 85.5 | 98 | 95.3 | 5.1 | 5.2 | 5.1 | 4.6 |
-| speech_30mv | 4:1 | fast_hot | 42.6 | 60.5 | 69.3 | 69.2 | 4.0 | 3.6 | 4.8 | 5.3 |
-| speech_30mv | 3:1 | tt | 50.7 | 71.1 | 81.8 | 81.4 | 5.0 | 5.3 | 4.9 | 6.0 |
-| speech_30mv | 3:1 | slow_cold | 61.2 | 85.5 | 98 | 95.4 | 5.0 | 5.1 | 5.1 | 4.6 |
-| speech_30mv | 3:1 | fast_hot | 42.2 | 60.3 | 69.5 | 69.4 | 4.1 | 3.7 | 4.8 | 5.3 |
+| speech_30mv | 4:1 | tt | 50.7 | 71.1 | 81.7 | 81.6 | 5.0 | 5.2 | 4.9 | 6.0 |
+| speech_30mv | 4:1 | slow_cold | 61.6 | 86.7 | 99.8 | 95.9 | 5.1 | 5.2 | 5.2 | 4.6 |
+| speech_30mv | 4:1 | fast_hot | 42.5 | 60.3 | 68.9 | 68.8 | 4.1 | 4.2 | 5.2 | 5.8 |
+| speech_30mv | 3:1 | tt | 74.1 | 117 | 141 | 137 | 5.0 | 4.7 | 5.1 | 4.2 |
+| speech_30mv | 3:1 | slow_cold | 85 | 132 | 159 | 159 | 4.4 | 4.8 | 4.7 | 4.6 |
+| speech_30mv | 3:1 | fast_hot | 63.3 | 103 | 122 | 120 | 4.0 | 4.8 | 4.2 | 4.6 |
 | speech_30mv | 2:1 | tt | 92.9 | 182 | 238 | 238 | 3.6 | 3.4 | 3.8 | 3.7 |
-| speech_30mv | 2:1 | slow_cold | 104 | 204 | 266 | 266 | 3.3 | 2.3 | 2.7 | 3.3 |
-| speech_30mv | 2:1 | fast_hot | 84 | 166 | 218 | 218 | 3.1 | 3.6 | 3.2 | 3.0 |
+| speech_30mv | 2:1 | slow_cold | 104 | 204 | 269 | 269 | 3.1 | 2.3 | 2.7 | 3.2 |
+| speech_30mv | 2:1 | fast_hot | 83.7 | 165 | 217 | 217 | 3.4 | 3.6 | 3.8 | 3.1 |
 | speech_30mv | fixed | tt | 261 | 354 | 482 | 666 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_30mv | fixed | slow_cold | 249 | 337 | 457 | 626 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_30mv | fixed | fast_hot | 267 | 364 | 496 | 687 | 0.0 | 0.0 | 0.0 | 0.0 |
-| speech_100mv | 4:1 | tt | 67.2 | 95 | 110 | 108 | 8.0 | 7.7 | 9.2 | 7.1 |
-| speech_100mv | 4:1 | slow_cold | 79.6 | 111 | 128 | 130 | 8.5 | 8.2 | 9.7 | 10.3 |
-| speech_100mv | 4:1 | fast_hot | 58.6 | 83.4 | 95.4 | 94.6 | 5.9 | 5.6 | 6.7 | 6.6 |
-| speech_100mv | 3:1 | tt | 67.1 | 94.3 | 109 | 109 | 8.0 | 7.7 | 9.2 | 7.1 |
-| speech_100mv | 3:1 | slow_cold | 79.5 | 111 | 128 | 129 | 8.5 | 8.2 | 9.7 | 10.3 |
-| speech_100mv | 3:1 | fast_hot | 59 | 83.7 | 96.3 | 94.8 | 5.9 | 5.6 | 6.7 | 6.3 |
-| speech_100mv | 2:1 | tt | 164 | 322 | 431 | 431 | 4.3 | 5.4 | 5.3 | 4.4 |
-| speech_100mv | 2:1 | slow_cold | 180 | 356 | 479 | 479 | 5.7 | 4.2 | 4.5 | 5.8 |
-| speech_100mv | 2:1 | fast_hot | 151 | 298 | 397 | 397 | 3.6 | 4.2 | 4.1 | 3.6 |
+| speech_100mv | 4:1 | tt | 67.3 | 94.9 | 109 | 109 | 8.0 | 7.7 | 9.2 | 7.1 |
+| speech_100mv | 4:1 | slow_cold | 79.6 | 114 | 130 | 131 | 8.5 | 8.2 | 9.7 | 10.3 |
+| speech_100mv | 4:1 | fast_hot | 58.3 | 82.5 | 94.8 | 94.8 | 6.1 | 5.7 | 6.9 | 6.8 |
+| speech_100mv | 3:1 | tt | 106 | 168 | 201 | 203 | 6.1 | 6.3 | 6.6 | 8.2 |
+| speech_100mv | 3:1 | slow_cold | 124 | 195 | 235 | 235 | 8.3 | 7.8 | 8.8 | 8.8 |
+| speech_100mv | 3:1 | fast_hot | 94.2 | 149 | 180 | 179 | 5.9 | 5.5 | 6.3 | 4.2 |
+| speech_100mv | 2:1 | tt | 164 | 321 | 431 | 431 | 4.5 | 5.4 | 5.3 | 4.4 |
+| speech_100mv | 2:1 | slow_cold | 182 | 359 | 480 | 480 | 5.8 | 4.2 | 4.5 | 5.9 |
+| speech_100mv | 2:1 | fast_hot | 150 | 296 | 394 | 394 | 3.6 | 4.3 | 4.1 | 4.2 |
 | speech_100mv | fixed | tt | 735 | 954 | 1.22e+03 | 1.54e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_100mv | fixed | slow_cold | 686 | 877 | 1.1e+03 | 1.35e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
 | speech_100mv | fixed | fast_hot | 781 | 1.02e+03 | 1.33e+03 | 1.72e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
-| jump | 4:1 | tt | 70.6 | 99.4 | 114 | 114 | 6.1 | 5.9 | 7.4 | 5.3 |
-| jump | 4:1 | slow_cold | 82.7 | 116 | 133 | 133 | 5.6 | 5.4 | 5.5 | 5.6 |
-| jump | 4:1 | fast_hot | 62 | 87.2 | 100 | 100 | 5.7 | 6.3 | 4.3 | 4.2 |
-| jump | 3:1 | tt | 70.7 | 99.4 | 114 | 114 | 6.1 | 5.9 | 7.4 | 5.3 |
-| jump | 3:1 | slow_cold | 82.7 | 116 | 133 | 133 | 5.6 | 5.4 | 5.5 | 5.6 |
-| jump | 3:1 | fast_hot | 61.7 | 87.6 | 101 | 101 | 5.6 | 6.3 | 4.3 | 4.2 |
+| jump | 4:1 | tt | 70.6 | 99.4 | 114 | 114 | 6.1 | 5.9 | 7.4 | 5.2 |
+| jump | 4:1 | slow_cold | 82.9 | 116 | 133 | 133 | 5.6 | 5.4 | 5.5 | 4.9 |
+| jump | 4:1 | fast_hot | 61.1 | 86.2 | 98.9 | 98.8 | 7.2 | 7.3 | 5.2 | 4.3 |
+| jump | 3:1 | tt | 109 | 173 | 208 | 208 | 5.2 | 4.0 | 5.1 | 6.7 |
+| jump | 3:1 | slow_cold | 125 | 197 | 238 | 238 | 3.6 | 2.9 | 3.5 | 5.1 |
+| jump | 3:1 | fast_hot | 97.5 | 155 | 186 | 186 | 5.5 | 5.2 | 5.3 | 4.8 |
 | jump | 2:1 | tt | 166 | 327 | 438 | 438 | 4.3 | 3.3 | 3.3 | 4.1 |
-| jump | 2:1 | slow_cold | 183 | 361 | 485 | 485 | 3.3 | 2.9 | 3.0 | 3.5 |
-| jump | 2:1 | fast_hot | 155 | 306 | 407 | 407 | 4.1 | 2.9 | 2.8 | 4.1 |
+| jump | 2:1 | slow_cold | 183 | 361 | 485 | 485 | 3.3 | 3.0 | 2.8 | 3.5 |
+| jump | 2:1 | fast_hot | 154 | 303 | 404 | 404 | 4.6 | 3.1 | 2.9 | 4.7 |
 | jump | fixed | tt | 711 | 926 | 1.19e+03 | 1.51e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
 | jump | fixed | slow_cold | 665 | 854 | 1.08e+03 | 1.33e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
 | jump | fixed | fast_hot | 754 | 992 | 1.29e+03 | 1.68e+03 | 0.0 | 0.0 | 0.0 | 0.0 |
@@ -332,9 +380,9 @@ taken at 1 kHz and 4:1 at each corner. The figures in percent are listed below.
 
 | corner | 3 mVpk | 10 mVpk | 30 mVpk | 60 mVpk | 100 mVpk |
 |---|---|---|---|---|---|
-| tt | 0.234 | 0.252 | 0.469 | 1.2 | 2.67 |
-| slow_cold | 0.192 | 0.218 | 0.499 | 1.35 | 2.99 |
-| fast_hot | 0.302 | 0.316 | 0.466 | 1.04 | 2.25 |
+| tt | 0.234 | 0.252 | 0.468 | 1.2 | 2.66 |
+| slow_cold | 0.191 | 0.217 | 0.498 | 1.35 | 2.99 |
+| fast_hot | 0.302 | 0.316 | 0.465 | 1.03 | 2.24 |
 
 ![THD](model_thd.png)
 
@@ -354,7 +402,7 @@ and rates are listed below, with the droop over one period at 100 Hz.
 |---|---|---|---|---|---|
 | tt | 17.3 | 0.0477 | 1.0 | 0.0477 | 0.477 |
 | slow_cold | 13.4 | 0.0385 | 1.0 | 0.0385 | 0.385 |
-| fast_hot | 22.3 | 0.0641 | 22.7 | 0.0643 | 0.641 |
+| fast_hot | 22.3 | 0.0641 | 22.8 | 0.0643 | 0.641 |
 
 The span from 3 to 100 mVpk is taken from the settled level (Channel.settled()),
 in which the high-pass scales the crest that the detector sees. The THD at 30
@@ -365,18 +413,18 @@ mVpk comes from Channel.thd(), whose holds droop between crests. Both are at
 |---|---|---|---|---|
 | tt | 100 | -0.13 | 7.98 | 2.19 |
 | tt | 250 | -0.02 | 7.98 | 1.1 |
-| tt | 1000 | 0.00 | 7.98 | 0.469 |
+| tt | 1000 | 0.00 | 7.98 | 0.468 |
 | tt | 4000 | 0.00 | 7.98 | 0.354 |
 | tt | 8000 | 0.00 | 7.98 | 0.354 |
 | slow_cold | 100 | -0.08 | 7.95 | 1.94 |
-| slow_cold | 250 | -0.01 | 7.95 | 0.992 |
-| slow_cold | 1000 | 0.00 | 7.95 | 0.499 |
+| slow_cold | 250 | -0.01 | 7.95 | 0.993 |
+| slow_cold | 1000 | 0.00 | 7.95 | 0.498 |
 | slow_cold | 4000 | 0.00 | 7.95 | 0.42 |
 | slow_cold | 8000 | 0.00 | 7.95 | 0.42 |
-| fast_hot | 100 | -0.21 | 8.21 | 2.56 |
+| fast_hot | 100 | -0.21 | 8.21 | 2.55 |
 | fast_hot | 250 | -0.03 | 8.21 | 1.29 |
-| fast_hot | 1000 | 0.00 | 8.21 | 0.466 |
-| fast_hot | 4000 | 0.00 | 8.21 | 0.285 |
-| fast_hot | 8000 | 0.00 | 8.21 | 0.281 |
+| fast_hot | 1000 | 0.00 | 8.21 | 0.465 |
+| fast_hot | 4000 | 0.00 | 8.21 | 0.283 |
+| fast_hot | 8000 | 0.00 | 8.21 | 0.28 |
 
 ![THD across the speech band](model_band.png)
