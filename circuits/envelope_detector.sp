@@ -446,4 +446,50 @@ Cw_RS1  RS1  VSS 1f
 Cw_RS2  RS2  VSS 1f
 Cw_RD   RD   VSS 2f
 
+* reset and edge detector
+Cw_RG   RG   VSS 2f
+Cw_M1B  M1B  VSS 1f
+Cw_M1A  M1A  VSS 1f
+Cw_M1D  M1D  VSS 1f
+Cw_M1S1 M1S1 VSS 1f
+Cw_M1S2 M1S2 VSS 1f
+Cw_M1S3 M1S3 VSS 1f
+Cw_M1E  M1E  VSS 1f
+Cw_M1F  M1F  VSS 1f
+Cw_M1Y  M1Y  VSS 1f
+Cw_M1Y1 M1Y1 VSS 1f
+Cw_M1Y2 M1Y2 VSS 1f
+Cw_M1Y3 M1Y3 VSS 1f
+Cw_M0B  M0B  VSS 1f
+Cw_M0A  M0A  VSS 1f
+Cw_M0D  M0D  VSS 1f
+Cw_M0S1 M0S1 VSS 1f
+Cw_M0S2 M0S2 VSS 1f
+Cw_M0S3 M0S3 VSS 1f
+Cw_M0E  M0E  VSS 1f
+Cw_M0F  M0F  VSS 1f
+Cw_M0Y  M0Y  VSS 1f
+Cw_M0Y1 M0Y1 VSS 1f
+Cw_M0Y2 M0Y2 VSS 1f
+Cw_M0Y3 M0Y3 VSS 1f
+Cw_PDB  PDB  VSS 1f
+Cw_PDA  PDA  VSS 1f
+Cw_PDD  PDD  VSS 1f
+Cw_PDS1 PDS1 VSS 1f
+Cw_PDS2 PDS2 VSS 1f
+Cw_PDS3 PDS3 VSS 1f
+Cw_PDE  PDE  VSS 1f
+Cw_PDF  PDF  VSS 1f
+Cw_PDY  PDY  VSS 1f
+Cw_PDY1 PDY1 VSS 1f
+Cw_PDY2 PDY2 VSS 1f
+Cw_PDY3 PDY3 VSS 1f
+Cw_RSN1 RSN1 VSS 1f
+Cw_RSN2 RSN2 VSS 1f
+Cw_RSN3 RSN3 VSS 1f
+Cw_RSN4 RSN4 VSS 1f
+Cw_RSP1 RSP1 VSS 1f
+Cw_RST  RST  VSS 1f
+Cw_RSTB RSTB VSS 1f
+
 .ends envelope_detector
