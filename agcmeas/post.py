@@ -191,38 +191,38 @@ def codes(folder, bench):
         emit(f"gain_step_{low}_{high}_db", gains[f"gain_code_{high}_db"] - gains[f"gain_code_{low}_db"])
 
 
+def recoveries(wave, stimulus, edges, worst, creep):
+    """Each edge's recovery, then the worst of them and the largest creep."""
+    times, drifts = [], []
+    for name, event, end in edges:
+        time, drift = recovery(wave, stimulus, name, event, end)
+        emit(name, time)
+        times.append(time)
+        drifts.append(drift)
+    emit(worst, max(times))
+    if None not in drifts:
+        emit(creep, max(drifts))
+
+
 def powerdown(folder, bench):
     stimulus = STIMULI[bench]
     wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
     outputs = settled(wave, stimulus)
     if outputs[0] is not None:
         emit("out_before_pd_mvpk", outputs[0] * 1e3)
-    times, drifts = [], []
-    for name, event, end in WAKES:
-        time, drift = recovery(wave, stimulus, name, event, end)
-        emit(name, time)
-        times.append(time)
-        drifts.append(drift)
-    emit("wake_up_ms", max(times))
-    if None not in drifts:
-        emit("wake_drift_db", max(drifts))
+    recoveries(wave, stimulus, WAKES, "wake_up_ms", "wake_drift_db")
 
 
 def mode_edge(folder, bench):
     stimulus = STIMULI[bench]
     wave = read_wrdata(folder / "out.dat", ["vout"])["vout"]
     ends = EDGE_TIMES[1:] + (stimulus.holds[-1][1],)
-    times, drifts = [], []
+    edges = []
     for index, (event, end) in enumerate(zip(EDGE_TIMES, ends)):
         before, after = EDGE_SETTINGS[index], EDGE_SETTINGS[index + 1]
         name = f"edge_{before}_{after}_ms" if index else f"edge_in_attack_{before}_{after}_ms"
-        time, drift = recovery(wave, stimulus, name, event, end)
-        emit(name, time)
-        times.append(time)
-        drifts.append(drift)
-    emit("mode_edge_ms", max(times))
-    if None not in drifts:
-        emit("mode_edge_drift_db", max(drifts))
+        edges.append((name, event, end))
+    recoveries(wave, stimulus, edges, "mode_edge_ms", "mode_edge_drift_db")
 
 
 def core(folder, bench):

@@ -232,3 +232,7 @@ mismatch, with the VGA core extracted.
 | pfet_01v8 at W/L = 0.42/20 stopped with a fatal model error at ss under plain ngspice | The kit's model card for that size; it runs under the sign-off's .spiceinit (ngbehavior=hsa) | Any hand rerun of a run folder's deck copies the sign-off's .spiceinit (bias.sp XMPU1 to XMPU4 use that size) |
 | After a reset with a signal present, no wake-up or mode-edge hold passed the 0.05 dB settling test within 22 to 25 ms (powerdown and mode_edge benches at tt), although the output was within 2 dB after 6 to 8 ms | The holds climb from VSS on the boost source, overshoot their final level by a little and then release slowly, 0.05 to 0.12 dB over the last 5 ms of a hold. At 100 mVpk in the fixed-gain setting the output also clips, so its fundamental lies 2.1 dB above its envelope | Each edge is timed to 1 dB of the envelope's mean at its hold's end, half the rows' 2 dB, and the creep over the last 5 ms is printed beside it (wake_drift_db, mode_edge_drift_db). The mode_edge deck at 30 mVpk and tt, its last hold (11 to 10) run on to 123 ms by hand, settled 25 ms after its edge, 0.06 dB above its level at 22 ms |
 | Wake-up after PD with 30 mVpk present read 9.98 ms at slow_cold against 10 ms (powerdown bench), 6.9 ms at tt and 3.8 ms at fast_hot | The output stays at maximum gain for about 8 ms at slow_cold while the holds climb from VSS on the attack and boost sources, about 0.1 V/ms there | Not repaired in this change; the row stands in signoff/pending as met without margin. A reset to a replica of the silence level, from a follower of a few tens of nA, would save about half of the climb |
+| The model took Setting(gain=2.0) as GAIN 10 (model tests) | `2.0 in (0, 1, 2, 3)` is true in Python | A GAIN code must be a whole number |
+| A bad schedule of settings raised a generic error in place of its own (model tests) | ModelError is a kind of ValueError, and the schedule reader caught ValueError to replace it | The reader passes ModelError on as raised |
+| The model bench's 4:1 sweep and its detector deck ran on one worker of its two-worker pool (170 and 249 s under load at tt) | Both level sweeps were queued before the detector | The queue runs the control deck, the 4:1 sweep, the detector deck and the 3:1 sweep in that order |
+| The model's fitted 3:1 exponent and its 3:1 level error depended on the top of the fit range, which ran to 8 iREF | Above about 6 iREF the local exponent rises to 2.14, at levels the 3:1 loop never reaches up to 100 mVpk (102 nA at tt, 115 nA at fast_hot) | The fit runs over 1.2 to 6 iREF (24 to 120 nA), as blk_gc's n_3to1 does: 2.03, 2.05 and 1.99 against blk_gc's 2.04, 2.04 and 2.00, level_error_3to1_db 0.08 to 0.13 dB |
