@@ -175,8 +175,8 @@ The cases of the channel as built are listed in the following table. Unless a
 row says otherwise, each result comes from the clean-clone CI run of commit
 cc2f632 (`signoff run signoff/agc.toml`; the circuits of commit a0cc398, the
 channel benches with the shorter holds of design notes section 11), with the
-VGA core extracted and the other blocks from their schematics. M-1 to M-5 concern the modes, which are
-not built yet.
+VGA core extracted and the other blocks from their schematics. M-1 to M-5 concern the modes, and
+section 6 gives them with the runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +205,8 @@ not built yet.
    * - R3-4
      - MODE 2:1 to 4:1 under 30 mVpk: the holds must release 7.6 dB, so the output takes about 144 ms to come within 2 dB
      - medium
-     - Holds reset to silence on every configuration edge, built with the modes
-     - not built yet; it belongs to the modes
+     - Holds reset to VSS on every edge of MODE1, MODE0 or PD by one edge detector (section 6, M-4)
+     - own row mode_edge, which takes 01 to 11 and every other ordered pair of settings (section 6, M-4)
    * - R3-5
      - The 1:20 tail reference sat in vga.sp, outside the drawn core
      - low
@@ -217,3 +217,48 @@ not built yet.
      - low
      - blk_vga_offset prints the output DC at maximum gain, and an own row holds its sigma over 8 samples to 20 mV, the plan's 1 mV input budget times the gain
      - own row vga_output_offset: sigma 7.1 mV over 8 samples at tt (limit 20 mV)
+
+6. Review of the modes plan
+===========================
+
+Section 10 of the architecture (the modes) was read by a reviewer who had no
+part in it, with the requirements and the plan only, by hand calculation from
+the channel's fitted block figures and the kit's model cards. The cases are
+listed in the following table. Each result comes from the clean-clone CI run of
+commit eb27214 (`signoff run signoff/agc.toml`), with the VGA core extracted
+and the other blocks from their schematics, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - coverage and result now
+   * - M-1
+     - GAIN = 00 with a fixed iSCALE at 4:1 puts the knee at 4.6 (tt) to 5.9 mVpk (slow_cold), so the 3 to 100 mVpk span reaches 10.6 to 12.2 dB; at 29 dB no single iSCALE gives 2.5 times iMAX at 1 mVpk at every code
+     - high
+     - iSCALE switched with the GAIN code: 2, 8, 14 and 14 sixteenths of the core current against iMAX of 7, 10, 14 and 20. The 2.5 times rule is kept at GAIN 10 and dropped at 29 dB
+     - own row span_4to1_gain (levels_codes, GAIN 00, 01 and 11, every corner, at most 10 dB): 8.14 (slow_cold gcode=0) to 8.49 (fast_hot gcode=0), 9 runs. Own rows gain_code_00 to gain_code_11 (0.3 mVpk, 4:1, nominal plus and minus 2 dB): 00 20.3 (slow_cold) to 20.7 (fast_hot); 01 22.99 (slow_cold) to 23.41 (fast_hot); 10 25.67 (slow_cold) to 26.12 (fast_hot); 11 28.41 (slow_cold) to 28.94 (fast_hot). Steps between codes at tt (3 plus and minus 0.5 dB): 2.7 dB, 2.71 dB, 2.82 dB
+   * - M-2
+     - PD high at tt leaves the detector's readout, the start-up pull-up and the gain computer's floor branch on: 75 to 410 nA against 20 nA
+     - high
+     - PD holds the bias core off from both rails, the injector's gate low and its pull-up chain open; the detector's holds are held at VSS, which cuts the readout, and IBED low; the gain computer's IREF pin is opened by a series switch and its floor branch held off. The bench's reference source saturates through a diode at VDD, so IREF's current in PD is counted as delivered
+     - own rows pd_current (tt, at most 20 nA) and pd_current_fast_hot (at most 200 nA), worst of PD entered from silence, 30 mVpk at 4:1 and 100 mVpk at 2:1: 11.2 nA at tt, 14.2 nA at fast_hot. Block rows ed_pd_current (at most 2 nA): 0.006941 (slow_cold) to 0.5168 (fast_hot); gc_powerdown_current (at most 20 nA, 2 nA at tt): 0.003128 (slow_cold) to 1.439 (fast_hot)
+   * - M-3
+     - PD raised under 100 mVpk and lowered under 30 mVpk at 4:1: the held iED is 2.6 dB high, the output wakes 7.4 dB low and recovers by release in 40 to 80 ms; a long PD leaks the holds by the whole 2 dB window
+     - high
+     - The holds are held at VSS while PD is high and reset by a pulse when it falls, so every wake is an onset from maximum gain
+     - own row wake_up (at most 10 ms, every corner), PD entered under 100 mVpk and under silence: 3.839 (fast_hot) to 9.978 (slow_cold). The output stays at maximum gain while the holds climb from VSS, so slow_cold sits near the limit (signoff/pending, wake_up_margin)
+   * - M-4
+     - MODE 00 to 11 under 30 mVpk with the detector running in 00: iED of 165 to 265 nA against 40 nA, the output 45 dB low and about 300 ms of release; 2:1 to 4:1 at 100 mVpk needs 200 to 250 ms
+     - medium
+     - One edge detector on MODE1, MODE0 and PD (static gates and starved-inverter delays, no clock) resets both holds through their release stacks on every edge, and holds them at VSS while MODE is 00
+     - own row mode_edge (at most 20 ms, every corner, at 30 and 100 mVpk, every ordered pair of the four settings and one edge 1 ms into an attack): 5.001 (fast_hot edge_scale=0.3) to 11.48 (slow_cold edge_scale=1), 6 runs. Block rows ed_reset_pulse (5 to 100 us): 8.6 (fast_hot) to 12.8 (slow_cold); ed_reset_clears (at most 5 mV left on a hold): 1.223 (tt) to 2.524 (fast_hot). R3-4 is covered by the same row
+   * - M-5
+     - MODE 00, GAIN 11, 30 mVpk, slow_cold: the output clips from about 24 to 28 mVpk of input
+     - medium
+     - A stated maximum input for each GAIN code in the fixed-gain setting: 40, 40, 35 and 25 mVpk at GAIN 00 to 11, set by the pair's third harmonic and, at 29 dB, by the output branch's headroom
+     - own rows thd_fixed_00 to thd_fixed_11 (at most 1 %, every corner, at the stated input): 00 0.52 (fast_hot) to 0.798 (slow_cold); 01 0.5064 (fast_hot) to 0.7756 (slow_cold); 10 0.3899 (fast_hot) to 0.5989 (slow_cold); 11 0.2774 (fast_hot) to 0.4262 (slow_cold). Own rows gain_fixed_00 to gain_fixed_11: 00 20.3 (slow_cold) to 20.7 (fast_hot); 01 22.99 (slow_cold) to 23.41 (fast_hot); 10 25.67 (slow_cold) to 26.12 (fast_hot); 11 28.41 (slow_cold) to 28.94 (fast_hot)
