@@ -236,3 +236,4 @@ mismatch, with the VGA core extracted.
 | A bad schedule of settings raised a generic error in place of its own (model tests) | ModelError is a kind of ValueError, and the schedule reader caught ValueError to replace it | The reader passes ModelError on as raised |
 | The model bench's 4:1 sweep and its detector deck ran on one worker of its two-worker pool (170 and 249 s under load at tt) | Both level sweeps were queued before the detector | The queue runs the control deck, the 4:1 sweep, the detector deck and the 3:1 sweep in that order |
 | The model's fitted 3:1 exponent and its 3:1 level error depended on the top of the fit range, which ran to 8 iREF | Above about 6 iREF the local exponent rises to 2.14, at levels the 3:1 loop never reaches up to 100 mVpk (102 nA at tt, 115 nA at fast_hot) | The fit runs over 1.2 to 6 iREF (24 to 120 nA), as blk_gc's n_3to1 does: 2.03, 2.05 and 1.99 against blk_gc's 2.04, 2.04 and 2.00, level_error_3to1_db 0.08 to 0.13 dB |
+| In the clean-clone CI run of commit eb27214, mismatch sample 8 at slow_cold read 999 ms after the 10 to 100 mVpk step (attack bench), where the other seven read 0.85 to 0.93 ms | The settings added devices to every block, so every sample draws other mismatch than before. In this draw a hold ends above its crest after the boost, and its level still rises 0.133 dB over the hold's last 5 ms while the release removes it, the mechanism of section 4 | Not repaired in this change; attack_samples_slow_cold stands in signoff/pending |
