@@ -58,7 +58,7 @@ the channel resumes from maximum gain as after an onset.
 Every figure in the table below comes from one `signoff run` of each
 configuration (build/signoff/NAME/spec/values.csv of the clean-clone `.ci/run`
 of commit eb27214 on 8 cores), the same run as the datasheet (doc/datasheet.md).
-That run took about 100 minutes on this machine (signoff/pending, ci_wall_time),
+That run took 97 minutes on this machine (signoff/pending, ci_wall_time),
 and in it the mode-edge, settings step and code span rows still ran at every
 corner. They now run at tt in CI and at the other corners in `make
 settings-corners`, whose table (doc/settings_corners.md) holds those figures
