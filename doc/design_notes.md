@@ -116,6 +116,18 @@ from hand reruns that ran two threads each (eight copies of the gain deck took
 crossing sweep, the seed sweeps, the mismatch runs at the extreme corners and
 the model records stay make targets.
 
+With the settings pins, the clean-clone CI run of commit eb27214 (empty HOME,
+../shared beside it, 8 cores) took 5,820 s of wall time and 38,550 s of
+processor time, against the 25-minute aim, and exited 1 (one sampled row not
+yet in signoff/pending). For about its first 50 minutes it shared the machine
+with two other simulation jobs. A levels run at tt took 449 s in it, against 48
+to 67 s in earlier sessions, and the run folders' times added to mode_edge
+6,637 s (6 runs), stability 4,359 s (3), levels 4,541 s (14), thd 3,556 s (11)
+and step_settings 2,353 s (6). The mode-edge, settings step and code span rows
+then moved to tt in CI, with their other corners in `make settings-corners`.
+CI was not run again after that move, so its time with it is not known. The
+item stands in signoff/pending (ci_wall_time).
+
 ## 9. Behavioural model
 
 The model (model/) fits each block from its own decks at the corner under
