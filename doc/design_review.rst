@@ -262,3 +262,8 @@ and the other blocks from their schematics, unless the row says otherwise.
      - medium
      - A stated maximum input for each GAIN code in the fixed-gain setting: 40, 40, 35 and 25 mVpk at GAIN 00 to 11, set by the pair's third harmonic and, at 29 dB, by the output branch's headroom
      - own rows thd_fixed_00 to thd_fixed_11 (at most 1 %, every corner, at the stated input): 00 0.52 (fast_hot) to 0.798 (slow_cold); 01 0.5064 (fast_hot) to 0.7756 (slow_cold); 10 0.3899 (fast_hot) to 0.5989 (slow_cold); 11 0.2774 (fast_hot) to 0.4262 (slow_cold). Own rows gain_fixed_00 to gain_fixed_11: 00 20.3 (slow_cold) to 20.7 (fast_hot); 01 22.99 (slow_cold) to 23.41 (fast_hot); 10 25.67 (slow_cold) to 26.12 (fast_hot); 11 28.41 (slow_cold) to 28.94 (fast_hot)
+   * - M-6
+     - Seen in power-up runs: AP and AN reach VMID slowly, so the loop starts late and a PD held from power-up fails the 10 ms wake-up
+     - medium
+     - Not repaired, stated in datasheet sections 10.1 and 11
+     - no row

@@ -51,7 +51,7 @@ The channel pins are listed below.
 The specification's rows hold at MODE 11 (4:1) and 01 (2:1) with GAIN 10
 (26 dB) and PD low, the settings of the former MODE pin, which is MODE1 with
 MODE0 high. Every edge of MODE1, MODE0 or PD resets the detector's holds, so
-the channel resumes from maximum gain as after an onset.
+the channel resumes from a running channel as from an onset at maximum gain.
 
 ## 2. Results
 

@@ -62,8 +62,9 @@ The channel's pins are listed below.
 
 Every input is a static CMOS level, decoded by a few gates inside the block
 that it steers. Every edge of MODE1, MODE0 or PD resets the detector's holds,
-so that the channel resumes as from an onset at maximum gain. The rows of the
-specification hold at MODE 11 and 01 with GAIN 10 and PD low.
+so that the channel resumes from a running channel as from an onset at maximum
+gain. The rows of the specification hold at MODE 11 and 01 with GAIN 10 and PD
+low.
 
 ## 4. Operating conditions
 
@@ -319,6 +320,11 @@ At the fast ramp the outputs overshoot to about 1.2 uA for a few microseconds
 before they settle, and at the slow ramp the core starts near 2.4 ms, at about
 0.85 V of supply, and follows the supply until the ramp ends.
 
+The loop compresses only once the detector's coupling nodes have charged to
+VMID through their bias elements. After a power-up this takes far longer than
+the bias start-up. A signal present in that time passes at maximum gain,
+uncompressed. No row bounds that time.
+
 ### 10.2 Overload
 
 Above 100 mVpk the output keeps rising at both settings, at about one
@@ -398,14 +404,14 @@ are from the same run (codes bench).
 
 PD turns every current off and leaves both outputs at VMID. The reference pin
 takes no current while PD is high. Every edge of MODE1, MODE0 or PD, and PD
-itself, resets the detector's holds to VSS, so the channel resumes as from an
-onset at maximum gain. The figures below are from the same run (powerdown,
-mode_edge, step_settings and power benches, blk_ed).
+itself, resets the detector's holds to VSS, so the channel resumes from a
+running channel as from an onset at maximum gain. The figures below are from
+the same run (powerdown, mode_edge, step_settings and power benches, blk_ed).
 
 | quantity | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
 | supply current with PD high, worst of three entries (nA) | 11.2 | n/a | 14.2 | 20 at tt, 200 at fast_hot |
-| wake-up with 30 mVpk present, worst of two entries (ms) | 6.868 | 9.978 | 3.839 | 10 |
+| wake-up with 30 mVpk present, PD entered from a running channel, worst of two entries (ms) | 6.868 | 9.978 | 3.839 | 10 |
 | creep at the end of the wake-up holds (dB per 5 ms) | 0.0674 | 0.123 | 0.00269 | |
 | recovery after a MODE edge, worst of 13 edges at 30 and 100 mVpk (ms) | 8.11 | 11.5 | 5.14 | 20 |
 | creep at the end of the mode-edge holds (dB per 5 ms) | 0.108 | 0.117 | 0.00901 | |
@@ -415,6 +421,10 @@ mode_edge, step_settings and power benches, blk_ed).
 | attack after 10 to 100 mVpk at 29 dB (ms) | 0.8114 | 0.9063 | 0.7671 | 3 |
 | release over attack at 29 dB | 102.6 | 110.5 | 83.78 | at least 4 |
 | channel power at 29 dB, worst of silence, 1 and 100 mVpk (uW) | 9.46 | | | 14 at tt |
+
+The wake-up figures hold for a power-down entered from a running channel. A PD
+held from power-up leaves the coupling nodes below VMID, and its release fails
+the 10 ms wake-up.
 
 The wake-up and mode-edge times are read to 1 dB of the envelope at the end of
 the hold that follows each edge, 22 to 25 ms later. The holds overshoot a

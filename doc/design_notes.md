@@ -249,3 +249,15 @@ mismatch, with the VGA core extracted.
 | The model bench's 4:1 sweep and its detector deck ran on one worker of its two-worker pool (170 and 249 s under load at tt) | Both level sweeps were queued before the detector | The queue runs the control deck, the 4:1 sweep, the detector deck and the 3:1 sweep in that order |
 | The model's fitted 3:1 exponent and its 3:1 level error depended on the top of the fit range, which ran to 8 iREF | Above about 6 iREF the local exponent rises to 2.14, at levels the 3:1 loop never reaches up to 100 mVpk (102 nA at tt, 115 nA at fast_hot) | The fit runs over 1.2 to 6 iREF (24 to 120 nA), as blk_gc's n_3to1 does: 2.03, 2.05 and 1.99 against blk_gc's 2.04, 2.04 and 2.00, level_error_3to1_db 0.08 to 0.13 dB |
 | In the clean-clone CI run of commit eb27214, mismatch sample 8 at slow_cold read 999 ms after the 10 to 100 mVpk step (attack bench), where the other seven read 0.85 to 0.93 ms | The settings added devices to every block, so every sample draws other mismatch than before. In this draw a hold ends above its crest after the boost, and its level still rises 0.133 dB over the hold's last 5 ms while the release removes it, the mechanism of section 4 | Not repaired in this change; attack_samples_slow_cold stands in signoff/pending |
+
+## 13. Detector coupling nodes after a power-up
+
+The entry below was met in hand runs of the whole channel, whose decks are not
+in the project. The VGA core was extracted and the other blocks taken from their
+schematics, with the datasheet's source and loads, IREF at 20 nA, MODE 11 and
+GAIN 10, and a 1 kHz tone present from the start. Supply and VMID ramped
+together from 0 V in 10 us, with every node starting at 0 V.
+
+| failure | cause | fix |
+|---|---|---|
+| After a power-up with 10 mVpk present the output first came within 2 dB of its settled level 120.6 ms after the ramp at tt, 217.6 ms at slow_cold and 75.6 ms at ff, 1.98 V, 70 C. With PD high from the ramp and released 50 ms later under 30 mVpk, the output settled 118.6 ms after PD fell at tt, against 6.9 ms in the powerdown bench. In silence AP and AN took 169 to 285 ms to come within 50 mV of their operating point at tt, slow_cold, fast_hot and four crossed corners | The outputs rise from VSS to VMID at power-up, and the 1 pF : 3.1 pF attenuator passes part of that step to AP and AN, which start near 0.2 V. Below VMID the bias elements XMBP and XMBN carry only the few pA that the replica XMBR sets, a slew of 2 to 4 mV/ms on about 4.4 pF, far slower than the 18 Hz corner of the small-signal design. Until AP and AN near VMID the detector's transconductor is cut off, iED stays at its floor and the loop at maximum gain. With PD high the bias elements carry nothing, so the nodes keep their power-up level until PD falls. No bench saw this, because every channel bench starts from the operating point, the powerdown bench enters PD from a running channel and the startup bench reads only the bias outputs | Not repaired. No row of the specification bounds either time, and the wake-up row is the project's own, so the circuit stays as it is. The datasheet (sections 3, 10.1 and 11) and the README state that the wake-up and the resume after an edge hold from a running channel. A precharge of AP and AN to VMID would remove the wait and has not been tried |
