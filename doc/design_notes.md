@@ -125,8 +125,10 @@ to 67 s in earlier sessions, and the run folders' times added to mode_edge
 6,637 s (6 runs), stability 4,359 s (3), levels 4,541 s (14), thd 3,556 s (11)
 and step_settings 2,353 s (6). The mode-edge, settings step and code span rows
 then moved to tt in CI, with their other corners in `make settings-corners`.
-CI was not run again after that move, so its time with it is not known. The
-item stands in signoff/pending (ci_wall_time).
+The clean-clone CI run of commit e362ae7, the first after that move, took
+1,468 s of wall time (spec check 1,386 s) and 11,075 s of processor time, with
+no other simulation on the machine. That is within the 25-minute aim by 32 s,
+so the item stays in signoff/pending (ci_wall_time) as met without margin.
 
 ## 9. Behavioural model
 
